@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------ #
+# compression_post.py: 1 dB point of a swept-drive run                #
+# ------------------------------------------------------------------ #
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from maalowpass.compression import input_p1db, sweep_from_files  # noqa: E402
+from maalowpass.spectrum import MeasurementError  # noqa: E402
+
+FREQUENCY = 10e6
+PERIODS = 4
+
+
+def main():
+    points = int(sys.argv[1])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    paths = [folder / f"sweep_point_{index}" for index in range(1, points + 1)]
+    try:
+        sweep = sweep_from_files(paths, FREQUENCY, PERIODS)
+        for point in sweep:
+            print(f"sweep: drive {point.drive * 1e3:8.2f} mV  gain {point.gain_db:7.3f} dB")
+        print(f"p1db_mv = {input_p1db(sweep) * 1e3:.1f}")
+    except MeasurementError as error:
+        print(f"compression_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

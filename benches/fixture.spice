@@ -1,0 +1,37 @@
+* ------------------------------------------------------------------ *
+* fixture.spice: source, load, trim pins and supply of the filter    *
+* ------------------------------------------------------------------ *
+* The deck sets code, rload, supply_start and ramp, and drives sp and sn.
+* supply_start = 1 gives a supply already up, 0 a ramp from ground.
+
+* supply through its package resistance
+vsupply vdd_source 0 dc {vdd} pwl(0 {supply_start*vdd} {ramp} {vdd})
+rsupply vdd_source vdd 0.5
+
+* source, 100 ohm a leg
+rsourcep sp inp 100
+rsourcen sn inn 100
+
+* trim pins, static code through a 1 k pad resistance
+.param bit4 = {floor(code/16)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit0 = {code - 2*floor(code/2)}
+vtrim4 trim4_source 0 dc {bit4*vdd} pwl(0 {supply_start*bit4*vdd} {ramp} {bit4*vdd})
+vtrim3 trim3_source 0 dc {bit3*vdd} pwl(0 {supply_start*bit3*vdd} {ramp} {bit3*vdd})
+vtrim2 trim2_source 0 dc {bit2*vdd} pwl(0 {supply_start*bit2*vdd} {ramp} {bit2*vdd})
+vtrim1 trim1_source 0 dc {bit1*vdd} pwl(0 {supply_start*bit1*vdd} {ramp} {bit1*vdd})
+vtrim0 trim0_source 0 dc {bit0*vdd} pwl(0 {supply_start*bit0*vdd} {ramp} {bit0*vdd})
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+
+* filter
+xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd 0 maalowpass
+
+* slicer load
+rload outp outn {rload}
+cload outp outn 1p

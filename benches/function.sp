@@ -1,0 +1,49 @@
+maalowpass power-up and two-tone selectivity
+* ------------------------------------------------------------------ *
+* function.sp: whole filter from a supply ramp                       *
+* ------------------------------------------------------------------ *
+.include cells/maalowpass.spice
+.include benches/fixture.spice
+
+.param code = 12
+.param rload = 10k
+.param supply_start = 0
+.param ramp = 1u
+
+* 10 MHz and 200 MHz tones, 50 mV peak differential each, after settling
+vsp1 sp tone_p dc 0 sin(0 25m 10Meg 3u)
+vsp2 tone_p 0 dc 0.9 sin(0.9 25m 200Meg 3u)
+vsn1 sn tone_n dc 0 sin(0 -25m 10Meg 3u)
+vsn2 tone_n 0 dc 0.9 sin(0.9 -25m 200Meg 3u)
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn) i(vsupply) v(xdut.vcm)
++ v(xdut.xladder.n1p) v(xdut.xladder.n1n) v(xdut.xladder.n2p) v(xdut.xladder.n2n)
++ v(xdut.node3p) v(xdut.node3n)
+tran 0.1n 3.6u 0 0.1n
+
+* supply current and common-mode error before the tones
+meas tran supply_average avg i(vsupply) from=2.7u to=3u
+let idd_ma = -1000*supply_average
+echo "idd_ma = $&idd_ma"
+let cm1 = (v(xdut.xladder.n1p)+v(xdut.xladder.n1n))/2 - v(xdut.vcm)
+let cm2 = (v(xdut.xladder.n2p)+v(xdut.xladder.n2n))/2 - v(xdut.vcm)
+let cm3 = (v(xdut.node3p)+v(xdut.node3n))/2 - v(xdut.vcm)
+meas tran cm_error1 avg cm1 from=2.7u to=3u
+meas tran cm_error2 avg cm2 from=2.7u to=3u
+meas tran cm_error3 avg cm3 from=2.7u to=3u
+let cm_error_mv = 1000*cm_error1
+echo "cm_error_mv = $&cm_error_mv"
+let cm_error_mv = 1000*cm_error2
+echo "cm_error_mv = $&cm_error_mv"
+let cm_error_mv = 1000*cm_error3
+echo "cm_error_mv = $&cm_error_mv"
+
+* tone record for the post
+linearize v(inp) v(inn) v(outp) v(outn)
+let vin = v(inp)-v(inn)
+let vout = v(outp)-v(outn)
+wrdata function_record vin vout
+.endc
+.end

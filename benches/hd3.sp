@@ -1,0 +1,26 @@
+maalowpass third harmonic at 5 MHz
+* ------------------------------------------------------------------ *
+* hd3.sp: HD3 at 200 mV peak-to-peak differential                    *
+* ------------------------------------------------------------------ *
+.include cells/maalowpass.spice
+.include benches/fixture.spice
+
+.param code = 12
+.param rload = 10k
+.param supply_start = 1
+.param ramp = 1u
+
+vsp sp 0 dc 0.9 sin(0.9 50m 5Meg)
+vsn sn 0 dc 0.9 sin(0.9 -50m 5Meg)
+
+.options reltol=1e-5
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn)
+tran 0.1n 1u 0 0.1n
+linearize v(inp) v(inn) v(outp) v(outn)
+let vin = v(inp)-v(inn)
+let vout = v(outp)-v(outn)
+wrdata hd3_record vin vout
+.endc
+.end

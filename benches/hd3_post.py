@@ -1,0 +1,26 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------ #
+# hd3_post.py: third harmonic of the 5 MHz record                     #
+# ------------------------------------------------------------------ #
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from maalowpass.compression import harmonic_distortion  # noqa: E402
+from maalowpass.spectrum import MeasurementError  # noqa: E402
+
+
+def main():
+    record = Path(os.environ["SIGNOFF_DIR"]) / "hd3_record"
+    try:
+        print(f"hd3_dbc = {harmonic_distortion(record, 5e6, 4):.2f}")
+    except MeasurementError as error:
+        print(f"hd3_post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,39 @@
+maalowpass input 1 dB compression at 10 MHz
+* ------------------------------------------------------------------ *
+* p1db.sp: swept drive of the whole filter                           *
+* ------------------------------------------------------------------ *
+.include cells/maalowpass.spice
+.include benches/fixture.spice
+
+.param code = 12
+.param rload = 10k
+.param supply_start = 1
+.param ramp = 1u
+.param points = 11
+.param drive_step = 60m
+.param drive = 60m
+.csparam points = {points}
+.csparam drive_step = {drive_step}
+
+* drive is peak differential, split between the legs
+vsp sp 0 dc 0.9 sin(0.9 {drive/2} 10Meg)
+vsn sn 0 dc 0.9 sin(0.9 {-drive/2} 10Meg)
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(outp) v(outn)
+let index = 1
+while index <= points
+  let amplitude = index*drive_step
+  alterparam drive = $&amplitude
+  reset
+  tran 0.25n 600n 0 0.25n
+  linearize v(inp) v(inn) v(outp) v(outn)
+  let vin = v(inp)-v(inn)
+  let vout = v(outp)-v(outn)
+  wrdata sweep_point_$&index vin vout
+  destroy all
+  let index = index + 1
+end
+.endc
+.end

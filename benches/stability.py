@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------ #
+# stability.py: common-mode loop margin of each ladder node           #
+# ------------------------------------------------------------------ #
+"""Phase margin of each node's CM loop in the whole filter, at codes 0 and 31.
+
+For node k, copies of the integrator, the ladder and the filter are made in
+the run folder, in which the cmfb output of node k reaches the load gates
+through a Tian probe. The product cell files are not touched.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+# Tian's formula from a voltage-injection and a current-injection run.
+CONTROL = """set num_threads=1
+foreach code 0 31
+  alterparam code = $code
+  alterparam probe_v = 1
+  alterparam probe_i = 0
+  reset
+  ac dec 40 1e4 3e9
+  set first = $curplot
+  let vx1 = v({drive})
+  let ix1 = i({source})
+  alterparam probe_v = 0
+  alterparam probe_i = 1
+  reset
+  ac dec 40 1e4 3e9
+  let ix2 = i({source})
+  let vx2 = v({drive})
+  let loop = -1/(1-1/(2*({{$first}}.ix1*vx2-{{$first}}.vx1*ix2)+{{$first}}.vx1+ix2))
+  let loopdb = db(loop)
+  let loopphase = 180/pi*cph(loop)
+  meas ac crossover when loopdb=0 fall=1
+  meas ac phase find loopphase when loopdb=0 fall=1
+  let phase_margin_deg = 180 + phase
+  echo "node {node} code $code crossover $&crossover Hz"
+  echo "phase_margin_deg = $&phase_margin_deg"
+  destroy all
+end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def strip_includes(text):
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def rename_subcircuit(text, old, new):
+    text, count = re.subn(rf"^\.subckt {old}\b", f".subckt {new}", text, flags=re.MULTILINE)
+    text = re.sub(rf"^\.ends {old}\b", f".ends {new}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"subcircuit {old} not found exactly once")
+    return text
+
+
+def retarget(text, instance, old, new):
+    """Point one instance line at another subcircuit (its last token)."""
+    pattern = rf"^({instance}\s.*\s){old}(\s*)$"
+    text, count = re.subn(pattern, rf"\g<1>{new}\g<2>", text, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"instance {instance} of {old} not found exactly once")
+    return text
+
+
+def probed_netlist(node):
+    integrator = strip_includes((ROOT / "cells/integrator.spice").read_text())
+    integrator = rename_subcircuit(integrator, "integrator", "integrator_probed")
+    integrator, count = re.subn(r"^(x\S+\s+\S+\s+\S+\s+\S+\s+)cmc(\s.*\scmfb\s*)$", r"\1cmc_drive\2",
+                                integrator, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError("cmfb instance on cmc not found exactly once in the integrator")
+    integrator = integrator.replace(
+        ".ends integrator_probed",
+        "vprobe cmc_drive cmc dc 0 ac {probe_v}\niprobe 0 cmc_drive dc 0 ac {probe_i}\n.ends integrator_probed")
+
+    ladder = strip_includes((ROOT / "cells/ladder.spice").read_text())
+    ladder = rename_subcircuit(ladder, "ladder", "ladder_probed")
+    ladder = retarget(ladder, f"xnode{node}", "integrator", "integrator_probed")
+
+    top = strip_includes((ROOT / "cells/maalowpass.spice").read_text())
+    top = rename_subcircuit(top, "maalowpass", "maalowpass_probed")
+    top = retarget(top, "xladder", "ladder", "ladder_probed")
+
+    fixture = retarget((ROOT / "benches/fixture.spice").read_text(), "xdut", "maalowpass", "maalowpass_probed")
+    return "\n".join([integrator, ladder, top, fixture])
+
+
+def run(node, header, netlist, folder):
+    drive = f"xdut.xladder.xnode{node}.cmc_drive"
+    source = f"v.xdut.xladder.xnode{node}.vprobe"
+    deck = f"""maalowpass common-mode loop of node {node}
+{header}
+.include {netlist}
+.include {ROOT}/cells/maalowpass.spice
+{probed_netlist(node)}
+.param code = 0
+.param rload = 10k
+.param supply_start = 1
+.param ramp = 1u
+.param probe_v = 0
+.param probe_i = 0
+vsp sp 0 dc 0.9
+vsn sn 0 dc 0.9
+.control
+{CONTROL.format(drive=drive, source=source, node=node)}
+.endc
+.end
+"""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=900).returncode
+    output = (folder / "run.log").read_text()
+    margins = re.findall(r"^phase_margin_deg = (\S+)$", output, flags=re.MULTILINE)
+    if status != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE) or len(margins) != 2:
+        raise BenchError(f"node {node}: ngspice failed or gave {len(margins)} margins, see {folder}/run.log")
+    for line in re.findall(r"^node \d code .*$", output, flags=re.MULTILINE):
+        print(line)
+    return [float(margin) for margin in margins]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    try:
+        margins = [margin for node in (1, 2, 3) for margin in run(node, header, netlist, folder / f"node{node}")]
+    except (BenchError, subprocess.TimeoutExpired) as error:
+        print(f"stability: {error}", file=sys.stderr)
+        return 1
+    for margin in margins:
+        print(f"phase_margin_deg = {margin:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+bias start-up from a supply ramp
+* ============================================================================
+* startup.sp  bias start-up against a supply ramp
+* ============================================================================
+* Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29*nf), W in um.
+
+.param tramp = 1n
+.param kick  = 20u
+
+* ---------------------------------------------------------------- supply
+* Source resistance of pad, bond wire and supply grid
+vsup  supply 0   pwl(0 0 {tramp} {vdd})
+rsup  supply vdd 10
+vload vdd    vddload 0
+
+* ---------------------------------------------------------------- bias and wires
+.include cells/wires/bias.spice
+
+xbias vbn vbp vbs vcm vdd 0 bias
+xwire vbn vbp vbs vcm 0 bias_wires
+
+* A bench current pulse starts the core in the forced run only, so a start-up
+* circuit that does nothing cannot set its own reference.
+ikick 0 vbn pulse(0 {kick} 0 1n 1n 1u 100u)
+
+* ---------------------------------------------------------------- drain levels
+vtail tail 0 0.3
+vsink sink 0 0.5
+eload load 0 vdd 0 0.61
+
+* ---------------------------------------------------------------- probes
+vprobe_tail tail_probe 0 0.3
+vprobe_load vddload load_probe_source 0
+xprobe_tail tail_probe vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xprobe_load load vbp load_probe_source vddload sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+vprobe_sink sink_probe 0 0.5
+xprobe_sink sink_probe vbs 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+
+* ---------------------------------------------------------------- filter loads
+* Transconductor tails, 16 groups of 7 vbn units
+xtail01 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail02 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail03 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail04 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail05 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail06 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail07 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail08 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail09 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail10 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail11 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail12 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail13 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail14 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail15 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail16 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+
+* Common-mode feedback tails, 3 groups of 3 vbn units
+xcmfb1 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xcmfb2 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xcmfb3 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+
+* Transconductor loads, 16 groups of 6 vbp units
+xload01 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload02 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload03 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload04 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload05 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload06 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload07 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload08 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload09 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload10 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload11 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload12 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload13 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload14 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload15 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload16 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+
+* Buffer sinks, 2 groups of 12 vbs units
+xsink1 sink vbs 0 0 sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
+xsink2 sink vbs 0 0 sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- forced start
+tran 5n 20u uic
+let itail = -i(vprobe_tail)
+let iload = i(vprobe_load)
+let isink = -i(vprobe_sink)
+let ibias = -i(vsup) - i(vload)
+meas tran iforce     avg itail     from=15u to=20u
+meas tran iload_end  avg iload     from=15u to=20u
+meas tran isink_end  avg isink     from=15u to=20u
+meas tran ibias_end  avg ibias     from=15u to=20u
+meas tran vcm_end    avg v(vcm)    from=15u to=20u
+meas tran vdd_end    avg v(vdd)    from=15u to=20u
+let itail_ua  = iforce*1e6
+let iload_ua  = iload_end*1e6
+let isink_ua  = isink_end*1e6
+let ibias_ua  = ibias_end*1e6
+let vcm_ratio = vcm_end/vdd_end
+print itail_ua iload_ua isink_ua ibias_ua vcm_ratio
+set iforce_value = $&iforce
+
+* ---------------------------------------------------------------- supply ramp
+alterparam tramp = 1u
+alterparam kick  = 0
+reset
+tran 5n 20u uic
+let itail  = -i(vprobe_tail)
+let target = 0.9*$iforce_value
+let tsettle = -1
+meas tran iramp_end avg itail from=15u to=20u
+meas tran tsettle when itail=target rise=last
+
+* A failed measurement can leave a stale value, so settle_us is printed only
+* when the forced run started and the ramp run ends above the target.
+let ramp_ua = iramp_end*1e6
+print ramp_ua
+if ($iforce_value > 5e-6) & (iramp_end >= target) & (tsettle > 0)
+  let settle_us = tsettle*1e6
+  print settle_us
+else
+  echo "bias did not reach 90 % of the forced-start current"
+end
+.endc
+.end

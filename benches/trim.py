@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------ #
+# trim.py: production trim, then cutoff, attenuation and noise        #
+# ------------------------------------------------------------------ #
+"""Trim the whole filter at 27 C and 1.8 V, then measure at the corner's point.
+
+The trim runs use a copy of the corner's header with its temperature and
+supply replaced, so the process and passives stay those of the corner.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from maalowpass.trim import TrimError, trim  # noqa: E402
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------ decks
+
+def trim_header(header):
+    """The corner's header at 27 C and 1.8 V."""
+    header, temperatures = re.subn(r"^\.temp .*$", ".temp 27", header, flags=re.MULTILINE)
+    header, supplies = re.subn(r"^\.param vdd=.*$", ".param vdd=1.8", header, flags=re.MULTILINE)
+    if temperatures != 1 or supplies != 1:
+        raise SimulationError("header must hold exactly one .temp and one .param vdd line")
+    return header
+
+
+def deck(title, header, code, control):
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return f"""{title}
+{header}
+.include {netlist}
+.include {ROOT}/cells/maalowpass.spice
+.include {ROOT}/benches/fixture.spice
+.param code = {code}
+.param rload = 10k
+.param supply_start = 1
+.param ramp = 1u
+vsp sp 0 dc 0.9 ac 0.5
+vsn sn 0 dc 0.9 ac 0.5 180
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def simulate(folder, text, names):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=600).returncode
+    output = (folder / "run.log").read_text()
+    if status != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE):
+        raise SimulationError(f"ngspice failed in {folder}")
+    values = {}
+    for name, value in FIGURE.findall(output):
+        values[name] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"{folder}: no {', '.join(missing)} in the log")
+    return values
+
+
+# ------------------------------------------------------------------ trim and measure
+
+READ_CODE = """ac lin 1 1Meg 1Meg
+let reading_low = mag(v(outp)-v(outn))
+echo "reading_low = $&reading_low"
+ac lin 1 50Meg 50Meg
+let reading_high = mag(v(outp)-v(outn))
+echo "reading_high = $&reading_high"
+"""
+
+MEASURE = """ac dec 100 1Meg 500Meg
+let gain = db(v(outp)-v(outn))
+let drop = gain - gain[0]
+meas ac f3db when drop=-3.0103 fall=1
+meas ac rejection find drop at=200Meg
+let f3db_mhz = f3db/1e6
+let atten_200mhz_db = -rejection
+echo "f3db_mhz = $&f3db_mhz"
+echo "atten_200mhz_db = $&atten_200mhz_db"
+noise v(outp,outn) vsp dec 50 100k 100Meg
+setplot noise2
+let noise_uv = 1e6*onoise_total
+echo "noise_uv = $&noise_uv"
+"""
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    try:
+        trim_point = trim_header(header)
+
+        def measure(code):
+            values = simulate(folder / f"trim_code_{code:02d}",
+                              deck("maalowpass trim reading", trim_point, code, READ_CODE),
+                              ["reading_low", "reading_high"])
+            return values["reading_low"], values["reading_high"]
+
+        result = trim(measure)
+        print(f"trim: {result.report()}")
+        values = simulate(folder / "measure", deck("maalowpass trimmed response", header, result.code, MEASURE),
+                          ["f3db_mhz", "atten_200mhz_db", "noise_uv"])
+    except (TrimError, SimulationError, subprocess.TimeoutExpired) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {result.code}")
+    for name in ("f3db_mhz", "atten_200mhz_db", "noise_uv"):
+        print(f"{name} = {values[name]:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

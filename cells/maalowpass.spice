@@ -1,0 +1,21 @@
+* ------------------------------------------------------------------ *
+* maalowpass.spice: trimmed 50 MHz gm-C low-pass filter              *
+* ------------------------------------------------------------------ *
+.include cells/ladder.spice
+.include cells/wires/bias.spice
+.include cells/wires/buffer.spice
+
+.subckt maalowpass inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss
+
+* bias
+xbias        vbn vbp vbs vcm vdd vss  bias
+xbias_wires  vbn vbp vbs vcm vss      bias_wires
+
+* filter core, node 3 is node3p and node3n
+xladder  inp inn node3p node3n vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd vss  ladder
+
+* output buffer
+xbuffer        node3p node3n outp outn vbs vdd vss  buffer
+xbuffer_wires  node3p node3n outp outn vbs vdd vss  buffer_wires
+
+.ends maalowpass

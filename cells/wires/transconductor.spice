@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------
+* wires/transconductor.spice  estimated route capacitance of a transconductor
+* ----------------------------------------------------------------------
+
+.subckt transconductor_wires inp inn outp outn cmc vss
+cinp   inp   vss  8f
+cinn   inn   vss  8f
+coutp  outp  vss  15f
+coutn  outn  vss  15f
+ccmc   cmc   vss  6f
+.ends transconductor_wires

@@ -1,0 +1,110 @@
+# ------------------------------------------------------------------ #
+# trim.py: production cutoff trim                                     #
+# ------------------------------------------------------------------ #
+"""Production trim of the 50 MHz cutoff.
+
+For a code, the tester reads the output amplitude at 1 MHz and at 50 MHz.
+Cutoff falls monotonically with code, so the ratio at 50 MHz does too. The
+code at which the ratio first falls below -3.01 dB is found by binary search,
+and of it and the code before, the one whose cutoff lies nearer 50 MHz is
+written. The cutoff of a code is estimated from its ratio by the third-order
+Butterworth magnitude.
+"""
+
+import math
+from dataclasses import dataclass
+
+CODES = 32
+TARGET_HZ = 50e6
+CROSSING_DB = -3.0103
+ORDER = 3
+END_CODE_TOLERANCE = 0.03
+MAXIMUM_RATIO_DB = 1.0
+
+
+class TrimError(Exception):
+    """The part cannot be trimmed from these readings, and nothing is written."""
+
+
+@dataclass
+class TrimResult:
+    code: int
+    ratio_db: float
+    cutoff_hz: float
+    end_code: bool
+    readings: dict
+
+    def report(self):
+        text = f"code {self.code}, ratio {self.ratio_db:.3f} dB, cutoff estimate {self.cutoff_hz / 1e6:.2f} MHz"
+        if self.end_code:
+            text += ", end code: trim range exhausted"
+        return text
+
+
+def ratio_db(reading):
+    """Gain at 50 MHz over gain at 1 MHz, in dB, from one (low, high) reading."""
+    try:
+        low, high = (float(value) for value in reading)
+    except (TypeError, ValueError) as error:
+        raise TrimError(f"garbled reading {reading!r}") from error
+    if not (math.isfinite(low) and math.isfinite(high)) or low <= 0 or high <= 0:
+        raise TrimError(f"garbled reading {reading!r}")
+    value = 20.0 * math.log10(high / low)
+    if value > MAXIMUM_RATIO_DB:
+        raise TrimError(f"50 MHz reading {value:.2f} dB above 1 MHz: no low-pass gives that")
+    return value
+
+
+def cutoff_estimate(ratio_in_db, frequency=TARGET_HZ):
+    """Cutoff of a third-order Butterworth response with this ratio at `frequency`."""
+    excess = 10.0 ** (-ratio_in_db / 10.0) - 1.0
+    if excess <= 0:
+        return math.inf
+    return frequency / excess ** (1.0 / (2 * ORDER))
+
+
+def trim(measure, codes=CODES):
+    """Trim one part. `measure(code)` returns (amplitude at 1 MHz, at 50 MHz).
+
+    Raises TrimError on a garbled reading, on readings that do not fall with
+    code, and where no code can bring the cutoff within 3 % of 50 MHz.
+    """
+    readings = {}
+
+    def ratio(code):
+        if code not in readings:
+            readings[code] = ratio_db(measure(code))
+        return readings[code]
+
+    # end codes first
+    first, last = 0, codes - 1
+    if ratio(first) <= ratio(last):
+        raise TrimError(
+            f"ratio at code {first} ({ratio(first):.2f} dB) is not above code {last} "
+            f"({ratio(last):.2f} dB): cutoff does not fall with code")
+
+    # binary search for the first code below the crossing
+    if ratio(first) < CROSSING_DB:
+        candidates = [first]
+    elif ratio(last) >= CROSSING_DB:
+        candidates = [last]
+    else:
+        low, high = first, last
+        while high - low > 1:
+            middle = (low + high) // 2
+            if ratio(middle) >= CROSSING_DB:
+                low = middle
+            else:
+                high = middle
+        candidates = [low, high]
+
+    # nearer neighbour
+    cutoffs = {code: cutoff_estimate(ratio(code)) for code in candidates}
+    code = min(candidates, key=lambda each: abs(cutoffs[each] - TARGET_HZ))
+    end_code = len(candidates) == 1
+    error = abs(cutoffs[code] / TARGET_HZ - 1.0)
+    if end_code and error > END_CODE_TOLERANCE:
+        raise TrimError(
+            f"no code crosses {CROSSING_DB} dB and end code {code} leaves the cutoff at "
+            f"{cutoffs[code] / 1e6:.1f} MHz: part rejected")
+    return TrimResult(code, ratio(code), cutoffs[code], end_code, dict(readings))
