@@ -9,8 +9,8 @@ maalowpass node-1 integrator swept-drive compression
 .include cells/wires/bias.spice
 
 .param points = 11
-.param drive_step = 60m
-.param drive = 60m
+.param drive_step = 90m
+.param drive = 90m
 .csparam points = {points}
 .csparam drive_step = {drive_step}
 
@@ -33,8 +33,8 @@ rtrim0 trim0 0 1k
 
 * node 1
 xnode1   n1n n1p n1p n1n cmc1 vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0  integrator
-xinput1  inp inn n1p n1n cmc1 vbn vbp vdd 0  transconductor lseg=2.25
-xinput2  inp inn n1p n1n cmc1 vbn vbp vdd 0  transconductor lseg=2.25
+xinput1  inp inn n1p n1n cmc1 vbn vbp vdd 0  transconductor lseg=2.0
+xinput2  inp inn n1p n1n cmc1 vbn vbp vdd 0  transconductor lseg=2.0
 xfeed    n1n n1p n1p n1n cmc1 vbn vbp vdd 0  transconductor
 xinput1_wires  inp inn n1p n1n cmc1 0  transconductor_wires
 xinput2_wires  inp inn n1p n1n cmc1 0  transconductor_wires

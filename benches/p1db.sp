@@ -10,8 +10,8 @@ maalowpass input 1 dB compression at 10 MHz
 .param supply_start = 1
 .param ramp = 1u
 .param points = 11
-.param drive_step = 60m
-.param drive = 60m
+.param drive_step = 90m
+.param drive = 90m
 .csparam points = {points}
 .csparam drive_step = {drive_step}
 

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 
 * Junction rule: ad = as = 0.29*w, pd = ps = 2*(w + 0.29*nf), in um.
-* lseg sets the degeneration: 2.5 for the unit cell, 2.25 for the input cells (4 % more Gm).
+* lseg sets the degeneration: 2.5 for the unit cell, 2.0 for the input cells (about 8 % more Gm).
 
 .subckt transconductor inp inn outp outn cmc vbn vbp vdd vss lseg=2.5
 
@@ -69,6 +69,6 @@ xloadn10    outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2  
 
 * ========== loads on cmc
 
-xcmcp       outp   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=1    nf=2 ad=3.48  as=3.48  pd=25.16  ps=25.16
-xcmcn       outn   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=1    nf=2 ad=3.48  as=3.48  pd=25.16  ps=25.16
+xcmcp       outp   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12.5  l=1    nf=2 ad=3.63  as=3.63  pd=26.16  ps=26.16
+xcmcn       outn   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12.5  l=1    nf=2 ad=3.63  as=3.63  pd=26.16  ps=26.16
 .ends transconductor

@@ -1,0 +1,111 @@
+=====================================
+maalowpass design review of the plan
+=====================================
+
+1. Method
+=========
+
+The plan was checked against the requirements by reading and hand calculation, without simulation. Each finding gives a case that fails, its severity, the change made to the plan and the testbench or run that covers it. Findings 10 and 11 come from a second reading of the plan.
+
+2. Findings
+===========
+
+The table below lists every finding that held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Tails of 90 uA against Gm = 314 uS clip near 287 mV peak differential, and at ss_cold the unit compresses between 268 and 320 mV, which leaves the 250 mV row to luck.
+     - Blocks a row
+     - Tails of 2 x 140 uA, so that tail current over Gm is at least 330 mV at ss_cold. One integrator alone must reach 325 mV.
+     - integrator testbench (integrator_p1db row), p1db row at both loads and every corner, hd3 row.
+   * - 2
+     - At Gm.Rout = 100 the ladder loses 0.35 dB and the follower up to 0.63 dB at ss_cold, about -1.03 dB with 5 kohm.
+     - Blocks a row
+     - Gm.Rout of at least 150, input transconductors about 4 % stronger through a shorter degeneration resistor, follower gm of at least 7 mS at ss_cold.
+     - passband_gain row at 5 and 10 kohm, transconductor_gain row at every corner.
+   * - 3
+     - Node 1's cmfb drives eight load gates, which puts the cmc pole near 24 MHz against a crossover near 57 MHz, about 23 degrees of margin.
+     - Blocks a row
+     - Each load is split into a fixed part on vbp (about 80 %) and a part on cmc (about 20 %).
+     - cmfb_phase_margin row (six margins).
+   * - 4
+     - Node capacitance sets the dominant pole, so at code 0 the crossover rises and the margin falls. A function testbench that reads only differential tones passes a ringing CM loop.
+     - Loses margin
+     - Each node is checked at codes 0 and 31, and the function testbench prints each node's common-mode error.
+     - cmfb_phase_margin row, cm_error row.
+   * - 5
+     - The MIM edge term moves a 37 fF unit by a further 4.4 %. A fixed capacitance built of units leaves ss with 47.8 MHz at code 0, and ff with 50.6 MHz at code 31.
+     - Loses margin, can block fc_trimmed
+     - One large fixed plate a side, code 0 at 65 MHz and code 31 at 37 MHz at tt, every step checked at every corner, and an end code written and reported where nothing crosses.
+     - trim_step, trim_range_high and trim_range_low rows, fc_trimmed row, trim procedure tests of a crossing beyond code 31.
+   * - 6
+     - Saturation voltages of devices fed from the constant-gm bias are about 1.4 times typical at ff_hot, where a tail sized for 0.2 V at tt lacks up to 90 mV at the input trough.
+     - Loses margin
+     - Headroom worked at ff_hot and at ff, 85 C, 1.7 V. Input tails at most 0.12 V saturation voltage there, loads at most 0.24 V at tt.
+     - p1db and passband_gain rows at ff_hot, and the crossing run at ff, 85 C, 1.7 V.
+   * - 7
+     - A beta multiplier stuck at zero still draws divider current that follows the ramp, so a 90 % rule on supply current passes it.
+     - A row passes while the circuit is wrong
+     - The testbench compares a mirrored tail current of the ramp run with the same current of a forced-start run, and prints no figure below 90 %.
+     - bias_startup row, and a planted fault that removes the start-up device.
+   * - 8
+     - The CI estimate of 40 CPU minutes left out 66 compression transients, 30 mismatch runs and the trim searches.
+     - Cosmetic
+     - Tones start after the filter has settled, transients stay short, and the estimate is about 100 CPU minutes.
+     - CI run time, recorded in the README.
+   * - 9
+     - Checked and found sound: the ladder's signs give the third-order Butterworth response with 36.1 dB at 200 MHz, thermal noise near 190 uV, -3.3 % and +1.3 % of cutoff over temperature from the resistor, and clamping of off trim switches below 1 % of the capacitor current.
+     - None
+     - None needed.
+     - trim and trimlaw rows.
+   * - 10
+     - Slow transistors with low res_high_po at 85 C and 1.7 V raise saturation voltages to about 1.53 times typical while thresholds rise, so the PMOS loads and the input tails can leave saturation. The locked corners never pair slow devices with low passives.
+     - Loses margin
+     - Crossing runs of slow devices with low passives (85 C, 1.7 V) and fast devices with high passives (0 C), with the headroom of section 5 of the plan worked for the first.
+     - Crossing runs (section 3).
+   * - 11
+     - A tester reading with an open 50 MHz path is 40 dB low at every code, so nothing crosses and code 0 is written with the cutoff 30 % high. Both readings stuck equal write code 31. A part still at 55 MHz at code 31 is written too.
+     - A part passes while it is wrong
+     - An end code is accepted only where its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and no code is written. Readings that do not fall with code are rejected.
+     - Trim procedure tests of an open high path, stuck equal readings and an out-of-range part.
+
+3. Crossing runs
+================
+
+The crossings of finding 10 are run outside CI and recorded here.
+Each was a scratch run of the schematic with the kit's corner files crossed by hand, at 5 kohm, using the ac and p1db testbenches and the trim command of the sign-off configuration. The trim ran at 27 C and 1.8 V and the figures were taken at the crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - -3 dB frequency
+     - Gain at 1 MHz
+     - Input P1dB
+     - Input tail VDS at rest, VDSsat
+     - Load VSD, VSDsat
+   * - ss, low res_high_po and MIM, 85 C, 1.7 V
+     - 29
+     - 47.5 MHz
+     - -0.32 dB
+     - 634 mV
+     - 0.202 V, 0.127 V
+     - 0.634 V, 0.261 V
+   * - ff, high res_high_po and MIM, 0 C, 1.9 V
+     - 2
+     - 51.1 MHz
+     - -0.36 dB
+     - 510 mV
+     - 0.261 V, 0.081 V
+     - 0.729 V, 0.173 V
+
+At the slow crossing the input tails keep 75 mV of margin at rest, so they leave saturation near the trough of a 250 mV peak differential input, as finding 10 predicted. The gain, the trimmed cutoff and the compression still hold there with margin. The crossing runs are not yet a make target, and they stay on the pending list until they are.
