@@ -11,19 +11,13 @@ through a Tian probe. The product cell files are not touched.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
 
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
+from maalowpass import ngspice  # noqa: E402
 
 # Tian's formula from a voltage-injection and a current-injection run.
 CONTROL = """set num_threads=1
@@ -124,16 +118,10 @@ vsn sn 0 dc 0.9
 .endc
 .end
 """
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=900).returncode
-    output = (folder / "run.log").read_text()
+    output = ngspice.run(folder, deck)
     margins = re.findall(r"^phase_margin_deg = (\S+)$", output, flags=re.MULTILINE)
-    if status != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE) or len(margins) != 2:
-        raise BenchError(f"node {node}: ngspice failed or gave {len(margins)} margins, see {folder}/run.log")
+    if len(margins) != 2:
+        raise BenchError(f"node {node}: {len(margins)} margins instead of 2, see {folder}/run.log")
     for line in re.findall(r"^node \d code .*$", output, flags=re.MULTILINE):
         print(line)
     return [float(margin) for margin in margins]
@@ -145,7 +133,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
         margins = [margin for node in (1, 2, 3) for margin in run(node, header, netlist, folder / f"node{node}")]
-    except (BenchError, subprocess.TimeoutExpired) as error:
+    except (BenchError, ngspice.SimulationError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1
     for margin in margins:

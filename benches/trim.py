@@ -10,28 +10,15 @@ supply replaced, so the process and passives stay those of the corner.
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
+from maalowpass import ngspice  # noqa: E402
+from maalowpass.ngspice import SimulationError  # noqa: E402
 from maalowpass.trim import TrimError, trim  # noqa: E402
-
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-setcs sourcepath = ( $sourcepath '{root}' )
-"""
-
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-
-
-class SimulationError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------ decks
@@ -67,22 +54,7 @@ set num_threads=1
 
 
 def simulate(folder, text, names):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=600).returncode
-    output = (folder / "run.log").read_text()
-    if status != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE):
-        raise SimulationError(f"ngspice failed in {folder}")
-    values = {}
-    for name, value in FIGURE.findall(output):
-        values[name] = float(value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SimulationError(f"{folder}: no {', '.join(missing)} in the log")
-    return values
+    return ngspice.figures(ngspice.run(folder, text, timeout=600), names)
 
 
 # ------------------------------------------------------------------ trim and measure
@@ -127,7 +99,7 @@ def main():
         print(f"trim: {result.report()}")
         values = simulate(folder / "measure", deck("maalowpass trimmed response", header, result.code, MEASURE),
                           ["f3db_mhz", "atten_200mhz_db", "noise_uv"])
-    except (TrimError, SimulationError, subprocess.TimeoutExpired) as error:
+    except (TrimError, SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"code = {result.code}")

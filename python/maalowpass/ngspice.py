@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------ #
+# ngspice.py: batch runs of decks built by the command benches        #
+# ------------------------------------------------------------------ #
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+class SimulationError(Exception):
+    pass
+
+
+def run(folder, deck, timeout=900):
+    """Run one deck in its own folder and return the log text; any ngspice error fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    (folder / "run.sp").write_text(deck)
+    try:
+        with open(folder / "run.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=timeout).returncode
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice timed out in {folder}") from error
+    output = (folder / "run.log").read_text()
+    if status != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE):
+        raise SimulationError(f"ngspice failed in {folder}, see run.log there")
+    return output
+
+
+def figures(output, names):
+    """Values printed as 'name = number'; each name must be present once at least."""
+    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SimulationError(f"no {', '.join(missing)} in the log")
+    return values

@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------ #
+# test_ngspice.py: batch runs and figure lines                        #
+# ------------------------------------------------------------------ #
+import pytest
+
+from maalowpass.ngspice import SimulationError, figures, run
+
+DIVIDER = """divider
+vsupply top 0 1.8
+rupper top middle 3k
+rlower middle 0 1k
+.control
+op
+let middle = v(middle)
+echo "middle_v = $&middle"
+.endc
+.end
+"""
+
+
+def test_figures_are_read():
+    values = figures("a = 1\nnoise_uv = 2.5e+02\ntext line\n", ["noise_uv"])
+    assert values == {"a": 1.0, "noise_uv": 250.0}
+
+
+def test_missing_figure_fails():
+    with pytest.raises(SimulationError, match="no f3db_mhz"):
+        figures("code = 12\n", ["code", "f3db_mhz"])
+
+
+def test_divider_runs(tmp_path):
+    assert figures(run(tmp_path / "divider", DIVIDER), ["middle_v"])["middle_v"] == pytest.approx(0.45)
+
+
+def test_deck_error_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        run(tmp_path / "broken", DIVIDER.replace("rlower middle 0 1k", "xlower middle 0 nokit_resistor"))
