@@ -6,7 +6,7 @@ VENV    := build/venv
 CONFIG  := signoff/maalowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main check test signoff plots clean
+.PHONY: all main check test signoff clean
 
 all: main
 
@@ -32,10 +32,6 @@ test: $(VENV)/bin/python
 signoff: $(VENV)/bin/python
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== pending"; cat signoff/pending
-
-# ------------------------------------------------------------------ datasheet plots
-plots: $(VENV)/bin/python
-	$(VENV)/bin/python doc/plots.py
 
 clean:
 	rm -rf build
