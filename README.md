@@ -85,7 +85,7 @@ The two commands below do all the set-up, including the Python packages, which i
 
 The project needs the sign-off command `signoff`, ngspice and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-A whole `signoff run` took 6.5 minutes on 8 cores (39 CPU minutes), so `make check` with its set-up takes about 8 minutes there, well inside the 30 minutes that CI aims at.
+In a clean clone with an empty home folder, `.ci/run` took 8.2 minutes on 8 cores (50 CPU minutes), of which `make check` took 489 s, well inside the 30 minutes that CI aims at.
 
 ## 6 Documents
 
