@@ -53,7 +53,7 @@ The table below gives the worst value over the three sign-off corners (tt, 27 C,
 | transconductor Gm.Rout (project row) | >= 150  | 51.529 | ff_hot | missed |
 | node common-mode error (project row) | >= -25 and <= 25 mV | 16.435 mV | ff_hot | met |
 
-Rows not met, and parts not built, stand in `signoff/pending`, which CI prints. A .noise run of the trimmed filter at tt shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
+Rows not met, and parts not built, stand in `signoff/pending`, which CI prints. A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
 
 ## 4 Cells and testbenches
 

@@ -4,4 +4,8 @@
 
 **Cause.** Nodes 2 and 3 carry fewer transconductors than node 1, so their parasitic capacitance is smaller and their share of fixed capacitance lower. The cutoff rises and the ratio of the array to the fixed capacitance grows.
 
-**Fix.** A plate of 22.6 um square and a unit of 4.29 um square. The filter now spans 65.1 to 37.1 MHz at tt with the largest step 2.40 %.
+**Fix.** A plate of 22.6 um square and a unit of 4.29 um square. The filter then spanned 65.1 to 37.1 MHz at tt with the largest step 2.40 %.
+
+**Seen next.** At ss_cold the step from code 0 to code 1 was 2.53 % (trimlaw testbench in a whole sign-off run, schematic), because the MIM edge term enlarges the small units more than the plate.
+
+**Fix.** A plate of 22.85 um square and a unit of 4.24 um square. The largest step is now 2.43 % at ss_cold and 2.31 % at tt, and the filter spans 64.1 to 37.1 MHz at tt.
