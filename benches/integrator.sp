@@ -31,7 +31,7 @@ rtrim2 trim2 vdd 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
-* node 1
+* node 1, its input cells at the ladder's lseg
 xnode1   n1n n1p n1p n1n cmc1 vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0  integrator
 xinput1  inp inn n1p n1n cmc1 vbn vbp vdd 0  transconductor lseg=2.0
 xinput2  inp inn n1p n1n cmc1 vbn vbp vdd 0  transconductor lseg=2.0

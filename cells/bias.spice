@@ -27,7 +27,7 @@ xn6  vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.1
 
 * ---------------------------------------------------------------- start-up
 * Two long pfets hold kick high until vbn turns on the sense device, which
-* leaves about 0.3 uA in the pull-up once the core runs. The kick device pulls
+* leaves an estimated 0.3 uA in the pull-up once the core runs. The kick device pulls
 * vbp hard towards vss, because the filter hangs tens of pF on vbp and vbn.
 xp7a kick  vss  pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp7b pull  vss  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

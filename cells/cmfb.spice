@@ -9,7 +9,7 @@
 * ========== sense pairs
 
 * Only the vcm devices feed the diode. A rise of the node common mode lowers the diode current and lifts cmc.
-* The degeneration is short so that the loop gain holds each node within 17 mV of vcm.
+* The degeneration is kept short for loop gain, which sets the static error of the node common mode.
 xsensep     vdd    outp   spo    vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
 xrefp       cmc    vcm    spr    vss  sky130_fd_pr__nfet_01v8      w=4     l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58   ps=8.58
 xdegp     spo    spr   vss sky130_fd_pr__res_high_po_0p35 l=8

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 
 * Junction rule: ad = as = 0.29*w, pd = ps = 2*(w + 0.29*nf), in um.
-* lseg sets the degeneration: 2.5 for the unit cell, 2.0 for the input cells (about 8 % more Gm).
+* lseg sets the degeneration: 2.5 for the unit cell, 2.0 for the input cells, whose extra Gm centres the passband gain.
 
 .subckt transconductor inp inn outp outn cmc vbn vbp vdd vss lseg=2.5
 

@@ -28,6 +28,12 @@ def test_missing_figure_fails():
         figures("code = 12\n", ["code", "f3db_mhz"])
 
 
+@pytest.mark.parametrize("line", ["f3db_mhz = nan", "f3db_mhz = inf", "f3db_mhz = 4.9e+01MHz"])
+def test_garbled_figure_fails(line):
+    with pytest.raises(SimulationError):
+        figures(f"code = 12\n{line}\n", ["code", "f3db_mhz"])
+
+
 def test_divider_runs(tmp_path):
     assert figures(run(tmp_path / "divider", DIVIDER), ["middle_v"])["middle_v"] == pytest.approx(0.45)
 

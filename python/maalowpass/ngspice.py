@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------ #
 # ngspice.py: batch runs of decks built by the command benches        #
 # ------------------------------------------------------------------ #
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -39,8 +40,16 @@ def run(folder, deck, timeout=900):
 
 
 def figures(output, names):
-    """Values printed as 'name = number'; each name must be present once at least."""
-    values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+    """Values printed as 'name = number'; each name must be present, and every value finite."""
+    values = {}
+    for name, text in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE):
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise SimulationError(f"{name} = {text} is not a number") from error
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} = {text} is not finite")
+        values[name] = value
     missing = [name for name in names if name not in values]
     if missing:
         raise SimulationError(f"no {', '.join(missing)} in the log")
