@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------ #
-# Makefile: maalowpass benches, tests and sign-off                    #
+# Makefile: maalowpass benches, tests, layout and sign-off           #
 # ------------------------------------------------------------------ #
 PYTHON  ?= /usr/bin/python3
 VENV    := build/venv
 CONFIG  := signoff/maalowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := build/layout/integrator.gds
 
-.PHONY: all main check test signoff clean
+.PHONY: all main check test layout signoff crossings ramps clean
 
 all: main
 
@@ -16,9 +18,18 @@ $(VENV)/bin/python: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# ------------------------------------------------------------------ layout
+# Magic runs in the build folder, so its own files stay out of the sources.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/integrator.tcl layout/transconductor.tcl layout/capacitor_bank.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integrator.tcl > magic.log 2>&1 < /dev/null
+	test -s $@
+
 # ------------------------------------------------------------------ main job
 # whole filter at the typical corner
-main: $(VENV)/bin/python
+main: $(VENV)/bin/python $(LAYOUT)
 	signoff sim $(CONFIG) function --corner tt
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) trim --corner tt
@@ -29,9 +40,17 @@ check: test signoff
 test: $(VENV)/bin/python
 	PYTHONPATH=python $(VENV)/bin/python -m pytest -q tests
 
-signoff: $(VENV)/bin/python
+signoff: $(VENV)/bin/python $(LAYOUT)
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== pending"; cat signoff/pending
+
+# ------------------------------------------------------------------ records
+# Outside CI. SCHEMATIC=1 simulates every block from its schematic.
+crossings: $(VENV)/bin/python $(if $(SCHEMATIC),,$(LAYOUT))
+	$(PYTHON) scripts/records.py crossings $(if $(SCHEMATIC),--schematic)
+
+ramps: $(VENV)/bin/python $(if $(SCHEMATIC),,$(LAYOUT))
+	$(PYTHON) scripts/records.py ramps $(if $(SCHEMATIC),--schematic)
 
 clean:
 	rm -rf build

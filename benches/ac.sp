@@ -3,6 +3,7 @@ maalowpass passband gain at 1 MHz
 * ac.sp: passband gain of the whole filter                           *
 * ------------------------------------------------------------------ *
 .include cells/maalowpass.spice
+.include cells/integrator.spice
 .include benches/fixture.spice
 
 .param code = 12

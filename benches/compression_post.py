@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------ #
-# compression_post.py: 1 dB point of a swept-drive run                #
+# compression_post.py: 1 dB point of a swept-drive run               #
 # ------------------------------------------------------------------ #
 import os
 import sys

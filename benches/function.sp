@@ -3,6 +3,7 @@ maalowpass power-up and two-tone selectivity
 * function.sp: whole filter from a supply ramp                       *
 * ------------------------------------------------------------------ *
 .include cells/maalowpass.spice
+.include cells/integrator.spice
 .include benches/fixture.spice
 
 .param code = 12

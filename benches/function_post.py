@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------ #
-# function_post.py: two-tone selectivity after power-up               #
+# function_post.py: two-tone selectivity after power-up              #
 # ------------------------------------------------------------------ #
 import os
 import sys

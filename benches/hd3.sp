@@ -3,6 +3,7 @@ maalowpass third harmonic at 5 MHz
 * hd3.sp: HD3 at 200 mV peak-to-peak differential                    *
 * ------------------------------------------------------------------ *
 .include cells/maalowpass.spice
+.include cells/integrator.spice
 .include benches/fixture.spice
 
 .param code = 12

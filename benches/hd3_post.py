@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------ #
-# hd3_post.py: third harmonic of the 5 MHz record                     #
+# hd3_post.py: third harmonic of the 5 MHz record                    #
 # ------------------------------------------------------------------ #
 import os
 import sys

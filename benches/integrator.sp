@@ -6,7 +6,9 @@ maalowpass node-1 integrator swept-drive compression
 * The -V2 cell reads the node itself, crossed, which stands in for V2 = V1
 * in the passband. The node-2 integrator reads the node as its load.
 .include cells/integrator.spice
+.include cells/bias.spice
 .include cells/wires/bias.spice
+.include cells/wires/transconductor.spice
 
 .param points = 11
 .param drive_step = 90m
@@ -32,7 +34,7 @@ rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
 * node 1, its input cells at the ladder's lseg
-xnode1   n1n n1p n1p n1n cmc1 vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0  integrator
+xnode1   n1n n1p n1p n1n cmc1 cmc1 vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0  integrator
 xinput1  inp inn n1p n1n cmc1 vbn vbp vdd 0  transconductor lseg=2.0
 xinput2  inp inn n1p n1n cmc1 vbn vbp vdd 0  transconductor lseg=2.0
 xfeed    n1n n1p n1p n1n cmc1 vbn vbp vdd 0  transconductor
@@ -41,11 +43,11 @@ xinput2_wires  inp inn n1p n1n cmc1 0  transconductor_wires
 xfeed_wires    n1n n1p n1p n1n cmc1 0  transconductor_wires
 
 * node-2 integrator as the load, terminated on itself
-xnode2   n1p n1n n2p n2n cmc2 vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0  integrator
+xnode2   n1p n1n n2p n2n cmc2 cmc2 vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0  integrator
 xclose   n2n n2p n2p n2n cmc2 vbn vbp vdd 0  transconductor
 
 * load of the buffer sinks on vbs
-xsink vbs_load vbs 0 0 sky130_fd_pr__nfet_01v8 w=480 l=2 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84
+xsink vbs_load vbs 0 0 sky130_fd_pr__nfet_01v8 w=480 l=2 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84 $ the 24 buffer sinks on vbs
 vsink vbs_load 0 0.5
 
 .control

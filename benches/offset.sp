@@ -3,6 +3,7 @@ maalowpass untrimmed output offset
 * offset.sp: differential output offset, inputs at common mode       *
 * ------------------------------------------------------------------ *
 .include cells/maalowpass.spice
+.include cells/integrator.spice
 .include benches/fixture.spice
 
 .param code = 12

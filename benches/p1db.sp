@@ -3,6 +3,7 @@ maalowpass input 1 dB compression at 10 MHz
 * p1db.sp: swept drive of the whole filter                           *
 * ------------------------------------------------------------------ *
 .include cells/maalowpass.spice
+.include cells/integrator.spice
 .include benches/fixture.spice
 
 .param code = 12

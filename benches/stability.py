@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------ #
-# stability.py: common-mode loop margin of each ladder node           #
+# stability.py: common-mode loop margin of each ladder node          #
 # ------------------------------------------------------------------ #
 """Phase margin of each node's CM loop in the whole filter, at codes 0 and 31.
 
-For node k, copies of the integrator, the ladder and the filter are made in
-the run folder, in which the cmfb output of node k reaches the load gates
-through a Tian probe. The product cell files are not touched.
+For node k, copies of the ladder and the filter are made in the run folder,
+in which the cmc_out port of node k's integrator reaches the node's cmc net
+through a Tian probe. The integrator itself comes from the sign-off netlist,
+so the loop is measured on the extracted layout once it is drawn.
 """
 
 import os
@@ -75,31 +76,28 @@ def retarget(text, instance, old, new):
 
 
 def probed_netlist(node):
-    integrator = strip_includes((ROOT / "cells/integrator.spice").read_text())
-    integrator = rename_subcircuit(integrator, "integrator", "integrator_probed")
-    integrator, count = re.subn(r"^(x\S+\s+\S+\s+\S+\s+\S+\s+)cmc(\s.*\scmfb\s*)$", r"\1cmc_drive\2",
-                                integrator, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError("cmfb instance on cmc not found exactly once in the integrator")
-    integrator = integrator.replace(
-        ".ends integrator_probed",
-        "vprobe cmc_drive cmc dc 0 ac {probe_v}\niprobe 0 cmc_drive dc 0 ac {probe_i}\n.ends integrator_probed")
-
+    """Copies of the ladder and the filter with node k's loop broken between cmc_out and cmc."""
     ladder = strip_includes((ROOT / "cells/ladder.spice").read_text())
     ladder = rename_subcircuit(ladder, "ladder", "ladder_probed")
-    ladder = retarget(ladder, f"xnode{node}", "integrator", "integrator_probed")
+    ladder, count = re.subn(rf"^(xnode{node}(?:\s+\S+){{4}}\s+)cmc{node}(\s+cmc{node}\s.*\sintegrator\s*)$",
+                            r"\1cmc_drive\2", ladder, flags=re.MULTILINE)
+    if count != 1:
+        raise BenchError(f"integrator xnode{node} with cmc_out on cmc{node} not found exactly once in the ladder")
+    ladder = ladder.replace(
+        ".ends ladder_probed",
+        f"vprobe cmc_drive cmc{node} dc 0 ac {{probe_v}}\niprobe 0 cmc_drive dc 0 ac {{probe_i}}\n.ends ladder_probed")
 
     top = strip_includes((ROOT / "cells/maalowpass.spice").read_text())
     top = rename_subcircuit(top, "maalowpass", "maalowpass_probed")
     top = retarget(top, "xladder", "ladder", "ladder_probed")
 
     fixture = retarget((ROOT / "benches/fixture.spice").read_text(), "xdut", "maalowpass", "maalowpass_probed")
-    return "\n".join([integrator, ladder, top, fixture])
+    return "\n".join([ladder, top, fixture])
 
 
 def run(node, header, netlist, folder):
-    drive = f"xdut.xladder.xnode{node}.cmc_drive"
-    source = f"v.xdut.xladder.xnode{node}.vprobe"
+    drive = "xdut.xladder.cmc_drive"
+    source = "v.xdut.xladder.vprobe"
     deck = f"""maalowpass common-mode loop of node {node}
 {header}
 .include {netlist}

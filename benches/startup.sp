@@ -6,6 +6,8 @@ bias start-up from a supply ramp
 
 .param tramp = 1n
 .param kick  = 20u
+.param ramp  = 1u
+.csparam ramp = {ramp}
 
 * ---------------------------------------------------------------- supply
 * Source resistance of pad, bond wire and supply grid
@@ -106,14 +108,22 @@ print itail_ua iload_ua isink_ua ibias_ua vcm_ratio
 set iforce_value = $&iforce
 
 * ---------------------------------------------------------------- supply ramp
-alterparam tramp = 1u
+* The run lasts the ramp plus 19 us, with 4000 output steps, so a 1 us ramp
+* keeps the sign-off row's 5 ns step and 20 us stop.
+let ramp_stop = ramp + 19e-6
+let ramp_step = ramp_stop/4000
+let ramp_tail = ramp_stop - 5e-6
+set ramp_stop = $&ramp_stop
+set ramp_step = $&ramp_step
+set ramp_tail = $&ramp_tail
+alterparam tramp = $&ramp
 alterparam kick  = 0
 reset
-tran 5n 20u uic
+tran $ramp_step $ramp_stop uic
 let itail  = -i(vprobe_tail)
 let target = 0.9*$iforce_value
 let tsettle = -1
-meas tran iramp_end avg itail from=15u to=20u
+meas tran iramp_end avg itail from=$ramp_tail to=$ramp_stop
 meas tran tsettle when itail=target rise=last
 
 * A failed measurement can leave a stale value, so settle_us is printed only

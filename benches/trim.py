@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------ #
-# trim.py: production trim, then cutoff, attenuation and noise        #
+# trim.py: production trim, then cutoff, attenuation and noise       #
 # ------------------------------------------------------------------ #
 """Trim the whole filter at 27 C and 1.8 V, then measure at the corner's point.
 

@@ -3,6 +3,7 @@ maalowpass cutoff at every trim code
 * trimlaw.sp: cutoff against trim code                               *
 * ------------------------------------------------------------------ *
 .include cells/maalowpass.spice
+.include cells/integrator.spice
 .include benches/fixture.spice
 
 .param code = 0
@@ -23,6 +24,14 @@ while index < 32
   let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
   let drop = gain - gain[0]
   meas ac f3db when drop=-3.0103 fall=1
+
+  * A missed crossing leaves f3db from the code before, so the sweep must
+  * itself reach -3 dB and the crossing must lie inside it.
+  let deepest = vecmin(drop)
+  if (deepest > -3.0103) | (f3db < 10e6) | (f3db > 150e6)
+    echo "trimlaw: no -3 dB crossing at code $&index"
+    quit 1
+  end
   let cutoff = f3db/1e6
   if index = 0
     echo "fc_code0_mhz = $&cutoff"

@@ -1,23 +1,19 @@
-* ----------------------------------------------------------------------
-* integrator.spice  transconductor, cmfb and trim bank on one node
-* ----------------------------------------------------------------------
+* ------------------------------------------------------------------ *
+* integrator.spice: drawn core: transconductor, cmfb and trim bank   *
+* ------------------------------------------------------------------ *
+* The cmfb output (cmc_out) and the load gates (cmc) are separate ports,
+* joined in the ladder, so the stability testbench can break the loop
+* outside the drawn cell. The layout's extraction carries the wiring, so
+* no wire loads are instantiated here.
 
-.include cells/wires/transconductor.spice
-.include cells/wires/cmfb.spice
-.include cells/wires/capacitor_bank.spice
+.include cells/transconductor.spice
+.include cells/cmfb.spice
+.include cells/capacitor_bank.spice
 
-.subckt integrator inp inn outp outn cmc vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt integrator inp inn outp outn cmc_out cmc vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd vss
 
-* transconductor
-xgm        inp  inn  outp outn cmc vbn vbp vdd vss  transconductor
-xgm_wires  inp  inn  outp outn cmc vss              transconductor_wires
-
-* common-mode feedback
-xcm        outp outn vcm  cmc  vbn vdd vss          cmfb
-xcm_wires  outp outn vcm  cmc  vss                  cmfb_wires
-
-* capacitors
-xbank        outp outn trim4 trim3 trim2 trim1 trim0 vss  capacitor_bank
-xbank_wires  outp outn vss                                capacitor_bank_wires
+xgm    inp  inn  outp outn cmc vbn vbp vdd vss                 transconductor
+xcm    outp outn vcm  cmc_out  vbn vdd vss                     cmfb
+xbank  outp outn trim4 trim3 trim2 trim1 trim0 vss             capacitor_bank
 
 .ends integrator

@@ -5,7 +5,7 @@ maalowpass design review of the plan
 1. Method
 =========
 
-The plan was checked against the requirements by reading and hand calculation, without simulation. Each finding gives a case that fails, its severity, the change made to the plan and the testbench or run that covers it. Findings 10 and 11 come from a second reading of the plan.
+The plan was checked against the requirements by reading and hand calculation, without simulation. Each finding gives a case that fails, its severity, the change made to the plan and the testbench or run that covers it. Findings 10 to 14 come from a review of the layout, model and fault plan, and findings 15 and 16 from a second reading of the plan.
 
 2. Findings
 ===========
@@ -67,11 +67,36 @@ The table below lists every finding that held for the plan.
      - None needed.
      - trim and trimlaw rows.
    * - 10
+     - The trim and stability testbenches included the integrator from its schematic file, and the stability testbench rebuilt it from that text, so five rows would have been judged on a schematic integrator about 51 fF a side lighter than the drawn one.
+     - A row passes while the circuit is wrong
+     - The command testbenches list the integrator among their cells and take it only from the sign-off netlist. The ladder no longer includes the integrator, and the common-mode loop is broken in a copy of the ladder between the integrator's cmc_out and cmc ports.
+     - trim and stability rows, whose runs name every schematic cell and leave out the integrator, which is simulated from its extraction.
+   * - 11
+     - A model node capacitance taken from a lone integrator reads about 6 % low and one taken from node 1 in the filter about 15 % high, against 3 % allowed.
+     - Blocks a row
+     - The model's transconductor carries its own input and output capacitance, added on every node it drives or reads.
+     - model_agreement row at codes 0, 12 and 31. The model is not built yet and stands in the pending list.
+   * - 12
+     - A slip in the input cells' degeneration moves the passband gain but hardly the cutoff referred to it, so the planted model fault would not be caught.
+     - Blocks the faults check
+     - The model fault slips the unit transconductor's degeneration, and the model bench prints its cutoff at codes 0 and 31 as rows.
+     - The model fault's entry. It is not built yet and stands in the pending list.
+   * - 13
+     - Bottom-plate wiring cuts each unit's step by about 2.3 % a femtofarad, so 2.6 fF more than the estimate closes the trim window, and heavier wiring on the small bits widens the 15 to 16 step at ss_cold.
+     - Loses margin, can block the range and step rows
+     - Every unit is one identical tile with its own switch and bottom net, placed in a common-centroid matrix, and the window is re-centred on the extracted filter with the unit and the plate together.
+     - trim_step, trim_range_high and trim_range_low rows on the extracted filter, and the extracted bottom-plate load of every unit (section 4).
+   * - 14
+     - The integrator testbench reached the bias and the wire subcircuits only through files that the drawn integrator no longer includes, so its row could not run.
+     - Blocks a row
+     - The integrator testbench includes the bias and the wire files it uses, and the ladder includes its own wire files.
+     - integrator_p1db row of the integrator's own sign-off configuration, on the extracted layout.
+   * - 15
      - Slow transistors with low res_high_po at 85 C and 1.7 V raise saturation voltages to about 1.53 times typical while thresholds rise, so the PMOS loads and the input tails can leave saturation. The locked corners never pair slow devices with low passives.
      - Loses margin
      - Crossing runs of slow devices with low passives (85 C, 1.7 V) and fast devices with high passives (0 C), with the headroom of section 5 of the plan worked for the first.
-     - Crossing runs (section 3).
-   * - 11
+     - Crossing runs (section 3), recorded by ``make crossings``.
+   * - 16
      - A tester reading with an open 50 MHz path is 40 dB low at every code, so nothing crosses and code 0 is written with the cutoff 30 % high. Both readings stuck equal write code 31. A part still at 55 MHz at code 31 is written too.
      - A part passes while it is wrong
      - An end code is accepted only where its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and no code is written. Readings that do not fall with code are rejected.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------ #
-# test_compression.py: swept-drive 1 dB compression                   #
+# test_compression.py: swept-drive 1 dB compression                  #
 # ------------------------------------------------------------------ #
 import math
 from pathlib import Path

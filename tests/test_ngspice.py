@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------ #
-# test_ngspice.py: batch runs and figure lines                        #
+# test_ngspice.py: batch runs and figure lines                       #
 # ------------------------------------------------------------------ #
 import pytest
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------ #
-# test_trim.py: production trim procedure                             #
+# test_trim.py: production trim procedure                            #
 # ------------------------------------------------------------------ #
 import math
 

@@ -1,6 +1,6 @@
-* ============================================================================
-* bias.spice  estimated wire loads of the bias outputs
-* ============================================================================
+* ------------------------------------------------------------------ *
+* wires/bias.spice: estimated wire loads of the bias outputs         *
+* ------------------------------------------------------------------ *
 
 .subckt bias_wires vbn vbp vbs vcm vss
 * bias lines run the length of the ladder

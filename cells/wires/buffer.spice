@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------
-* buffer.spice  estimated wire loads of the buffer
-* ----------------------------------------------------------------------
+* ------------------------------------------------------------------ *
+* wires/buffer.spice: estimated wire loads of the buffer             *
+* ------------------------------------------------------------------ *
 
 .subckt buffer_wires inp inn outp outn vbs vdd vss
 

@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------
-* wires/capacitor_bank.spice  estimated top-plate routes of the MIM matrix
-* ----------------------------------------------------------------------
+* ------------------------------------------------------------------ *
+* wires/capacitor_bank.spice: top-plate routes of the MIM matrix     *
+* ------------------------------------------------------------------ *
 
 .subckt capacitor_bank_wires outp outn vss
 coutp  outp  vss  30f

@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------
-* wires/cmfb.spice  estimated route capacitance of the cmfb
-* ----------------------------------------------------------------------
+* ------------------------------------------------------------------ *
+* wires/cmfb.spice: estimated route capacitance of the cmfb          *
+* ------------------------------------------------------------------ *
 
 .subckt cmfb_wires outp outn vcm cmc vss
 coutp  outp  vss  6f

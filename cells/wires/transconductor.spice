@@ -1,6 +1,6 @@
-* ----------------------------------------------------------------------
-* wires/transconductor.spice  estimated route capacitance of a transconductor
-* ----------------------------------------------------------------------
+* ------------------------------------------------------------------ *
+* wires/transconductor.spice: route loads of a transconductor        *
+* ------------------------------------------------------------------ *
 
 .subckt transconductor_wires inp inn outp outn cmc vss
 cinp   inp   vss  8f

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------ #
-# compression.py: swept-drive 1 dB compression                        #
+# compression.py: swept-drive 1 dB compression                       #
 # ------------------------------------------------------------------ #
 """Input 1 dB compression from a linear sweep of drive amplitude.
 

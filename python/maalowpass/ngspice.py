@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------ #
-# ngspice.py: batch runs of decks built by the command benches        #
+# ngspice.py: batch runs of decks built by the command benches       #
 # ------------------------------------------------------------------ #
 import math
 import re

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------ #
-# spectrum.py: waveform files and tone amplitudes                     #
+# spectrum.py: waveform files and tone amplitudes                    #
 # ------------------------------------------------------------------ #
 """Reading ngspice wrdata files and taking tone amplitudes by FFT."""
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------ #
-# trim.py: production cutoff trim                                     #
+# trim.py: production cutoff trim                                    #
 # ------------------------------------------------------------------ #
 """Production trim of the 50 MHz cutoff.
 

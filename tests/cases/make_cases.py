@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------ #
-# make_cases.py: writes the malformed waveform cases                  #
+# make_cases.py: writes the malformed waveform cases                 #
 # ------------------------------------------------------------------ #
 from pathlib import Path
 
