@@ -1,8 +1,11 @@
 * ------------------------------------------------------------------ *
 * wires/capacitor_bank.spice: top-plate routes of the MIM matrix     *
 * ------------------------------------------------------------------ *
+* Taken from the extraction of the drawn integrator, less its
+* transconductor. The p and n straps run side by side over the matrix.
 
 .subckt capacitor_bank_wires outp outn vss
-coutp  outp  vss  30f
-coutn  outn  vss  30f
+coutp   outp  vss   80f
+coutn   outn  vss   80f
+coutpn  outp  outn  57f
 .ends capacitor_bank_wires

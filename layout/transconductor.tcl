@@ -1,0 +1,466 @@
+# ------------------------------------------------------------------ #
+# transconductor.tcl: transconductor and cmfb of the integrator      #
+# ------------------------------------------------------------------ #
+
+namespace eval transconductor {}
+
+# ------------------------------------------------------------------ paint helpers
+
+proc transconductor::rect {layer x1 y1 x2 y2} {
+    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc transconductor::square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via from metal level lower to lower + 1, with pads for the enclosure rules
+proc transconductor::via {x y lower} {
+    if {$lower == 1} {
+        square m1   $x $y 0.16
+        square m2   $x $y 0.16
+        square via1 $x $y 0.13
+    } else {
+        square m2   $x $y 0.19
+        square m3   $x $y 0.19
+        square via2 $x $y 0.14
+    }
+}
+
+proc transconductor::stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $x $y $level
+    }
+}
+
+proc transconductor::hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc transconductor::vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# substrate or well tap contacted up to metal1
+proc transconductor::tap {type x1 y1 x2 y2} {
+    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
+    rect $type $x1 $y1 $x2 $y2
+    set xm [expr {($x1 + $x2) / 2.0}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    if {$x2 - $x1 >= $y2 - $y1} {
+        lassign [list [expr {$x1 + 0.15}] [expr {$ym - 0.085}] [expr {$x2 - 0.15}] [expr {$ym + 0.085}] 0.08 0] \
+            cx1 cy1 cx2 cy2 gx gy
+    } else {
+        lassign [list [expr {$xm - 0.085}] [expr {$y1 + 0.15}] [expr {$xm + 0.085}] [expr {$y2 - 0.15}] 0 0.08] \
+            cx1 cy1 cx2 cy2 gx gy
+    }
+    rect [dict get {psd psc nsd nsc} $type] $cx1 $cy1 $cx2 $cy2
+    rect li   [expr {$cx1 - 0.08}] [expr {$cy1 - 0.08}] [expr {$cx2 + 0.08}] [expr {$cy2 + 0.08}]
+    rect mcon [expr {$cx1 + $gx}] [expr {$cy1 + $gy}] [expr {$cx2 - $gx}] [expr {$cy2 - $gy}]
+    rect m1   [expr {$cx1 + $gx - 0.06}] [expr {$cy1 + $gy - 0.06}] [expr {$cx2 - $gx + 0.06}] [expr {$cy2 - $gy + 0.06}]
+}
+
+# ------------------------------------------------------------------ devices
+
+# The kit generators always draw about the origin of the edit cell, so each
+# device is drawn in a scratch cell and flattened into place.
+proc transconductor::place {device parameters x y} {
+    set parent [cellname list self]
+    if {[lsearch [cellname list allcells] transconductor_device] >= 0} {
+        cellname delete transconductor_device
+    }
+    load transconductor_device -silent
+    box values 0 0 0 0
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+    load $parent -silent
+    box values 0 0 0 0
+    flatten -doinplace [getcell transconductor_device child 0 0 parent [format %.3fum $x] [format %.3fum $y]]
+    cellname delete transconductor_device
+}
+
+# MOS array with its diffusion centred on (x, y).  A gate contact on one side
+# only moves the generator's bounding box off the diffusion centre.
+proc transconductor::mos {device parameters x y} {
+    set polycont [expr {[string match *pfet* $device] ? 0.32 : 0.275}]
+    set top    [expr {[dict get $parameters topc] ? $polycont + 0.165 : 0.13}]
+    set bottom [expr {[dict get $parameters botc] ? $polycont + 0.165 : 0.13}]
+    set shift  [expr {round(($bottom - $top) / 0.01) * 0.005}]
+    place $device [dict merge {guard 0} $parameters] $x [expr {$y - $shift}]
+}
+
+# source/drain strip centres (nf + 1) and gate centres (nf) of an array
+proc transconductor::strips {x nf pitch} {
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend result [expr {$x + ($j - $nf / 2.0) * $pitch}]
+    }
+    return $result
+}
+
+proc transconductor::gates {x nf pitch} {
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend result [expr {$x + ($i - ($nf - 1) / 2.0) * $pitch}]
+    }
+    return $result
+}
+
+# Tie a gate contact to the strip on one side of it (sign -1 left, +1 right).
+# The metal keeps 0.145 um from the strip on the other side, whose end sits
+# level with the contact.
+proc transconductor::tie {gate pitch y side sign polycont} {
+    set xa [expr {$gate + $sign * ($pitch / 2.0 + 0.115)}]
+    set xb [expr {$gate - $sign * ($pitch / 2.0 - 0.26)}]
+    if {$side eq "n"} {
+        rect m1 $xa [expr {$y - 0.1}] $xb [expr {$y + $polycont + 0.115}]
+    } else {
+        rect m1 $xa [expr {$y - $polycont - 0.115}] $xb [expr {$y + 0.1}]
+    }
+}
+
+# ------------------------------------------------------------------ cmfb half
+
+# One sense half in a frame u measured inwards from the region edge xe.
+# sign -1 draws the left half (outp), +1 the mirrored right half (outn).
+proc transconductor::cmfb_half {xe sign ystrap yrail} {
+    set nfet sky130_fd_pr__nfet_01v8
+    set in   [expr {-$sign}]
+    foreach {name u} {
+        edge       0.85
+        vddline    3.1
+        sense      4.7
+        tails      6.015
+        reference  6.9
+        resistor   9.5
+    } {
+        set x($name) [expr {$xe + $in * $u}]
+    }
+    set drain1  [expr {$x(sense)     - $in * 0.395}]
+    set source1 [expr {$x(sense)     + $in * 0.395}]
+    set source2 [expr {$x(reference) - $in * 0.395}]
+    set drain2  [expr {$x(reference) + $in * 0.395}]
+
+    # vss taps
+    tap  psd [expr {$x(edge) - 0.25}] 8.7 [expr {$x(edge) + 0.25}] 27.6
+    rect psd [expr {$x(edge) - 0.25}] 8.15 [expr {$x(edge) + 0.25}] 8.7
+    vwire m1 $x(edge) $yrail 8.6 0.5
+    set xfar [expr {$x(tails) + $in * 4.0}]
+    tap  psd [expr {$x(edge) - $in * 0.25}] 8.15 $xfar 8.55
+    rect m1 $x(edge) 8.1 $xfar 8.6
+
+    # tails, strips D S D S D S D from the edge, drains spo spr spo spr
+    mos $nfet {w 5 l 1 nf 6 topc 1 botc 0} $x(tails) 11.5
+    for {set j 0} {$j <= 6} {incr j} {
+        set xs [expr {$x(tails) + $in * ($j - 3) * 1.29}]
+        switch [expr {$j % 4}] {
+            0       { via $xs 12.6 1 }
+            2       { via $xs 10.6 1 }
+            default { vwire m1 $xs 8.4 9.2 0.23 }
+        }
+    }
+    hwire m2 [expr {$x(tails) - 3.87}] [expr {$x(tails) + 3.87}] 12.6 0.4
+    hwire m2 [expr {$x(tails) - 3.87}] [expr {$x(tails) + 3.87}] 10.6 0.4
+    hwire m1 [expr {$x(tails) - 3.705}] [expr {$x(tails) + 3.705}] 14.275 0.23
+    set xv [expr {$x(tails) - $in * 3.225}]
+    stack $xv 14.275 1 3
+    vwire m3 $xv 6.675 14.275 0.4
+    via $xv 6.675 2
+
+    # sense and reference devices
+    mos $nfet {w 4 l 0.5 nf 1 topc 1 botc 0} $x(sense) 25.4
+    mos $nfet {w 4 l 0.5 nf 1 topc 1 botc 0} $x(reference) 25.4
+
+    # output from the load strap to the sense gate
+    vwire m1 $x(sense) 27.6 28.4 0.3
+    stack $x(sense) 28.3 1 3
+    vwire m3 $x(sense) 28.3 41.2 0.4
+    via $x(sense) $ystrap 2
+
+    # sense drain to the vdd rail
+    via $drain1 24.0 1
+    hwire m2 $drain1 $x(vddline) 24.0 0.32
+    via $x(vddline) 24.0 2
+    vwire m3 $x(vddline) 24.0 43.9 0.4
+    stack $x(vddline) 43.9 1 3
+
+    # degeneration and source nodes
+    place sky130_fd_pr__res_high_po_0p35 {l 8 guard 0} $x(resistor) 21.2
+    stack $source1 25.0 1 3
+    vwire m3 $source1 12.6 25.0 0.4
+    via $source1 12.6 2
+    via $source1 25.9 1
+    via $x(resistor) 25.9 1
+    hwire m2 $source1 $x(resistor) 25.9 0.32
+    stack $source2 25.0 1 3
+    vwire m3 $source2 10.6 25.0 0.4
+    via $source2 10.6 2
+    stack $x(resistor) 16.2 1 3
+    vwire m3 $x(resistor) 10.6 16.2 0.4
+    via $x(resistor) 10.6 2
+
+    # reference gate to vcm, reference drain to cmc_out
+    vwire m1 $x(reference) 27.6 29.9 0.3
+    via $x(reference) 29.75 1
+    via $drain2 26.6 1
+    vwire m2 $drain2 26.6 29.3 0.3
+}
+
+# ------------------------------------------------------------------ transconductor
+
+proc transconductor_draw {x0 y0} {
+    return [transconductor::draw $x0 $y0]
+}
+
+proc transconductor::draw {x0 y0} {
+    set width   82.0
+    set height  49.6
+    set bottom  -5.0
+    set top     [expr {$bottom + $height}]
+    set xc      [expr {$width / 2.0}]
+    set nfet    sky130_fd_pr__nfet_01v8
+    set nlvt    sky130_fd_pr__nfet_01v8_lvt
+    set pfet    sky130_fd_pr__pfet_01v8
+
+    # vertical lines, offset from the centre line (p side left, n side right)
+    set output  2.38
+    set source  3.67
+    set input   4.96
+    set spine   8.65
+
+    # horizontal metal2 tracks
+    set track(vbn)      6.675
+    set track(cmc_out)  29.15
+    set track(vcm)      29.75
+    set track(cmc)      30.35
+    set track(vbp)      30.95
+
+    # The region is drawn in a scratch cell with its corner at (0, bottom),
+    # because the tails grow below the origin of the rest of the drawing.  The
+    # cell is flattened into the edit cell with that corner at (x0, y0).
+    set parent [cellname list self]
+    if {[lsearch [cellname list allcells] transconductor_region] >= 0} {
+        cellname delete transconductor_region
+    }
+    load transconductor_region -silent
+
+    # ------------------------------------------------------------ rails
+    rect m1 0 $bottom $width [expr {$bottom + 1.0}]
+    tap psd 0.3 [expr {$bottom + 0.25}] [expr {$width - 0.3}] [expr {$bottom + 0.75}]
+    rect nwell 1.4 31.3 [expr {$width - 1.4}] 44.5
+    rect m1 0 43.4 $width 44.4
+    tap nsd 1.8 43.65 [expr {$width - 1.8}] 44.15
+
+    # ------------------------------------------------------------ tails
+    # 14 units of two 10 um fingers sharing a drain, sp sn sp sn ...
+    mos $nfet {w 10 l 1 nf 30 topc 1 botc 0} $xc 1.4
+    set strip [strips $xc 30 1.29]
+    set gate  [gates  $xc 30 1.29]
+    for {set j 0} {$j <= 30} {incr j} {
+        if {$j % 2 || $j == 0 || $j == 30} {
+            vwire m1 [lindex $strip $j] [expr {$bottom + 0.5}] -3.4 0.23
+        } else {
+            via [lindex $strip $j] [expr {$j % 4 ? 4.6 : 3.0}] 1
+        }
+    }
+    hwire m2 [lindex $strip 0] [lindex $strip 30] 4.6 0.4
+    hwire m2 [lindex $strip 0] [lindex $strip 30] 3.0 0.4
+    tie [lindex $gate 0]  1.29 6.4 n -1 0.275
+    tie [lindex $gate 29] 1.29 6.4 n  1 0.275
+    hwire m1 [expr {[lindex $gate 1] - 0.48}] [expr {[lindex $gate 28] + 0.48}] $track(vbn) 0.23
+    hwire m2 0 $width $track(vbn) 0.35
+    foreach i {1 7 14 15 22 28} {
+        via [lindex $gate $i] $track(vbn) 1
+    }
+
+    # ------------------------------------------------------------ degeneration
+    # dummy, p n p n p n p n, dummy; each p n pair is one string sp-mid-sn
+    place sky130_fd_pr__res_high_po_0p35 {l 2.5 nx 10 guard 0} $xc 10.93
+    set segment [gates $xc 10 0.83]
+    hwire m2 [expr {$xc - 3.87}] [lindex $segment 7] 13.65 0.4
+    hwire m2 [lindex $segment 2] [expr {$xc + 3.87}] 12.75 0.4
+    for {set k 1} {$k <= 8} {incr k} {
+        via [lindex $segment $k] [expr {$k % 2 ? 13.65 : 12.75}] 1
+    }
+    for {set k 1} {$k <= 8} {incr k 2} {
+        hwire m1 [expr {[lindex $segment $k] - 0.125}] [expr {[lindex $segment [expr {$k + 1}]] + 0.125}] 8.4 0.4
+    }
+    foreach k {0 9} side {-1 1} {
+        set xs [lindex $segment $k]
+        set xv [expr {$xc + $side * $spine}]
+        vwire m1 $xs 7.7 14.2 0.25
+        via $xs 8.4 1
+        hwire m2 $xs $xv 8.4 0.32
+        via $xv 8.4 2
+    }
+
+    # ------------------------------------------------------------ input pair
+    # cross-quad: upper row A B, lower row B A (A on inp), dummy at each end
+    foreach yd {24.9 17.9} {
+        foreach side {-1 1} {
+            set xdummy [expr {$xc + $side * 7.14}]
+            mos $nlvt {w 5 l 1 nf 4 topc 1 botc 0} [expr {$xc + $side * 3.025}] $yd
+            mos $nlvt {w 5 l 1 nf 1 topc 1 botc 0} $xdummy $yd
+            tie $xdummy 1.29 [expr {$yd + 2.5}] n $side 0.275
+            rect m1 [expr {$xdummy - $side * 0.76}] [expr {$yd - 2.8}] [expr {$xc + $side * 8.9}] [expr {$yd - 2.3}]
+        }
+    }
+
+    # vss taps beside and above the pair, spines down to the rail
+    foreach side {-1 1} {
+        set xv [expr {$xc + $side * $spine}]
+        tap psd [expr {$xv - 0.25}] 15.1 [expr {$xv + 0.25}] 28.65
+        vwire m3 $xv [expr {$bottom + 0.5}] 28.45 0.4
+        foreach y [list [expr {$bottom + 0.5}] 16.0 22.0 28.45] {
+            stack $xv $y 1 3
+        }
+    }
+    tap psd [expr {$xc - 8.9}] 28.25 [expr {$xc + 8.9}] 28.65
+
+    # drain and source straps, sources on the even strips
+    set left  [strips [expr {$xc - 3.025}] 4 1.29]
+    set right [strips [expr {$xc + 3.025}] 4 1.29]
+    foreach j {0 1 2 3 4} {
+        set even [expr {$j % 2 == 0}]
+        via [lindex $left $j]  [expr {$even ? 23.6 : 24.9}] 1
+        via [lindex $right $j] [expr {$even ? 23.6 : 26.2}] 1
+        via [lindex $left $j]  [expr {$even ? 16.6 : 19.2}] 1
+        via [lindex $right $j] [expr {$even ? 17.9 : 19.2}] 1
+    }
+    hwire m2 [expr {$xc - 2.63}]  [expr {$xc + 4.515}] 26.2 0.4
+    hwire m2 [expr {$xc - 4.515}] [expr {$xc + 2.63}]  24.9 0.4
+    hwire m2 [expr {$xc - 5.8}]   [expr {$xc - 0.25}]  23.6 0.4
+    hwire m2 [expr {$xc + 0.25}]  [expr {$xc + 5.8}]   23.6 0.4
+    hwire m2 [expr {$xc - 4.515}] [expr {$xc - 1.535}] 19.2 0.4
+    hwire m2 [expr {$xc + 1.535}] [expr {$xc + 4.515}] 19.2 0.4
+    hwire m2 [expr {$xc - 3.87}]  [expr {$xc + 5.8}]   17.9 0.4
+    hwire m2 [expr {$xc - 5.8}]   [expr {$xc + 3.87}]  16.6 0.4
+
+    # gate bars; the lower row's bars cross over on metal2 between the rows
+    foreach y {27.675 20.675} {
+        hwire m1 [expr {$xc - 5.44}] [expr {$xc - 0.61}] $y 0.23
+        hwire m1 [expr {$xc + 0.61}] [expr {$xc + 5.44}] $y 0.23
+    }
+    foreach side {-1 1} ycross {21.25 21.85} {
+        set xi [expr {$xc + $side * $input}]
+        set xbar [expr {$xc - $side * 1.09}]
+        vwire m1 $xbar 20.6 [expr {$ycross + 0.15}] 0.3
+        via $xbar $ycross 1
+        hwire m2 $xbar $xi $ycross 0.35
+        via $xi $ycross 2
+        vwire m3 $xi $ycross $top 0.4
+        stack $xi 27.675 1 3
+        via $xi 44.3 2
+        rect m2 [expr {$xi - 0.25}] 43.9 [expr {$xi + 0.25}] $top
+    }
+
+    # source lines down through the degeneration to the tails
+    foreach side {-1 1} ylower {17.9 16.6} yres {13.65 12.75} ytail {4.6 3.0} {
+        set xs [expr {$xc + $side * $source}]
+        vwire m3 $xs $ytail 23.6 0.4
+        foreach y [list 23.6 $ylower $yres $ytail] {
+            via $xs $y 2
+        }
+    }
+
+    # ------------------------------------------------------------ loads
+    # each side of the centre: dummy, six units p n p n p n, dummy
+    foreach side {-1 1} {
+        set xb [expr {$xc + $side * 20.79}]
+        mos $pfet {w 11 l 2 nf 14 topc 0 botc 1} $xb 37.6
+        set strip [strips $xb 14 2.29]
+        set gate  [gates  $xb 14 2.29]
+        for {set j 0} {$j <= 14} {incr j} {
+            if {$j % 2 || $j == 0 || $j == 14} {
+                vwire m1 [lindex $strip $j] 42.9 43.8 0.23
+            } else {
+                via [lindex $strip $j] [expr {$j % 4 ? 41.0 : 39.8}] 1
+            }
+        }
+        tie [lindex $gate 0]  2.29 32.1 s -1 0.32
+        tie [lindex $gate 13] 2.29 32.1 s  1 0.32
+        hwire m1 [expr {[lindex $gate 1] - 0.98}] [expr {[lindex $gate 12] + 0.98}] 31.78 0.23
+        set xv [lindex $gate [expr {$side < 0 ? 3 : 10}]]
+        vwire m1 $xv $track(vbp) 31.8 0.3
+        via $xv $track(vbp) 1
+    }
+
+    # cmc loads: dummy, p p, n n, dummy
+    mos $pfet {w 6.25 l 1 nf 6 topc 0 botc 1} $xc 39.975
+    set strip [strips $xc 6 1.29]
+    set gate  [gates  $xc 6 1.29]
+    foreach j {0 1 3 5 6} {
+        vwire m1 [lindex $strip $j] 42.9 43.8 0.23
+    }
+    via [lindex $strip 2] 41.0 1
+    via [lindex $strip 4] 39.8 1
+    tie [lindex $gate 0] 1.29 36.85 s -1 0.32
+    tie [lindex $gate 5] 1.29 36.85 s  1 0.32
+    hwire m1 [expr {[lindex $gate 1] - 0.48}] [expr {[lindex $gate 4] + 0.48}] 36.53 0.23
+    vwire m1 $xc $track(cmc) 36.6 0.3
+    via $xc $track(cmc) 1
+
+    # cmfb diode split into one finger at each end of the row
+    foreach side {-1 1} {
+        set xd [expr {$xc + $side * 38.355}]
+        mos $pfet {w 6 l 1 nf 1 topc 0 botc 1} $xd 40.1
+        vwire m1 [expr {$xd + $side * 0.645}] 42.9 43.8 0.23
+        tie $xd 1.29 37.1 s [expr {-$side}] 0.32
+        vwire m1 $xd $track(cmc_out) 36.9 0.3
+        via $xd $track(cmc_out) 1
+    }
+
+    # output straps, output lines down to the bottom edge
+    hwire m2 4.2 [expr {$width - 4.2}] 41.0 0.4
+    hwire m2 4.2 [expr {$width - 4.2}] 39.8 0.4
+    foreach side {-1 1} ystrap {41.0 39.8} yupper {26.2 24.9} {
+        set xo [expr {$xc + $side * $output}]
+        vwire m3 $xo [expr {$bottom + 0.45}] 41.2 0.4
+        foreach y [list $ystrap $yupper 19.2 [expr {$bottom + 0.45}]] {
+            via $xo $y 2
+        }
+        rect m2 [expr {$xo - 0.3}] $bottom [expr {$xo + 0.3}] [expr {$bottom + 0.9}]
+    }
+
+    # ------------------------------------------------------------ cmfb
+    foreach net {cmc_out vcm cmc vbp} {
+        hwire m2 0 $width $track($net) 0.3
+    }
+    cmfb_half 0      -1 41.0 [expr {$bottom + 0.5}]
+    cmfb_half $width  1 39.8 [expr {$bottom + 0.5}]
+
+    # ------------------------------------------------------------ placement
+    load $parent -silent
+    box values 0 0 0 0
+    flatten -doinplace [getcell transconductor_region child 0 0 parent [format %.3fum $x0] [format %.3fum [expr {$y0 - $bottom}]]]
+    cellname delete transconductor_region
+
+    # ------------------------------------------------------------ pins
+    foreach side {-1 1} net {outp outn} {
+        set xo [expr {$xc + $side * $output}]
+        dict set pins $net [list [list m2 [expr {$xo - 0.3}] $bottom [expr {$xo + 0.3}] [expr {$bottom + 0.9}]]]
+    }
+    foreach side {-1 1} net {inp inn} {
+        set xi [expr {$xc + $side * $input}]
+        dict set pins $net [list [list m2 [expr {$xi - 0.25}] 43.9 [expr {$xi + 0.25}] $top]]
+    }
+    foreach net {cmc_out vcm cmc vbp vbn} {
+        set half [expr {$net eq "vbn" ? 0.175 : 0.15}]
+        set ya [expr {$track($net) - $half}]
+        set yb [expr {$track($net) + $half}]
+        dict set pins $net [list [list m2 0 $ya 1.0 $yb] [list m2 [expr {$width - 1.0}] $ya $width $yb]]
+    }
+    dict set pins vdd [list [list m1 0 43.4 $width 44.4]]
+    dict set pins vss [list [list m1 0 $bottom $width [expr {$bottom + 1.0}]]]
+
+    set result {}
+    dict for {net rectangles} $pins {
+        set moved {}
+        foreach r $rectangles {
+            lassign $r layer llx lly urx ury
+            lappend moved [list $layer {*}[lmap v [list [expr {$llx + $x0}] [expr {$lly + $y0 - $bottom}] \
+                [expr {$urx + $x0}] [expr {$ury + $y0 - $bottom}]] {format %.3f $v}]]
+        }
+        dict set result $net $moved
+    }
+    return $result
+}

@@ -28,65 +28,88 @@ The pins of the top cell `maalowpass` are listed below.
 
 ## 3 Results
 
-The table below gives the worst value over the three sign-off corners (tt, 27 C, 1.8 V; ss_cold, ss with high passives, 0 C, 1.7 V; ff_hot, ff with low passives, 85 C, 1.9 V), from `signoff run signoff/maalowpass.toml` on the schematic with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted netlist, and the Verilog-A model is not built.
+The table below gives the worst value over the three sign-off corners (tt, 27 C, 1.8 V; ss_cold, ss with high passives, 0 C, 1.7 V; ff_hot, ff with low passives, 85 C, 1.9 V), from one `signoff run signoff/maalowpass.toml` of the committed design. In every row the three integrators are the extracted layout, and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The Verilog-A model is not built yet.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| -3 dB frequency, trimmed, 1.7 to 1.9 V | >= 48 and <= 52 MHz | 51.01 MHz | ss_cold temp=27 vdd=1.9 | met |
-| -3 dB frequency, 0 to 85 C, 27 C code | >= 45 and <= 55 MHz | 48.12 MHz | tt temp=85 | met |
-| attenuation at 200 MHz | >= 30 dB | 36.93 dB | ss_cold | met |
-| output noise, 100 kHz to 100 MHz | <= 450 uV | 238.1 uV | ff_hot | met |
-| cutoff step between codes | >= 0 and <= 2.5 % | 2.4321 % | ss_cold | met |
-| cutoff at code 0 | >= 62.5 MHz | 64.136 MHz | tt | met |
-| cutoff at code 31 | <= 37.5 MHz | 37.147 MHz | tt | met |
-| passband gain at 1 MHz, 5 and 10 kohm | >= -1 and <= 1 dB | -0.36158 dB | ff_hot rload=5k | met |
-| input P1dB at 10 MHz, peak differential | >= 250 mV | 507.7 mV | ss_cold rload=5k | met |
-| HD3 at 200 mVppd, 5 MHz (stretch) | <= -45 dBc | -59.14 dBc | ss_cold rload=5k | met |
-| output offset, 3 sigma of 30 samples (stretch) | >= -15 and <= 15 mV | -8.7791 mV | tt, 3sigma of 30 samples | met |
-| supply current | <= 5 mA | 3.7955 mA | tt | met |
-| selectivity after power-up, 10 over 200 MHz | >= 30 dB | 36.97 dB | tt | met |
-| selectivity after power-up, untrimmed | >= 20 dB | 31.84 dB | ff_hot | met |
-| CM loop phase margin, codes 0 and 31 | >= 45 deg | 79.14 deg | ff_hot | met |
-| bias start-up from a 1 us ramp | <= 5 us | 1.2268 us | ss_cold | met |
+| -3 dB frequency, trimmed, 1.7 to 1.9 V | >= 48 and <= 52 MHz | 49.15 MHz | ss_cold temp=27 vdd=1.7 | met |
+| -3 dB frequency, 0 to 85 C, 27 C code | >= 45 and <= 55 MHz | 47.5 MHz | ss_cold temp=85 | met |
+| attenuation at 200 MHz | >= 30 dB | 37.48 dB | tt | met |
+| output noise, 100 kHz to 100 MHz | <= 450 uV | 238.2 uV | ff_hot | met |
+| cutoff step between codes | >= 0 and <= 2.5 % | 2.3755 % | ss_cold | met |
+| cutoff at code 0 | >= 62.5 MHz | 63.053 MHz | tt | met |
+| cutoff at code 31 | <= 37.5 MHz | 37.195 MHz | tt | met |
+| passband gain at 1 MHz, 5 and 10 kohm | >= -1 and <= 1 dB | -0.3646 dB | ff_hot rload=5k | met |
+| input P1dB at 10 MHz, peak differential | >= 250 mV | 508.1 mV | ss_cold rload=5k | met |
+| HD3 at 200 mVppd, 5 MHz (stretch) | <= -45 dBc | -59.19 dBc | ss_cold rload=5k | met |
+| output offset, 3 sigma of 30 samples (stretch) | >= -15 and <= 15 mV | -9.773 mV | tt, 3sigma of 30 samples | met |
+| supply current | <= 5 mA | 3.900 mA | tt | met |
+| selectivity after power-up, 10 over 200 MHz | >= 30 dB | 37.4 dB | tt | met |
+| selectivity after power-up, untrimmed | >= 20 dB | 32.74 dB | ff_hot | met |
+| CM loop phase margin, codes 0 and 31 | >= 45 deg | 76.61 deg | ff_hot | met |
+| bias start-up from a 1 us ramp | <= 5 us | 1.184 us | ss_cold | met |
 | model against transistors, -3 dB frequency | <= 3 % | not built |  | open |
-| integrator input P1dB at 10 MHz (project row) | >= 325 mV | 534.2 mV | ss_cold | met |
-| transconductor Gm.Rout (project row) | >= 150  | 51.529 | ff_hot | missed |
-| node common-mode error (project row) | >= -25 and <= 25 mV | 16.435 mV | ff_hot | met |
+| integrator input P1dB at 10 MHz (project row) | >= 325 mV | 533.5 mV | ss_cold | met |
+| transconductor Gm.Rout (project row) | >= 150 | 51.45 | ff_hot | missed, out of reach |
+| node common-mode error (project row) | >= -25 and <= 25 mV | 16.20 mV | ff_hot | met |
+| node common-mode error, 30 mismatch samples (project row) | >= -25 and <= 25 mV | 36.19 mV | tt sample 20 | missed |
 
-Rows not met, and parts not built, stand in `signoff/pending`, which CI prints. A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
+The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction. Its input P1dB at 10 MHz is 533.5 mV at ss_cold against the 250 mV of its row (710.4 mV at best).
 
-## 4 Cells and testbenches
+Rows not met, and parts not built, stand in `signoff/pending`, which CI prints. The Gm.Rout row carries its three recorded attempts (`records/transconductor_gain/`). A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
 
-One block is one hand-written SPICE subcircuit under `cells/`. Estimated wire loads are plain capacitors in `cells/wires/`, one subcircuit per block, instantiated by the level above.
+## 4 Drawn integrator
+
+The integrator (one transconductor, its cmfb and its capacitor bank) is drawn flat in one Magic cell by `layout/integrator.tcl`, which places the kit's device generators from `layout/transconductor.tcl` and `layout/capacitor_bank.tcl` and paints the wires between them. The transconductor and cmfb sit above the MIM matrix with both centre lines on one vertical, so outp and outn are mirror images from the drains to the top plates. The input pair is a cross-quad with dummy fingers, the degeneration segments form one row with a dummy at each end, and the tails and loads are interdigitated. Every MIM unit is one identical tile with its own switch, placed in a checkerboard common-centroid matrix inside a ring of dummy units, with the two fixed plates one each side. `make layout` writes `build/layout/integrator.gds`, which is not committed.
+
+The figures below come from the extraction of the committed layout (capacitance only) in the sign-off run above.
+
+| Figure | Value |
+|---|---|
+| area | 13648 um2 |
+| wiring capacitance, all nets | 1431 fF |
+| outp or outn, besides the MIM units and plates | 250 and 254 fF, of which 64 fF to the other output and 80 to 83 fF to vss |
+| bottom plate of each trim unit, besides the MIM | 4.19 to 4.21 fF, of which 2.0 fF to its own top plate and 2.2 fF to vss and the trim buses, alike for every bit and side |
+
+Most of the bottom-plate load is the plate itself over the substrate and the trim buses, because the tab from the plate to its switch drain is about 0.4 um long. The schematic integrator carried 51 fF of estimated wiring on each output, about a fifth of the extracted value. Most of the difference is the top-plate straps of the matrix, which run side by side for p and n, and the load rows of the transconductor, which couple to vdd and vbp. The estimates of the cells that stay schematic were corrected from the extraction: a transconductor's outputs now carry 39 fF to vss and 6 fF between them, its inputs 14 fF, and the node-2 bank's outputs 80 fF to vss and 57 fF between them, while its switch drains stand for 2.2 fF of bottom-plate wiring. With these loads the unit is 4.20 um and the fixed plate 20.14 um square, in schematic and layout, which leaves both range rows about 0.9 % of margin at tt and the largest step at ss_cold at 2.38 %.
+
+## 5 Cells and testbenches
+
+One block is one hand-written SPICE subcircuit under `cells/`. Estimated wire loads are plain capacitors in `cells/wires/`, one subcircuit per block, instantiated by the level that uses the block. The drawn integrator carries none, because its extraction holds its wiring.
 
 | Cell | Contents |
 |---|---|
 | transconductor | nfet_01v8_lvt pair with res_high_po degeneration, split tails on vbn, PMOS loads split between vbp and cmc |
-| cmfb | two degenerated pairs comparing each output with vcm, summed into a diode that drives cmc |
-| capacitor_bank | one fixed MIM plate and a 5-bit binary array of MIM units a side, switched to vss by nfet_01v8 |
-| integrator | one transconductor, one cmfb and one capacitor_bank on a node |
-| bias | beta multiplier on res_high_po with start-up, reference diodes for vbn, vbp and vbs, res_high_po divider for vcm |
+| cmfb | two degenerated pairs comparing each output with vcm, summed into a diode that drives cmc_out |
+| capacitor_bank | one fixed MIM plate and a 5-bit binary array of MIM units a side, each unit switched to vss by its own nfet_01v8 |
+| integrator | one transconductor, one cmfb and one capacitor_bank on a node, with cmc_out and cmc on separate ports (drawn) |
+| bias | beta multiplier on res_high_po with start-up, four-unit reference diodes for vbn and vbp, a vbs diode, res_high_po divider for vcm |
 | buffer | nfet_01v8_lvt source followers with body tied to source, long-L sinks on vbs |
-| ladder | three integrators, five more transconductors and a second bank on node 2 |
+| ladder | three integrators with cmc_out and cmc joined, five more transconductors and a second bank on node 2 |
 | maalowpass | bias, ladder and buffer |
 
-The testbenches are plain ngspice decks in `benches/`, with Python posts for the FFT figures. The trim and stability testbenches are Python commands that build their own decks from the corner's models and netlist. The trim command runs the production trim procedure at 27 C and 1.8 V, then measures at the corner's temperature and supply. The compression testbenches use a linear sweep of drive amplitude, one transient a point, with the fundamental taken by FFT, after the power-amplifier design tutorial on IHP SG13G2 (section Non-Linear Simulation).
+The testbenches are plain ngspice decks in `benches/`, with Python posts for the FFT figures. The trim and stability testbenches are Python commands that build their own decks from the corner's models and netlist, with the integrator taken from the sign-off netlist. The stability testbench breaks each node's common-mode loop in a copy of the ladder, between the integrator's cmc_out and cmc ports. The trim command runs the production trim procedure at 27 C and 1.8 V, then measures at the corner's temperature and supply. The compression testbenches use a linear sweep of drive amplitude, one transient a point, with the fundamental taken by FFT, after the power-amplifier design tutorial on IHP SG13G2 (section Non-Linear Simulation).
 
 The Python package in `python/maalowpass/` holds the measurements and the production trim procedure, with tests in `tests/`. The trim procedure binary-searches the code at which the output at 50 MHz falls 3.01 dB below that at 1 MHz, then writes whichever neighbouring code has its cutoff nearer 50 MHz. Where no code crosses, it writes the end code only if that code's cutoff lies within 3 % of 50 MHz, and otherwise rejects the part and writes nothing.
 
-## 5 Use
+Two faults are planted by the sign-off runs from `tests/faults/`. One leaves out the kick device of the bias and must fail the bias_startup row. The other draws the leads of the trim bit 0 unit on met3, so that its bottom plate reaches the node, and must fail LVS.
 
-The two commands below do all the set-up, including the Python packages, which install into `build/venv`.
+## 6 Use
+
+The commands below do all the set-up, including the Python packages, which install into `build/venv`.
 
 | Command | Effect |
 |---|---|
 | `make` | the whole filter at the typical corner: power-up and selectivity, passband gain and the trim with cutoff, attenuation and noise |
-| `make check` | the Python tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | the drawn integrator, `build/layout/integrator.gds` |
+| `make check` | the Python tests, the layout, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | each block's shortest testbench at the four crossings of the ranges, written to `records/crossings.txt` |
+| `make ramps` | bias start-up with 10 ns, 1 us and 1 ms supply ramps at the three corners, written to `records/ramps.txt` |
 
-The project needs the sign-off command `signoff`, ngspice and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-In a clean clone with an empty home folder, `.ci/run` took 8.2 minutes on 8 cores (50 CPU minutes), of which `make check` took 489 s, well inside the 30 minutes that CI aims at.
+CI_TIME_SENTENCE
 
-## 6 Documents
+## 7 Documents
 
-`doc/design_review.rst` keeps the findings of the design review, each with the testbench or run that covers it. `doc/notes/` holds a short note on each design failure met, with its cause and fix.
+`doc/design_review.rst` keeps the findings of the design review, each with the testbench or run that covers it, and the crossing runs. `doc/notes/` holds a short note on each design failure met, with its cause and fix. `records/` holds the recorded runs that are too long for CI, each with the command that made it.
