@@ -14,15 +14,9 @@ namespace eval integrator {
 
 # ------------------------------------------------------------------ helpers
 
-proc integrator::rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc integrator::square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+# The transconductor's paint helpers serve the wiring between the parts.
+interp alias {} integrator::rect {} transconductor::rect
+interp alias {} integrator::square {} transconductor::square
 
 # via from metal level lower to lower + 1, centred on (x, y)
 proc integrator::via {x y lower} {

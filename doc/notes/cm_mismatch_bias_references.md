@@ -15,4 +15,4 @@
 
 A longer reference no longer matches the 1 um tails and 2 um loads that mirror it, so the nodes leave their range. Four parallel units halve the shared part of the spread, at 120 uA more supply current. Larger sense devices gain nothing, so the pair offset of the cmfb is not the main term. What remains is the imbalance of each transconductor's own tails and loads, which only a larger cmc share with more cmfb current would reduce.
 
-**Fix.** The bias references are four parallel units, and the bias core runs at 80 uA a branch. The cmfb keeps its sizes. The row stays open in signoff/pending with its best figure, since a larger cmc share changes the drawn integrator and its phase margin.
+**Fix.** The bias references are four parallel units, and the bias core runs at 80 uA a branch. The cmfb keeps its sizes. The row stays open in signoff/pending with its best figure, since a larger cmc share changes the drawn integrator and its phase margin. With the drawn integrator in all three nodes the values run from -35.5 to +36.2 mV, 5 of 90 outside (cm_mismatch testbench in a whole sign-off run, extracted integrator).
