@@ -5,7 +5,7 @@
 # Both sides must stay on the 0.01 um grid, because the kit draws each
 # device about its centre.
 set capacitor_bank_unit_side   4.20
-set capacitor_bank_plate_side 20.14
+set capacitor_bank_plate_side 20.24
 
 namespace eval capacitor_bank {
 
@@ -33,7 +33,7 @@ namespace eval capacitor_bank {
     # The column gap holds the switch and keeps the drain tab 1.34 um from
     # the next capm (Magic's capm.11). The band under each row of plates
     # holds, from the bottom, the vss rail, trim buses 0 to 4 and the gate
-    # pads, with an m5 strap and the m4 lead pads above them.
+    # pads, with a met5 strap and the met4 lead pads above them.
     variable gap          1.45
     variable plate_gap    1.45
     variable rail_margin  0.15
@@ -105,7 +105,7 @@ proc capacitor_bank::device {name kind parameters} {
 
 # The MIM generator adds a met3/met4 contact strip beyond its fixed
 # bounding box. It is erased, because every bottom plate is reached from
-# below and the strip would add about half a femtofarad to it.
+# below and the strip would add about 0.6 fF to ground on it.
 proc capacitor_bank::mim {name side} {
     set target [cellname list self]
     device $name sky130_fd_pr__cap_mim_m3_1 [list w $side l $side]
@@ -150,6 +150,17 @@ proc capacitor_bank::tap {x1 x2 y} {
         [expr {$x2 - 0.04}] [expr {$y + 0.085}]
     rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] \
         [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
+# met3 bump on a plate edge with a via3 up to the lead above it, clear of
+# the capm. The sign is 1 on the top edge and -1 on the bottom edge.
+proc capacitor_bank::bump {x y sign} {
+    variable lead_width
+    set half [expr {$lead_width / 2.0}]
+    rect m3 [expr {$x - $half}] [expr {$y - 0.1 * $sign}] \
+        [expr {$x + $half}] [expr {$y + 0.45 * $sign}]
+    rect via3 [expr {$x - 0.16}] [expr {$y + 0.07 * $sign}] \
+        [expr {$x + 0.16}] [expr {$y + 0.39 * $sign}]
 }
 
 # ------------------------------------------------------------------ unit tile
@@ -198,31 +209,34 @@ proc capacitor_bank::tile {px py cell} {
     set rail_y [expr {$py - $band + $rail_margin + $rail_width / 2.0}]
     via1 $source_x [expr {$diff_y + 0.16}]
     via1 $source_x $rail_y
-    rect m2 [expr {$source_x - 0.15}] [expr {$rail_y - 0.19}] \
-        [expr {$source_x + 0.15}] [expr {$diff_y + 0.35}]
+    rect m2 [expr {$source_x - 0.15}] [expr {$rail_y - 0.16}] \
+        [expr {$source_x + 0.15}] [expr {$diff_y + 0.33}]
 
     # gate pad, widened to the met1 minimum area
     rect m1 [expr {$gate_x - 0.2}] [expr {$diff_y - 0.39}] \
         [expr {$gate_x + 0.2}] [expr {$diff_y - 0.16}]
 
+    # A dummy keeps only a stub of its upper lead, which ties the top
+    # plate down to a bump on the bottom plate. Lead pads of dummies would
+    # sit under the straps of one side more than the other.
+    set x [expr {$centre + $lead_dx}]
+    if {$cell eq "d"} {
+        rect m4 [expr {$x - $half}] [expr {$py + $side - 0.7}] \
+            [expr {$x + $half}] [expr {$py + $side + 0.45}]
+        bump $x [expr {$py + $side}] 1
+        rect m1 [expr {$drain_x - 0.115}] [expr {$diff_y + 1.74}] \
+            [expr {$source_x + 0.145}] [expr {$diff_y + 2.0}]
+        square mcon $source_x [expr {$diff_y + 1.87}] 0.17
+        rect li [expr {$gate_x - 0.085}] $rail_y [expr {$gate_x + 0.085}] [expr {$diff_y - 0.19}]
+        return
+    }
+
     # leads and pads
+    rect m4 [expr {$x - $half}] [expr {$py + $side - 0.7}] [expr {$x + $half}] $above
+    square m4 $x $above $pad_side
     set x [expr {$centre - $lead_dx}]
     rect m4 [expr {$x - $half}] $below [expr {$x + $half}] [expr {$py + 0.7}]
     square m4 $x $below $pad_side
-    set x [expr {$centre + $lead_dx}]
-    rect m4 [expr {$x - $half}] [expr {$py + $side - 0.7}] [expr {$x + $half}] $above
-    square m4 $x $above $pad_side
-
-    if {$cell eq "d"} {
-        rect li [expr {$gate_x - 0.085}] $rail_y [expr {$gate_x + 0.085}] [expr {$diff_y - 0.19}]
-        rect m1 [expr {$drain_x - 0.115}] [expr {$diff_y + 1.77}] \
-            [expr {$source_x + 0.115}] [expr {$diff_y + 2.0}]
-        rect m3 [expr {$x - $half}] [expr {$py + $side - 0.1}] \
-            [expr {$x + $half}] [expr {$py + $side + 0.35}]
-        rect via3 [expr {$x - 0.16}] [expr {$py + $side - 0.03}] \
-            [expr {$x + 0.16}] [expr {$py + $side + 0.29}]
-        return
-    }
 
     # gate onto its trim bus
     set bit [string index $cell 1]
@@ -232,12 +246,12 @@ proc capacitor_bank::tile {px py cell} {
     square mcon $gate_x $bus_y 0.17
 }
 
-# ------------------------------------------------------------------ capacitor bank
-# strap side in the band under a row
+# side of the met5 strap in the band under a row
 proc capacitor_bank::strap_side {row} {
     return [expr {$row % 2 ? "n" : "p"}]
 }
 
+# ------------------------------------------------------------------ capacitor bank
 
 proc capacitor_bank_draw {x0 y0} {
     # Background DRC stays off while scratch cells exist, because Magic
@@ -265,6 +279,13 @@ proc capacitor_bank_draw {x0 y0} {
     set band        [capacitor_bank::band]
     set half_strap  [expr {$strap_width / 2.0}]
 
+    # The top band, 2.74 um deep, holds a rail, trim buses and their
+    # risers up to 0.19 um under the top edge and the outp strap on met5
+    # up to 0.57 um under it, and the nearest capm is 2.94 um down. The
+    # transconductor above must keep its met1 and met2 0.14 um and its met5
+    # 1.03 um clear of the edge, and its met4 0.3 um from the outp and outn
+    # pads. Its met3 may come up to the edge.
+
     # frame
     set pitch_x [expr {$side + $gap}]
     set pitch_y [expr {$side + $band}]
@@ -278,7 +299,7 @@ proc capacitor_bank_draw {x0 y0} {
     capacitor_bank::mim capacitor_bank_unit $::capacitor_bank_unit_side
     capacitor_bank::mim capacitor_bank_plate $::capacitor_bank_plate_side
     capacitor_bank::device capacitor_bank_switch sky130_fd_pr__nfet_01v8 \
-        {w 2 l 0.15 nf 1 guard 0 topc 0 botc 1}
+        {w 2 l 0.15 nf 1 guard 0 topc 0 botc 1 viasrc +15 viadrn -15}
 
     # tiles, and a via4 from each unit to its own strap
     for {set row 0} {$row < 10} {incr row} {
@@ -305,7 +326,7 @@ proc capacitor_bank_draw {x0 y0} {
     }
 
     # vss rails, taps and side straps
-    for {set row 0} {$row < 10} {incr row} {
+    for {set row 0} {$row <= 10} {incr row} {
         set y [expr {$bottom + $row * $pitch_y - $band + $rail_margin}]
         capacitor_bank::rect m1 $x0 $y $x1 [expr {$y + $rail_width}]
         capacitor_bank::tap [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] \
@@ -318,11 +339,10 @@ proc capacitor_bank_draw {x0 y0} {
         $x1 [expr {$y0 + $rail_width}]]]]
 
     # trim buses, fed from risers under the dummy columns
-    set last [expr {$bottom + 9 * $pitch_y - $band}]
     for {set bit 0} {$bit < 5} {incr bit} {
         set offset [expr {$riser_first + (4 - $bit) * $riser_pitch}]
         set xs [list [expr {$left + $offset}] [expr {$right - $offset}]]
-        for {set row 0} {$row < 10} {incr row} {
+        for {set row 0} {$row <= 10} {incr row} {
             set y [expr {$bottom + $row * $pitch_y - $band + $bus_base + $bit * $bus_pitch}]
             capacitor_bank::rect m1 [expr {[lindex $xs 0] - 0.16}] $y \
                 [expr {[lindex $xs 1] + 0.16}] [expr {$y + $bus_width}]

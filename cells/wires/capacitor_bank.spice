@@ -5,7 +5,7 @@
 * transconductor. The p and n straps run side by side over the matrix.
 
 .subckt capacitor_bank_wires outp outn vss
-coutp   outp  vss   80f
-coutn   outn  vss   80f
-coutpn  outp  outn  57f
+coutp   outp  vss   70f
+coutn   outn  vss   70f
+coutpn  outp  outn  58f
 .ends capacitor_bank_wires

@@ -66,12 +66,12 @@ The figures below come from the extraction of the committed layout (capacitance 
 
 | Figure | Value |
 |---|---|
-| area | 13648 um2 |
-| wiring capacitance, all nets | 1431 fF |
-| outp or outn, besides the MIM units and plates | 250 and 254 fF, of which 64 fF to the other output and 80 to 83 fF to vss |
-| bottom plate of each trim unit, besides the MIM | 4.19 to 4.21 fF, of which 2.0 fF to its own top plate and 2.2 fF to vss and the trim buses, alike for every bit and side |
+| area | 13673 um2 |
+| wiring capacitance, all nets | 1448 fF |
+| outp or outn, besides the MIM units and plates | 245 and 248 fF, of which 65 fF to the other output and 73 to 75 fF to vss |
+| bottom plate of each trim unit, besides the MIM | 3.92 to 3.94 fF, of which 2.0 fF to the top plates, 1.1 fF to vss and the rest to the trim buses and neighbouring bottom plates, alike for every bit and side |
 
-Most of the bottom-plate load is the plate itself over the substrate and the trim buses, because the tab from the plate to its switch drain is about 0.4 um long. The schematic integrator carried 51 fF of estimated wiring on each output, about a fifth of the extracted value. Most of the difference is the top-plate straps of the matrix, which run side by side for p and n, and the load rows of the transconductor, which couple to vdd and vbp. The estimates of the cells that stay schematic were corrected from the extraction: a transconductor's outputs now carry 39 fF to vss and 6 fF between them, its inputs 14 fF, and the node-2 bank's outputs 80 fF to vss and 57 fF between them, while its switch drains stand for 2.2 fF of bottom-plate wiring. With these loads the unit is 4.20 um and the fixed plate 20.14 um square, in schematic and layout, which leaves both range rows about 0.9 % of margin at tt and the largest step at ss_cold at 2.38 %.
+Most of the bottom-plate load is the plate itself, because the tab from the plate to its switch drain is about 0.4 um long. A bare array of the same MIM units at the same pitch already has about 1.1 fF a unit to ground. The schematic integrator carried 51 fF of estimated wiring on each output, about a fifth of the extracted value. Most of the difference is the top-plate straps of the matrix, which run side by side for p and n, and the load rows of the transconductor, which couple to vdd and vbp. The estimates of the cells that stay schematic were corrected from the extraction: a transconductor's outputs now carry 39 fF to vss and 6 fF between them, its inputs 14 fF, and the node-2 bank's outputs 70 fF to vss and 58 fF between them, while its switch drains stand for 2.1 fF of bottom-plate wiring. With these loads the unit is 4.20 um and the fixed plate 20.24 um square, in schematic and layout, which leaves the range rows 1.1 % and 0.9 % of margin at tt and the largest step at ss_cold at 2.39 %.
 
 ## 5 Cells and testbenches
 
@@ -92,7 +92,7 @@ The testbenches are plain ngspice decks in `benches/`, with Python posts for the
 
 The Python package in `python/maalowpass/` holds the measurements and the production trim procedure, with tests in `tests/`. The trim procedure binary-searches the code at which the output at 50 MHz falls 3.01 dB below that at 1 MHz, then writes whichever neighbouring code has its cutoff nearer 50 MHz. Where no code crosses, it writes the end code only if that code's cutoff lies within 3 % of 50 MHz, and otherwise rejects the part and writes nothing.
 
-Two faults are planted by the sign-off runs from `tests/faults/`. One leaves out the kick device of the bias and must fail the bias_startup row. The other draws the leads of the trim bit 0 unit on met3, so that its bottom plate reaches the node, and must fail LVS.
+Two faults are planted by the sign-off runs from `tests/faults/`. One leaves out the kick device of the bias and must fail the bias_startup row. The other draws the units of trim bit 2 with their plates swapped, so that their bottom plates reach the node, and must fail LVS.
 
 ## 6 Use
 

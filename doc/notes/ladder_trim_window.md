@@ -12,5 +12,5 @@
 
 **Seen next.** With the integrator drawn and extracted in all three nodes, the filter spanned 60.4 to 35.9 MHz at tt with the old sizes (trimlaw testbench, extracted integrator), so code 0 missed its row. After the wire estimates of the schematic cells were raised to the extracted values, the span was 58.8 to 35.8 MHz.
 
-**Fix.** A unit of 4.20 um square and a plate of 20.14 um square, in schematic and layout. The filter spans 63.05 to 37.20 MHz at tt, about 0.9 % inside both rows, and the largest step is 2.38 % at ss_cold, with 2.02 % from code 7 to 8 and 1.75 % from code 15 to 16 there (trimlaw testbench, extracted integrator).
+**Fix.** A unit of 4.20 um square and a plate of 20.24 um square, in schematic and layout. The filter spans 63.21 to 37.16 MHz at tt, 1.1 % and 0.9 % inside the two rows, and the largest step is 2.39 % at ss_cold, with 2.03 % from code 7 to 8 and 1.76 % from code 15 to 16 there (trimlaw testbench, extracted integrator).
 
