@@ -28,31 +28,31 @@ The pins of the top cell `maalowpass` are listed below.
 
 ## 3 Results
 
-The table below gives the worst value over the three sign-off corners (tt, 27 C, 1.8 V; ss_cold, ss with high passives, 0 C, 1.7 V; ff_hot, ff with low passives, 85 C, 1.9 V), from one `signoff run signoff/maalowpass.toml` of the committed design. In every row the three integrators are the extracted layout, and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The Verilog-A model is not built yet.
+The table below gives the worst value over the three sign-off corners (tt, 27 C, 1.8 V; ss_cold, ss with high passives, 0 C, 1.7 V; ff_hot, ff with low passives, 85 C, 1.9 V), from the `signoff run signoff/maalowpass.toml` of the CI run in a clean clone (section 6). In every row the three integrators are the extracted layout, and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The Verilog-A model is not built yet.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| -3 dB frequency, trimmed, 1.7 to 1.9 V | >= 48 and <= 52 MHz | 49.15 MHz | ss_cold temp=27 vdd=1.7 | met |
-| -3 dB frequency, 0 to 85 C, 27 C code | >= 45 and <= 55 MHz | 47.5 MHz | ss_cold temp=85 | met |
-| attenuation at 200 MHz | >= 30 dB | 37.48 dB | tt | met |
-| output noise, 100 kHz to 100 MHz | <= 450 uV | 238.2 uV | ff_hot | met |
-| cutoff step between codes | >= 0 and <= 2.5 % | 2.3755 % | ss_cold | met |
-| cutoff at code 0 | >= 62.5 MHz | 63.053 MHz | tt | met |
-| cutoff at code 31 | <= 37.5 MHz | 37.195 MHz | tt | met |
+| -3 dB frequency, trimmed, 1.7 to 1.9 V | >= 48 and <= 52 MHz | 49.22 MHz | ss_cold temp=27 vdd=1.7 | met |
+| -3 dB frequency, 0 to 85 C, 27 C code | >= 45 and <= 55 MHz | 47.56 MHz | ss_cold temp=85 | met |
+| attenuation at 200 MHz | >= 30 dB | 37.47 dB | tt | met |
+| output noise, 100 kHz to 100 MHz | <= 450 uV | 238.1 uV | ff_hot | met |
+| cutoff step between codes | >= 0 and <= 2.5 % | 2.3927 % | ss_cold | met |
+| cutoff at code 0 | >= 62.5 MHz | 63.208 MHz | tt | met |
+| cutoff at code 31 | <= 37.5 MHz | 37.159 MHz | tt | met |
 | passband gain at 1 MHz, 5 and 10 kohm | >= -1 and <= 1 dB | -0.3646 dB | ff_hot rload=5k | met |
 | input P1dB at 10 MHz, peak differential | >= 250 mV | 508.1 mV | ss_cold rload=5k | met |
 | HD3 at 200 mVppd, 5 MHz (stretch) | <= -45 dBc | -59.19 dBc | ss_cold rload=5k | met |
-| output offset, 3 sigma of 30 samples (stretch) | >= -15 and <= 15 mV | -9.773 mV | tt, 3sigma of 30 samples | met |
+| output offset, 3 sigma of 30 samples (stretch) | >= -15 and <= 15 mV | -8.518 mV | tt, 3sigma of 30 samples | met |
 | supply current | <= 5 mA | 3.900 mA | tt | met |
-| selectivity after power-up, 10 over 200 MHz | >= 30 dB | 37.4 dB | tt | met |
-| selectivity after power-up, untrimmed | >= 20 dB | 32.74 dB | ff_hot | met |
-| CM loop phase margin, codes 0 and 31 | >= 45 deg | 76.61 deg | ff_hot | met |
+| selectivity after power-up, 10 over 200 MHz | >= 30 dB | 37.39 dB | tt | met |
+| selectivity after power-up, untrimmed | >= 20 dB | 32.72 dB | ff_hot | met |
+| CM loop phase margin, codes 0 and 31 | >= 45 deg | 76.56 deg | ff_hot | met |
 | bias start-up from a 1 us ramp | <= 5 us | 1.184 us | ss_cold | met |
 | model against transistors, -3 dB frequency | <= 3 % | not built |  | open |
 | integrator input P1dB at 10 MHz (project row) | >= 325 mV | 533.5 mV | ss_cold | met |
 | transconductor Gm.Rout (project row) | >= 150 | 51.45 | ff_hot | missed, out of reach |
 | node common-mode error (project row) | >= -25 and <= 25 mV | 16.20 mV | ff_hot | met |
-| node common-mode error, 30 mismatch samples (project row) | >= -25 and <= 25 mV | 36.19 mV | tt sample 20 | missed |
+| node common-mode error, 30 mismatch samples (project row) | >= -25 and <= 25 mV | 33.81 mV | tt sample 18 | missed |
 
 The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction. Its input P1dB at 10 MHz is 533.5 mV at ss_cold against the 250 mV of its row (710.4 mV at best).
 
@@ -108,7 +108,7 @@ The commands below do all the set-up, including the Python packages, which insta
 
 The project needs the sign-off command `signoff`, ngspice, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-CI_TIME_SENTENCE
+In a clean clone with an empty home folder, `.ci/run` passed in about 19 minutes on 8 cores, of which `make check` took 1043 s, while the crossing and ramp records ran beside it on one core. The whole-filter sign-off run took 885 s of that and the integrator's about 150 s, inside the 30 minutes that CI aims at.
 
 ## 7 Documents
 
