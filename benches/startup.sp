@@ -1,7 +1,7 @@
 bias start-up from a supply ramp
-* ============================================================================
-* startup.sp  bias start-up against a supply ramp
-* ============================================================================
+* ------------------------------------------------------------------ *
+* startup.sp: bias start-up against a supply ramp                    *
+* ------------------------------------------------------------------ *
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29*nf), W in um.
 
 .param tramp = 1n
@@ -9,13 +9,13 @@ bias start-up from a supply ramp
 .param ramp  = 1u
 .csparam ramp = {ramp}
 
-* ---------------------------------------------------------------- supply
+* ------------------------------------------------------------------ supply
 * Source resistance of pad, bond wire and supply grid
 vsup  supply 0   pwl(0 0 {tramp} {vdd})
 rsup  supply vdd 10
 vload vdd    vddload 0
 
-* ---------------------------------------------------------------- bias and wires
+* ------------------------------------------------------------------ bias and wires
 .include cells/wires/bias.spice
 
 xbias vbn vbp vbs vcm vdd 0 bias
@@ -25,69 +25,69 @@ xwire vbn vbp vbs vcm 0 bias_wires
 * circuit that does nothing cannot set its own reference.
 ikick 0 vbn pulse(0 {kick} 0 1n 1n 1u 100u)
 
-* ---------------------------------------------------------------- drain levels
+* ------------------------------------------------------------------ drain levels
 vtail tail 0 0.3
 vsink sink 0 0.5
 eload load 0 vdd 0 0.61
 
-* ---------------------------------------------------------------- probes
+* ------------------------------------------------------------------ probes
 vprobe_tail tail_probe 0 0.3
 vprobe_load vddload load_probe_source 0
-xprobe_tail tail_probe vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-xprobe_load load vbp load_probe_source vddload sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+xprobe_tail tail_probe vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ one 20 uA tail unit
+xprobe_load load vbp load_probe_source vddload sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ one vbp reference unit, 20 uA
 vprobe_sink sink_probe 0 0.5
-xprobe_sink sink_probe vbs 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xprobe_sink sink_probe vbs 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ one 50 uA buffer sink unit
 
-* ---------------------------------------------------------------- filter loads
+* ------------------------------------------------------------------ filter loads
 * Transconductor tails, 16 groups of 7 vbn units
-xtail01 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail02 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail03 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail04 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail05 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail06 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail07 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail08 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail09 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail10 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail11 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail12 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail13 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail14 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail15 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
-xtail16 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12
+xtail01 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail02 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail03 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail04 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail05 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail06 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail07 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail08 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail09 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail10 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail11 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail12 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail13 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail14 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail15 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+xtail16 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
 
 * Common-mode feedback tails, 3 groups of 3 vbn units
-xcmfb1 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-xcmfb2 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
-xcmfb3 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48
+xcmfb1 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48   $ the twelve tail units of one cmfb
+xcmfb2 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48   $ the twelve tail units of one cmfb
+xcmfb3 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48   $ the twelve tail units of one cmfb
 
 * Transconductor loads, 16 groups of 6 vbp units
-xload01 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload02 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload03 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload04 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload05 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload06 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload07 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload08 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload09 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload10 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload11 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload12 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload13 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload14 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload15 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
-xload16 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96
+xload01 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload02 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload03 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload04 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload05 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload06 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload07 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload08 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload09 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload10 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload11 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload12 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload13 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload14 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload15 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+xload16 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
 
 * Buffer sinks, 2 groups of 12 vbs units
-xsink1 sink vbs 0 0 sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
-xsink2 sink vbs 0 0 sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92
+xsink1 sink vbs 0 0 sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92   $ the twelve sinks of one buffer side
+xsink2 sink vbs 0 0 sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92   $ the twelve sinks of one buffer side
 
 .control
 set num_threads=1
 
-* ---------------------------------------------------------------- forced start
+* ------------------------------------------------------------------ forced start
 tran 5n 20u uic
 let itail = -i(vprobe_tail)
 let iload = i(vprobe_load)
@@ -107,7 +107,7 @@ let vcm_ratio = vcm_end/vdd_end
 print itail_ua iload_ua isink_ua ibias_ua vcm_ratio
 set iforce_value = $&iforce
 
-* ---------------------------------------------------------------- supply ramp
+* ------------------------------------------------------------------ supply ramp
 * The run lasts the ramp plus 19 us, with 4000 output steps, so a 1 us ramp
 * keeps the sign-off row's 5 ns step and 20 us stop.
 let ramp_stop = ramp + 19e-6
