@@ -71,7 +71,7 @@ The figures below come from the extraction of the committed layout (capacitance 
 | outp or outn, besides the MIM units and plates | 245 and 248 fF, of which 65 fF to the other output and 73 to 75 fF to vss |
 | bottom plate of each trim unit, besides the MIM | 3.92 to 3.94 fF, of which 2.0 fF to the top plates, 1.1 fF to vss and the rest to the trim buses and neighbouring bottom plates, alike for every bit and side |
 
-Most of the bottom-plate load is the plate itself, because the tab from the plate to its switch drain is about 0.4 um long. A bare array of the same MIM units at the same pitch already has about 1.1 fF a unit to ground. The schematic integrator carried 51 fF of estimated wiring on each output, about a fifth of the extracted value. Most of the difference is the top-plate straps of the matrix, which run side by side for p and n, and the load rows of the transconductor, which couple to vdd and vbp. The estimates of the cells that stay schematic were corrected from the extraction: a transconductor's outputs now carry 39 fF to vss and 6 fF between them, its inputs 14 fF, and the node-2 bank's outputs 70 fF to vss and 58 fF between them, while its switch drains stand for 2.1 fF of bottom-plate wiring. With these loads the unit is 4.20 um and the fixed plate 20.24 um square, in schematic and layout, which leaves the range rows 1.1 % and 0.9 % of margin at tt and the largest step at ss_cold at 2.39 %.
+Most of the bottom-plate load is the plate itself, because the tab from the plate to its switch drain is about 0.4 um long. An extraction of a bare array of the same MIM units at the same pitch, made while the bank was drawn, gave about 1.1 fF a unit to ground, so the tile's own wiring adds about 0.9 fF. The schematic integrator carried 51 fF of estimated wiring on each output, about a fifth of the extracted value. Most of the difference is the top-plate straps of the matrix, which run side by side for p and n, and the load rows of the transconductor, which couple to vdd and vbp. The estimates of the cells that stay schematic were corrected from the extraction: a transconductor's outputs now carry 39 fF to vss and 6 fF between them, its inputs 14 fF, and the node-2 bank's outputs 70 fF to vss and 58 fF between them, while its switch drains stand for 2.1 fF of bottom-plate wiring. With these loads the unit is 4.20 um and the fixed plate 20.24 um square, in schematic and layout, which leaves the range rows 1.1 % and 0.9 % of margin at tt and the largest step at ss_cold at 2.39 %.
 
 ## 5 Cells and testbenches
 
