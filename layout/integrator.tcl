@@ -65,7 +65,7 @@ foreach net {outp outn} {
     integrator::via $pad_x $jog_y 3
     integrator::rect m3 $pad_x [expr {$jog_y - 0.2}] $pin_x [expr {$jog_y + 0.2}]
     integrator::via $pin_x $jog_y 2
-    integrator::rect m2 [expr {$x1}] $jog_y [expr {$x2}] [expr {$y1 + 0.5}]
+    integrator::rect m2 $x1 $jog_y $x2 [expr {$y1 + 0.5}]
 }
 
 # ------------------------------------------------------------------ vss straps

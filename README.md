@@ -62,12 +62,12 @@ Rows not met, and parts not built, stand in `signoff/pending`, which CI prints. 
 
 The integrator (one transconductor, its cmfb and its capacitor bank) is drawn flat in one Magic cell by `layout/integrator.tcl`, which places the kit's device generators from `layout/transconductor.tcl` and `layout/capacitor_bank.tcl` and paints the wires between them. The transconductor and cmfb sit above the MIM matrix with both centre lines on one vertical, so outp and outn are mirror images from the drains to the top plates. The input pair is a cross-quad with dummy fingers, the degeneration segments form one row with a dummy at each end, and the tails and loads are interdigitated. Every MIM unit is one identical tile with its own switch, placed in a checkerboard common-centroid matrix inside a ring of dummy units, with the two fixed plates one each side. `make layout` writes `build/layout/integrator.gds`, which is not committed.
 
-The figures below come from the extraction of the committed layout (capacitance only) in the sign-off run above.
+The figures below come from `signoff extract signoff/integrator.toml integrator` of the committed layout (capacitance only). The area and the total wiring are those of the CI run's extraction too.
 
 | Figure | Value |
 |---|---|
 | area | 13673 um2 |
-| wiring capacitance, all nets | 1448 fF |
+| wiring capacitance, all nets | 1447 fF |
 | outp or outn, besides the MIM units and plates | 245 and 248 fF, of which 65 fF to the other output and 73 to 75 fF to vss |
 | bottom plate of each trim unit, besides the MIM | 3.92 to 3.94 fF, of which 2.0 fF to the top plates, 1.1 fF to vss and the rest to the trim buses and neighbouring bottom plates, alike for every bit and side |
 
