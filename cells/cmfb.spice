@@ -34,5 +34,5 @@ xtailnr2    snr    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=5     l=1  
 
 * ------------------------------------------------------------------ output diode
 
-xdiode      cmc    cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=1    nf=2 ad=3.48  as=3.48  pd=25.16  ps=25.16   $ mirrors onto the 12.5 um cmc loads of every cell on the node
+xdiode      cmc    cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11.6  l=1    nf=2 ad=3.36  as=3.36  pd=24.36  ps=24.36   $ mirrors onto the 12.5 um cmc loads of every cell on the node; 11.6 um centres the node common mode
 .ends cmfb

@@ -14,8 +14,8 @@
 
 * ------------------------------------------------------------------ node 1
 xnode1    n1n  n1p  n1p  n1n  cmc1 cmc1 vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd vss  integrator
-xinput1   inp  inn  n1p  n1n  cmc1 vbn vbp vdd vss  transconductor lseg=2.0
-xinput2   inp  inn  n1p  n1n  cmc1 vbn vbp vdd vss  transconductor lseg=2.0
+xinput1   inp  inn  n1p  n1n  cmc1 vbn vbp vdd vss  transconductor lseg=2.0 wtail=20.5
+xinput2   inp  inn  n1p  n1n  cmc1 vbn vbp vdd vss  transconductor lseg=2.0 wtail=20.5
 xfeed21   n2n  n2p  n1p  n1n  cmc1 vbn vbp vdd vss  transconductor
 xinput1_wires  inp  inn  n1p  n1n  cmc1 vss  transconductor_wires
 xinput2_wires  inp  inn  n1p  n1n  cmc1 vss  transconductor_wires

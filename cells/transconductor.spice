@@ -4,8 +4,10 @@
 
 * Junction rule: ad = as = 0.29*w, pd = ps = 2*(w + 0.29*nf), in um.
 * lseg sets the degeneration: 2.5 for the unit cell, 2.0 for the input cells, whose extra Gm centres the passband gain.
+* wtail sets the tail unit width: 20 for the unit cell, 20.5 for the input cells, whose tails sit 0.2 V lower
+* on the 0.9 V input common mode and would otherwise lose 2.5 % of their current and lift node 1.
 
-.subckt transconductor inp inn outp outn cmc vbn vbp vdd vss lseg=2.5
+.subckt transconductor inp inn outp outn cmc vbn vbp vdd vss lseg=2.5 wtail=20
 
 * ------------------------------------------------------------------ input pair, drain of the inp device is outn
 
@@ -27,20 +29,20 @@ xdegn3   mid3   sn    vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two 2.5 um
 
 * ------------------------------------------------------------------ tails, 7 x 20 uA each
 
-xtailp0     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn0     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp1     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn1     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp2     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn2     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp3     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn3     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp4     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn4     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp5     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn5     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp6     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn6     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=20    l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailp0     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailn0     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailp1     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailn1     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailp2     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailn2     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailp3     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailn3     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailp4     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailn4     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailp5     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailn5     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailp6     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailn6     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
 
 * ------------------------------------------------------------------ fixed loads on vbp, 11 x 10 uA each
 
@@ -69,6 +71,6 @@ xloadn10    outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2  
 
 * ------------------------------------------------------------------ loads on cmc
 
-xcmcp       outp   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12.5  l=1    nf=2 ad=3.63  as=3.63  pd=26.16  ps=26.16   $ the fifth of the load on cmc; 12.5 um against the cmfb diode's 12 um balances
-xcmcn       outn   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12.5  l=1    nf=2 ad=3.63  as=3.63  pd=26.16  ps=26.16   $ the fifth of the load on cmc; 12.5 um against the cmfb diode's 12 um balances
+xcmcp       outp   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12.5  l=1    nf=2 ad=3.63  as=3.63  pd=26.16  ps=26.16   $ the fifth of the load on cmc; 12.5 um against the cmfb diode's 11.6 um centres the node
+xcmcn       outn   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12.5  l=1    nf=2 ad=3.63  as=3.63  pd=26.16  ps=26.16   $ the fifth of the load on cmc; 12.5 um against the cmfb diode's 11.6 um centres the node
 .ends transconductor

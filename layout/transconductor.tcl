@@ -402,10 +402,10 @@ proc transconductor::draw {x0 y0} {
     # cmfb diode split into one finger at each end of the row
     foreach side {-1 1} {
         set xd [expr {$xc + $side * 38.355}]
-        mos $pfet {w 6 l 1 nf 1 topc 0 botc 1} $xd 40.1
+        mos $pfet {w 5.8 l 1 nf 1 topc 0 botc 1} $xd 40.2
         vwire m1 [expr {$xd + $side * 0.645}] 42.9 43.8 0.23
-        tie $xd 1.29 37.1 s [expr {-$side}] 0.32
-        vwire m1 $xd $track(cmc_out) 36.9 0.3
+        tie $xd 1.29 37.3 s [expr {-$side}] 0.32
+        vwire m1 $xd $track(cmc_out) 37.1 0.3
         via $xd $track(cmc_out) 1
     }
 

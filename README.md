@@ -83,7 +83,7 @@ One block is one hand-written SPICE subcircuit under `cells/`. Estimated wire lo
 | cmfb | two degenerated pairs comparing each output with vcm, summed into a diode that drives cmc_out |
 | capacitor_bank | one fixed MIM plate and a 5-bit binary array of MIM units a side, each unit switched to vss by its own nfet_01v8 |
 | integrator | one transconductor, one cmfb and one capacitor_bank on a node, with cmc_out and cmc on separate ports (drawn) |
-| bias | beta multiplier on res_high_po with start-up, four-unit reference diodes for vbn and vbp, a vbs diode, res_high_po divider for vcm |
+| bias | beta multiplier on res_high_po with start-up, a four-unit pfet diode on vbp, a sixteen-unit tail reference on vbn, a vbs diode, res_high_po divider for vcm |
 | buffer | nfet_01v8_lvt source followers with body tied to source, long-L sinks on vbs |
 | ladder | three integrators with cmc_out and cmc joined, five more transconductors and a second bank on node 2 |
 | maalowpass | bias, ladder and buffer |
