@@ -135,9 +135,9 @@ Each was a scratch run of the schematic with the kit's corner files crossed by h
 
 At the slow crossing the input tails keep 75 mV of margin at rest, so they leave saturation near the trough of a 250 mV peak differential input, as finding 15 predicted. The gain, the trimmed cutoff and the compression still hold there with margin.
 
-``make crossings`` now runs each block's shortest testbench through the sign-off command at four crossings, with the drawn integrator extracted, and writes ``records/crossings.txt`` with every figure against its row. The crossings are ss at 0 C and 1.7 V and ff at 85 C and 1.7 V with typical passives, ss with low passives at 85 C and 1.7 V, and ff with high passives at 0 C and 1.9 V. Every testbench met its rows at every crossing except the transconductor's Gm.Rout row, which stands open at every corner too. The largest trim step, 2.44 % at ff with high passives, stays inside its limit, and the integrator's input P1dB is 522 mV at worst, at the same crossing, against the 325 mV of its project row.
+``make crossings`` now runs each block's shortest testbench through the sign-off command at four crossings, with the drawn integrator extracted, and writes ``records/crossings.txt`` with every figure against its row. The crossings are ss at 0 C and 1.7 V and ff at 85 C and 1.7 V with typical passives, ss with low passives at 85 C and 1.7 V, and ff with high passives at 0 C and 1.9 V. Every testbench met its rows at every crossing except the transconductor's Gm.Rout row, which stands open at every corner too. The largest trim step, 2.49 % at ff with high passives, stays inside its 2.5 % limit, and the integrator's input P1dB is 521 mV at worst, at the same crossing, against the 325 mV of its project row.
 
 4. Layout review runs
 =====================
 
-Findings 10, 13 and 14 are covered by runs of the drawn integrator. The sign-off run of the filter lists every cell that it simulates from a schematic, and the integrator is not among them in any testbench, the trim and stability commands included. The extraction of the integrator gives each trim unit's bottom plate 3.92 to 3.94 fF besides the MIM for every bit and side, and the filter's largest step at ss_cold is 2.39 %, with 2.03 % from code 7 to 8 and 1.76 % from code 15 to 16 (trimlaw testbench, extracted integrator). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.
+Findings 10, 13 and 14 are covered by runs of the drawn integrator. The sign-off run of the filter lists every cell that it simulates from a schematic, and the integrator is not among them in any testbench, the trim and stability commands included. The extraction of the integrator gives each trim unit's bottom plate 3.92 to 3.94 fF besides the MIM for every bit and side, and the filter's largest step at ss_cold is 2.38 %, with 2.03 % from code 7 to 8 and 1.76 % from code 15 to 16 (trimlaw testbench, extracted integrator). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.

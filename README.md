@@ -32,29 +32,29 @@ The table below gives the worst value over the three sign-off corners (tt, 27 C,
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| -3 dB frequency, trimmed, 1.7 to 1.9 V | >= 48 and <= 52 MHz | 49.22 MHz | ss_cold temp=27 vdd=1.7 | met |
-| -3 dB frequency, 0 to 85 C, 27 C code | >= 45 and <= 55 MHz | 47.56 MHz | ss_cold temp=85 | met |
-| attenuation at 200 MHz | >= 30 dB | 37.47 dB | tt | met |
-| output noise, 100 kHz to 100 MHz | <= 450 uV | 238.1 uV | ff_hot | met |
-| cutoff step between codes | >= 0 and <= 2.5 % | 2.3927 % | ss_cold | met |
-| cutoff at code 0 | >= 62.5 MHz | 63.208 MHz | tt | met |
-| cutoff at code 31 | <= 37.5 MHz | 37.159 MHz | tt | met |
-| passband gain at 1 MHz, 5 and 10 kohm | >= -1 and <= 1 dB | -0.3646 dB | ff_hot rload=5k | met |
-| input P1dB at 10 MHz, peak differential | >= 250 mV | 508.1 mV | ss_cold rload=5k | met |
-| HD3 at 200 mVppd, 5 MHz (stretch) | <= -45 dBc | -59.19 dBc | ss_cold rload=5k | met |
-| output offset, 3 sigma of 30 samples (stretch) | >= -15 and <= 15 mV | -8.518 mV | tt, 3sigma of 30 samples | met |
-| supply current | <= 5 mA | 3.900 mA | tt | met |
-| selectivity after power-up, 10 over 200 MHz | >= 30 dB | 37.39 dB | tt | met |
-| selectivity after power-up, untrimmed | >= 20 dB | 32.72 dB | ff_hot | met |
-| CM loop phase margin, codes 0 and 31 | >= 45 deg | 76.56 deg | ff_hot | met |
-| bias start-up from a 1 us ramp | <= 5 us | 1.184 us | ss_cold | met |
+| -3 dB frequency, trimmed, 1.7 to 1.9 V | >= 48 and <= 52 MHz | 49.21 MHz | ss_cold temp=27 vdd=1.7 | met |
+| -3 dB frequency, 0 to 85 C, 27 C code | >= 45 and <= 55 MHz | 47.54 MHz | ss_cold temp=85 | met |
+| attenuation at 200 MHz | >= 30 dB | 37.46 dB | tt | met |
+| output noise, 100 kHz to 100 MHz | <= 450 uV | 238.6 uV | ff_hot | met |
+| cutoff step between codes | >= 0 and <= 2.5 % | 2.3836 % | ss_cold | met |
+| cutoff at code 0 | >= 62.5 MHz | 63.225 MHz | tt | met |
+| cutoff at code 31 | <= 37.5 MHz | 37.167 MHz | tt | met |
+| passband gain at 1 MHz, 5 and 10 kohm | >= -1 and <= 1 dB | -0.3096 dB | ff_hot rload=5k | met |
+| input P1dB at 10 MHz, peak differential | >= 250 mV | 524.2 mV | ss_cold rload=5k | met |
+| HD3 at 200 mVppd, 5 MHz (stretch) | <= -45 dBc | -59.28 dBc | ss_cold rload=5k | met |
+| output offset, 3 sigma of 30 samples (stretch) | >= -15 and <= 15 mV | -6.003 mV | tt, 3sigma of 30 samples | met |
+| supply current | <= 5 mA | 4.249 mA | tt | met |
+| selectivity after power-up, 10 over 200 MHz | >= 30 dB | 37.38 dB | tt | met |
+| selectivity after power-up, untrimmed | >= 20 dB | 32.70 dB | ff_hot | met |
+| CM loop phase margin, codes 0 and 31 | >= 45 deg | 66.00 deg | ff_hot | met |
+| bias start-up from a 1 us ramp | <= 5 us | 1.156 us | ss_cold | met |
 | model against transistors, -3 dB frequency | <= 3 % | not built |  | open |
-| integrator input P1dB at 10 MHz (project row) | >= 325 mV | 533.5 mV | ss_cold | met |
-| transconductor Gm.Rout (project row) | >= 150 | 51.45 | ff_hot | missed, out of reach |
-| node common-mode error (project row) | >= -25 and <= 25 mV | 16.20 mV | ff_hot | met |
-| node common-mode error, 30 mismatch samples (project row) | >= -25 and <= 25 mV | 33.81 mV | tt sample 18 | missed |
+| integrator input P1dB at 10 MHz (project row) | >= 325 mV | 527.3 mV | ss_cold | met |
+| transconductor Gm.Rout (project row) | >= 150 | 51.37 | ff_hot | missed, out of reach |
+| node common-mode error (project row) | >= -25 and <= 25 mV | 9.310 mV | ss_cold | met |
+| node common-mode error, 30 mismatch samples (project row) | >= -25 and <= 25 mV | 21.23 mV | tt sample 28 | met |
 
-The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction. Its input P1dB at 10 MHz is 533.5 mV at ss_cold against the 250 mV of its row (710.4 mV at best).
+The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction. Its input P1dB at 10 MHz is 527.3 mV at ss_cold against the 250 mV of its row (709.4 mV at best).
 
 Rows not met, and parts not built, stand in `signoff/pending`, which CI prints. The Gm.Rout row carries its three recorded attempts (`records/transconductor_gain/`). A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
 
@@ -71,7 +71,7 @@ The figures below come from `signoff extract signoff/integrator.toml integrator`
 | outp or outn, besides the MIM units and plates | 245 and 248 fF, of which 65 fF to the other output and 73 to 75 fF to vss |
 | bottom plate of each trim unit, besides the MIM | 3.92 to 3.94 fF, of which 2.0 fF to the top plates, 1.1 fF to vss and the rest to the trim buses and neighbouring bottom plates, alike for every bit and side |
 
-Most of the bottom-plate load is the plate itself, because the tab from the plate to its switch drain is about 0.4 um long. An extraction of a bare array of the same MIM units at the same pitch, made while the bank was drawn, gave about 1.1 fF a unit to ground, so the tile's own wiring adds about 0.9 fF. The schematic integrator carried 51 fF of estimated wiring on each output, about a fifth of the extracted value. Most of the difference is the top-plate straps of the matrix, which run side by side for p and n, and the load rows of the transconductor, which couple to vdd and vbp. The estimates of the cells that stay schematic were corrected from the extraction: a transconductor's outputs now carry 39 fF to vss and 6 fF between them, its inputs 14 fF, and the node-2 bank's outputs 70 fF to vss and 58 fF between them, while its switch drains stand for 2.1 fF of bottom-plate wiring. With these loads the unit is 4.20 um and the fixed plate 20.24 um square, in schematic and layout, which leaves the range rows 1.1 % and 0.9 % of margin at tt and the largest step at ss_cold at 2.39 %.
+Most of the bottom-plate load is the plate itself, because the tab from the plate to its switch drain is about 0.4 um long. An extraction of a bare array of the same MIM units at the same pitch, made while the bank was drawn, gave about 1.1 fF a unit to ground, so the tile's own wiring adds about 0.9 fF. The schematic integrator carried 51 fF of estimated wiring on each output, about a fifth of the extracted value. Most of the difference is the top-plate straps of the matrix, which run side by side for p and n, and the load rows of the transconductor, which couple to vdd and vbp. The estimates of the cells that stay schematic were corrected from the extraction: a transconductor's outputs now carry 39 fF to vss and 6 fF between them, its inputs 14 fF, and the node-2 bank's outputs 70 fF to vss and 58 fF between them, while its switch drains stand for 2.1 fF of bottom-plate wiring. With these loads the unit is 4.20 um and the fixed plate 20.24 um square, in schematic and layout, which leaves the range rows 1.2 % and 0.9 % of margin at tt and the largest step at ss_cold at 2.38 % (CI run, extracted integrator).
 
 ## 5 Cells and testbenches
 
@@ -108,7 +108,7 @@ The commands below do all the set-up, including the Python packages, which insta
 
 The project needs the sign-off command `signoff`, ngspice, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-In a clean clone with an empty home folder, `.ci/run` passed in about 19 minutes on 8 cores, of which `make check` took 1043 s, while the crossing and ramp records ran beside it on one core. The whole-filter sign-off run took 885 s of that and the integrator's about 150 s, inside the 30 minutes that CI aims at.
+In a clean clone with an empty home folder, `.ci/run` passed in about 19 minutes on 8 cores, of which `make check` took 1062 s, while the crossing and ramp records ran beside it on one core. The whole-filter sign-off run took 901 s of that and the integrator's about 150 s, inside the 30 minutes that CI aims at.
 
 ## 7 Documents
 
