@@ -35,4 +35,4 @@ A scratch run split the spread by device class. It took the cm_mismatch deck of 
 
 A longer reference no longer matches the 1 um tails and 2 um loads that mirror it, so the nodes leave their range. A larger cmc share raises the loop gain of every node, but the cmc gates then load the cmfb diode and the phase margin of node 1, which drives the gates of four cells, falls towards the 45 degree limit.
 
-**Fix.** The bias core keeps its four-unit diode on a net of its own. A separate tail reference, sixteen pfet units on vbp feeding sixteen nfet diode units on vbn, each unit the same as a load or a tail unit, halves the shared term for 320 uA more supply current (4.25 mA at tt, schematic). The input cells take 20.5 um tail units (the wtail parameter of the transconductor), which brings node 1 level with the others. The cmfb diode is 11.6 um against the 12.5 um cmc loads, which centres the nodes. The phase margin of node 1 falls from 73.6 to 64.8 degrees at tt (schematic), because vbn no longer moves with the tails. A second seed (seed 7, extracted integrator) gave -14.4 to +17.7 mV.
+**Fix.** The bias core keeps its four-unit diode on a net of its own. A separate tail reference, sixteen pfet units on vbp feeding sixteen nfet diode units on vbn, each unit the same as a load or a tail unit, halves the shared term for 320 uA more supply current. The filter draws 4.25 mA at tt (function testbench, extracted integrator), past the 4.0 mA design budget and inside the 5 mA limit. The input cells take 20.5 um tail units (the wtail parameter of the transconductor), which brings node 1 level with the others. The cmfb diode is 11.6 um against the 12.5 um cmc loads, which centres the nodes. The phase margin of node 1 falls from 73.6 to 64.8 degrees at tt (schematic), because vbn no longer moves with the tails. A second seed (seed 7, extracted integrator) gave -14.4 to +17.7 mV.
