@@ -7,8 +7,9 @@ CONFIG  := signoff/maalowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout/integrator.gds
+MODEL   := build/model/maalowpass.osdi
 
-.PHONY: all main check test layout signoff crossings ramps clean
+.PHONY: all main check test layout model signoff crossings ramps sweep51 compression40 plots clean
 
 all: main
 
@@ -27,6 +28,13 @@ $(LAYOUT): layout/integrator.tcl layout/transconductor.tcl layout/capacitor_bank
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integrator.tcl > magic.log 2>&1 < /dev/null
 	test -s $@
 
+# ------------------------------------------------------------------ model
+model: $(MODEL)
+
+$(MODEL): $(wildcard model/*.va)
+	mkdir -p $(dir $@)
+	openvaf model/maalowpass.va -o $@
+
 # ------------------------------------------------------------------ main job
 # whole filter at the typical corner
 main: $(VENV)/bin/python $(LAYOUT)
@@ -40,9 +48,14 @@ check: test signoff
 test: $(VENV)/bin/python
 	PYTHONPATH=python $(VENV)/bin/python -m pytest -q tests
 
-signoff: $(VENV)/bin/python $(LAYOUT)
+signoff: $(VENV)/bin/python $(LAYOUT) $(MODEL)
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== pending"; cat signoff/pending
+
+# ------------------------------------------------------------------ plots
+# PLOTS names some of the plots to redo, all by default.
+plots: $(VENV)/bin/python $(LAYOUT) $(MODEL)
+	$(VENV)/bin/python scripts/plots.py $(PLOTS)
 
 # ------------------------------------------------------------------ records
 # Outside CI. SCHEMATIC=1 simulates every block from its schematic.
@@ -51,6 +64,9 @@ crossings: $(VENV)/bin/python $(if $(SCHEMATIC),,$(LAYOUT))
 
 ramps: $(VENV)/bin/python $(if $(SCHEMATIC),,$(LAYOUT))
 	$(PYTHON) scripts/records.py ramps $(if $(SCHEMATIC),--schematic)
+
+sweep51 compression40: $(VENV)/bin/python $(MODEL) $(if $(SCHEMATIC),,$(LAYOUT))
+	$(PYTHON) scripts/records.py $@ $(if $(SCHEMATIC),--schematic)
 
 clean:
 	rm -rf build

@@ -17,10 +17,11 @@ PERIODS = 4
 
 def main():
     points = int(sys.argv[1])
+    frequency = float(sys.argv[2]) if len(sys.argv) > 2 else FREQUENCY
     folder = Path(os.environ["SIGNOFF_DIR"])
     paths = [folder / f"sweep_point_{index}" for index in range(1, points + 1)]
     try:
-        sweep = sweep_from_files(paths, FREQUENCY, PERIODS)
+        sweep = sweep_from_files(paths, frequency, PERIODS)
         for point in sweep:
             print(f"sweep: drive {point.drive * 1e3:8.2f} mV  gain {point.gain_db:7.3f} dB")
         print(f"p1db_mv = {input_p1db(sweep) * 1e3:.1f}")

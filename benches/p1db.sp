@@ -13,12 +13,13 @@ maalowpass input 1 dB compression at 10 MHz
 .param points = 11
 .param drive_step = 90m
 .param drive = 90m
+.param frequency = 10Meg
 .csparam points = {points}
 .csparam drive_step = {drive_step}
 
 * drive is peak differential, split between the legs
-vsp sp 0 dc 0.9 sin(0.9 {drive/2} 10Meg)
-vsn sn 0 dc 0.9 sin(0.9 {-drive/2} 10Meg)
+vsp sp 0 dc 0.9 sin(0.9 {drive/2} {frequency})
+vsn sn 0 dc 0.9 sin(0.9 {-drive/2} {frequency})
 
 .control
 set num_threads=1

@@ -75,12 +75,12 @@ The table below lists every finding that held for the plan.
      - A model node capacitance taken from a lone integrator reads about 6 % low and one taken from node 1 in the filter about 15 % high, against 3 % allowed.
      - Blocks a row
      - The model's transconductor carries its own input and output capacitance, added on every node it drives or reads.
-     - model_agreement row at codes 0, 12 and 31. The model is not built yet and stands in the pending list.
+     - model_agreement row at codes 0, 12 and 31 at every corner, and the model's block runs (section 5).
    * - 12
      - A slip in the input cells' degeneration moves the passband gain but hardly the cutoff referred to it, so the planted model fault would not be caught.
      - Blocks the faults check
      - The model fault slips the unit transconductor's degeneration, and the model bench prints its cutoff at codes 0 and 31 as rows.
-     - The model fault's entry. It is not built yet and stands in the pending list.
+     - The unit_degeneration fault, which must fail the model_range_high row (section 5).
    * - 13
      - Bottom-plate wiring cuts each unit's step by about 2.3 % a femtofarad, so 2.6 fF more than the estimate closes the trim window, and heavier wiring on the small bits widens the 15 to 16 step at ss_cold.
      - Loses margin, can block the range and step rows
@@ -141,3 +141,11 @@ At the slow crossing the input tails keep 75 mV of margin at rest, so they leave
 =====================
 
 Findings 10, 13 and 14 are covered by runs of the drawn integrator. The sign-off run of the filter lists every cell that it simulates from a schematic, and the integrator is not among them in any testbench, the trim and stability commands included. The extraction of the integrator gives each trim unit's bottom plate 3.92 to 3.94 fF besides the MIM for every bit and side, and the filter's largest step at ss_cold is 2.38 %, with 2.03 % from code 7 to 8 and 1.76 % from code 15 to 16 (trimlaw testbench, extracted integrator). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.
+
+5. Model review runs
+====================
+
+Findings 11 and 12 are covered by the model testbench of the sign-off run. Each model transconductor carries the input, output and gate-drain capacitance of its block run, and each model node takes its bank's C(code) from the extracted integrator's node less its own transconductor's output, so every node adds the capacitance of every cell that drives or reads it. In the CI run the model's -3 dB frequency agrees with the transistor filter's within 0.57 % at codes 0, 12 and 31 at every corner (0.49 % at worst at tt). The node capacitance alone did not reach that: until the follower's gate-source capacitance and each pair's gate-drain capacitance were kept between their ports, the model read 2.2 % low at code 0 (the design note on model parasitic coupling).
+
+The unit_degeneration fault gives the unit transconductor's degeneration segments 3.0 um in place of 2.5 um in its schematic cell. A run of the model testbench at tt in a patched copy of the project took the model's cutoff at code 0 from 63.05 to 57.77 MHz, below the 62.5 MHz of the model_range_high row, while the model still agreed with the transistors within 0.9 %. The faults check of the sign-off run plants the same patch.
+

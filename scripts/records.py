@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------ #
-# records.py: crossing and start-up ramp records                     #
+# records.py: records of the runs too long for CI                    #
 # ------------------------------------------------------------------ #
 import argparse
 import json
@@ -38,6 +38,17 @@ CROSSING_BENCHES = [
 
 # Benches with a load row run at its harder end only
 HARD_LOAD = "5k"
+
+# ------------------------------------------------------------------ model records
+# Benches of the records, added to a copy of the configuration at the locked corners
+
+MODEL_CONFIG = "build/records/model.toml"
+MODEL_CORNERS = ["tt", "ss_cold", "ff_hot"]
+LOADS = ["5k", "10k"]
+SWEEPS = {
+    "sweep51":       {"frequency": "10Meg", "points": 51, "step": "20m"},
+    "compression40": {"frequency": "40Meg", "points": 11, "step": "90m"},
+}
 
 # ------------------------------------------------------------------ ramps
 
@@ -92,8 +103,8 @@ def toml_table(header, table):
     return "\n".join(lines) + "\n"
 
 
-def write_crossings_config():
-    """The sign-off configuration with the crossings in place of the locked corners."""
+def write_config(path, corners, benches):
+    """A copy of the sign-off configuration with its own corners and benches and no rows."""
     source = load_toml(CONFIG)
     limits = load_toml(source["include"])
 
@@ -105,22 +116,53 @@ def write_crossings_config():
             parts.append(toml_table(f"[{key}]", source[key]))
     for cell in source.get("cell", []):
         parts.append(toml_table("[[cell]]", cell))
-    for crossing in CROSSINGS:
-        parts.append(toml_table("[[corner]]", crossing))
-    for bench in source.get("bench", []):
+    for corner in corners:
+        parts.append(toml_table("[[corner]]", corner))
+    for bench in benches:
         parts.append(toml_table("[[bench]]", bench))
 
-    path = ROOT / CROSSINGS_CONFIG
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(parts))
+    (ROOT / path).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / path).write_text("\n".join(parts))
 
     try:
-        result = subprocess.run(["signoff", "validate", CROSSINGS_CONFIG], cwd=ROOT,
-                                capture_output=True, text=True)
+        result = subprocess.run(["signoff", "validate", path], cwd=ROOT, capture_output=True, text=True)
     except OSError as error:
         raise SignoffError(f"signoff validate: {error}") from error
     if result.returncode != 0:
-        raise SignoffError(f"signoff validate {CROSSINGS_CONFIG} failed:\n{result.stdout}{result.stderr}")
+        raise SignoffError(f"signoff validate {path} failed:\n{result.stdout}{result.stderr}")
+
+
+def write_crossings_config():
+    """The sign-off configuration with the crossings in place of the locked corners."""
+    write_config(CROSSINGS_CONFIG, CROSSINGS, load_toml(CONFIG).get("bench", []))
+
+
+def write_model_config():
+    """The sign-off configuration at the locked corners, with the benches of the model records."""
+    source = load_toml(CONFIG)
+    limits = load_toml(source["include"])
+    benches = {bench["name"]: bench for bench in source.get("bench", [])}
+    if "model" not in benches or "p1db" not in benches:
+        raise SignoffError(f"{CONFIG} needs the benches model and p1db")
+
+    model = benches["model"]
+    post = benches["p1db"]["post"].rsplit(" ", 1)[0]
+    records = []
+    for name, sweep in SWEEPS.items():
+        records.append({**model, "name": f"model_{name}", "minutes": 30,
+                        "command": f"{model['command']} --sweep {sweep['points']} {sweep['step']} {sweep['frequency']}"})
+        records.append({**benches["p1db"], "name": f"p1db_{name}", "minutes": 30,
+                        "post": f"{post} {sweep['points']} {spice_number(sweep['frequency']):g}"})
+    records.append({**model, "name": "model_noise", "command": f"{model['command']} --noise"})
+    write_config(MODEL_CONFIG, [corner for corner in limits["corner"] if corner["name"] in MODEL_CORNERS], records)
+
+
+def spice_number(text):
+    suffixes = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6}
+    match = re.fullmatch(r"([\d.]+)(meg|k|m|u)?", text.lower())
+    if not match:
+        raise SignoffError(f"cannot read {text!r}")
+    return float(match.group(1)) * suffixes.get(match.group(2), 1.0)
 
 
 # ------------------------------------------------------------------ runs
@@ -130,8 +172,8 @@ def simulate(config, bench, corner, at, schematic):
     command = ["signoff", "sim", config, bench, "--corner", corner]
     if schematic:
         command.append("--schematic")
-    if at:
-        command += ["--at", ",".join(f"{name}={value}" for name, value in at.items())]
+    for name, value in at.items():
+        command += ["--at", f"{name}={value}"]
     text = " ".join(command)
     print(f"== {text}", flush=True)
 
@@ -407,6 +449,141 @@ def ramps(schematic):
     write_record("records/ramps.txt", text)
 
 
+# ------------------------------------------------------------------ swept-drive records
+
+def run_log(config, bench, name):
+    """A log of the one run that signoff sim left for a bench."""
+    folder = ROOT / "build" / "signoff" / f"{Path(config).stem}.sim.{bench}" / "spec" / bench
+    runs = sorted(path for path in folder.glob("*") if path.is_dir())
+    if len(runs) != 1:
+        raise SignoffError(f"expected one run folder under {folder.relative_to(ROOT)}, found {len(runs)}")
+    path = runs[0] / name
+    if not path.is_file():
+        raise SignoffError(f"no {path.relative_to(ROOT)}")
+    return path.read_text(), path.relative_to(ROOT)
+
+
+def model_sweeps(text, where):
+    """The model command's sweep lines, split by load."""
+    sections = {}
+    load = None
+    for line in text.splitlines():
+        if title := re.match(r"^sweep: rload (\S+)$", line):
+            load = title.group(1)
+            sections[load] = []
+        elif line.startswith("sweep: "):
+            if load is None:
+                raise SignoffError(f"{where}: a sweep line before its load")
+            sections[load].append(line)
+    if sorted(sections) != sorted(LOADS) or not all(sections.values()):
+        raise SignoffError(f"{where}: expected sweeps at {', '.join(LOADS)}")
+    return sections
+
+
+def sweep_runs(record, schematic):
+    """Each run of a swept-drive record: transistors at tt at both loads, then the model at every corner."""
+    sweep = SWEEPS[record]
+    write_model_config()
+    runs = []
+    for load in LOADS:
+        at = {"rload": load, "frequency": sweep["frequency"], "points": sweep["points"], "drive_step": sweep["step"]}
+        run = simulate(MODEL_CONFIG, f"p1db_{record}", "tt", at, schematic)
+        lines, source = [], None
+        if not run["failure"]:
+            try:
+                text, source = run_log(MODEL_CONFIG, f"p1db_{record}", "post.log")
+                lines = [line for line in text.splitlines() if line.startswith("sweep: ")]
+            except SignoffError as error:
+                run["failure"] = str(error)
+        runs.append({"label": f"transistors, tt, rload {load}", "run": run, "lines": lines, "log": source,
+                     "p1db": run["figures"].get("p1db_mv")})
+
+    for corner in MODEL_CORNERS:
+        run = simulate(MODEL_CONFIG, f"model_{record}", corner, {}, schematic)
+        sections, source = {}, None
+        if not run["failure"]:
+            try:
+                text, source = run_log(MODEL_CONFIG, f"model_{record}", "command.log")
+                sections = model_sweeps(text, source)
+            except SignoffError as error:
+                run["failure"] = str(error)
+        for load in LOADS:
+            runs.append({"label": f"model, {corner}, rload {load}", "run": run, "lines": sections.get(load, []),
+                         "log": source, "p1db": run["figures"].get(f"p1db_rload_{load}_mv")})
+    return runs
+
+
+def sweep_record(record, schematic):
+    sweep = SWEEPS[record]
+    runs = sweep_runs(record, schematic)
+    rows = load_rows(CONFIG)
+    p1db_row = next(row for row in rows if row["name"] == "p1db")
+
+    summary = []
+    sections = []
+    for number, entry in enumerate(runs, 1):
+        run = entry["run"]
+        if run["failure"]:
+            value, state = "none", "failed"
+        elif entry["p1db"] is None:
+            value, state = "none", "missing"
+        else:
+            value = value_text(entry["p1db"])
+            state = "recorded"
+            if record == "sweep51" and entry["label"].startswith("transistors"):
+                state = verdict(entry["p1db"], p1db_row) + f" (the p1db row, at least {p1db_row['min']:g} mV)"
+        summary.append(f"| {entry['label']} | {len(entry['lines'])} | {value} | {state} |")
+
+        sections += [f"3.{number} {entry['label']}", "", f"    {run['command']}", f"    {run['line']}"]
+        if run["netlists"]:
+            sections.append(f"    {run['netlists']}")
+        if entry["log"]:
+            sections.append(f"    sweep lines from {entry['log']}")
+        sections.append("")
+        if run["failure"]:
+            sections += [f"The run failed: {run['failure']}", ""]
+        if entry["lines"]:
+            sections += entry["lines"] + [""]
+
+    frequency = f"{spice_number(sweep['frequency']) / 1e6:g} MHz"
+    text = [
+        f"make {record}" + (" SCHEMATIC=1" if schematic else ""),
+        "",
+        f"The swept drive at {frequency} with {sweep['points']} points of {sweep['step']}V peak differential "
+        "each, at trim code 12, on the transistor filter at tt at both load ends and on the Verilog-A model at "
+        "the three locked corners. Each point is one transient whose fundamental is taken by FFT. The transistor "
+        f"runs use the p1db testbench through signoff sim, {netlist_statement(schematic)}. The model runs use "
+        "the model testbench, which takes the parameters from block runs on the same netlists at the corner and "
+        f"then sweeps the model at both loads. The configuration {MODEL_CONFIG} is written from {CONFIG} with "
+        "its library, cells and SPICE options, the locked corners and the benches of the records, and holds no rows.",
+        "",
+        "1 Runs",
+        "",
+        "Each run was made with the commands below.",
+        "",
+        *[f"    signoff sim {MODEL_CONFIG} p1db_{record} --corner tt{' --schematic' if schematic else ''} "
+          f"--at rload={load},frequency={sweep['frequency']},points={sweep['points']},drive_step={sweep['step']}"
+          for load in LOADS],
+        *[f"    signoff sim {MODEL_CONFIG} model_{record} --corner {corner}{' --schematic' if schematic else ''}"
+          for corner in MODEL_CORNERS],
+        "",
+        "2 Summary",
+        "",
+        "The input 1 dB compression point of each run is given in the table below (mV peak differential).",
+        "",
+        "| Run | Points | P1dB | State |",
+        "|---|---|---|---|",
+        *summary,
+        "",
+        "3 Results",
+        "",
+        "Each run lists its command, the line that signoff printed and its gain against drive.",
+        "",
+        *sections,
+    ]
+    write_record(f"records/{record}.txt", text)
+
+
 def write_record(path, lines):
     target = ROOT / path
     target.parent.mkdir(parents=True, exist_ok=True)
@@ -417,15 +594,18 @@ def write_record(path, lines):
 # ------------------------------------------------------------------ main
 
 def main():
-    parser = argparse.ArgumentParser(description="Write the crossing or start-up ramp record.")
-    parser.add_argument("record", choices=["crossings", "ramps"])
+    parser = argparse.ArgumentParser(description="Write one of the records.")
+    parser.add_argument("record", choices=["crossings", "ramps", "sweep51", "compression40"])
     parser.add_argument("--schematic", action="store_true",
                         help="simulate every block from its schematic, drawn or not")
     arguments = parser.parse_args()
 
     os.chdir(ROOT)
     try:
-        {"crossings": crossings, "ramps": ramps}[arguments.record](arguments.schematic)
+        if arguments.record in SWEEPS:
+            sweep_record(arguments.record, arguments.schematic)
+        else:
+            {"crossings": crossings, "ramps": ramps}[arguments.record](arguments.schematic)
     except SignoffError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

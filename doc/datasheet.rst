@@ -1,0 +1,400 @@
+=====================================================
+maalowpass: trimmed 50 MHz gm-C low-pass filter
+=====================================================
+
+1. Description
+==============
+
+maalowpass is a third-order Butterworth gm-C low-pass filter on SKY130 with a 50 MHz cutoff, trimmed once in production with a 5-bit code. It sits between the transimpedance amplifier and the slicer of a 100 Mb/s optical receiver and drives the slicer through a source-follower buffer.
+
+The filter is a leapfrog ladder of eight identical source-degenerated NMOS transconductors on three capacitor nodes (C, 2C and C). Each transconductor degenerates its lvt pair with res_high_po segments of the same kind as the resistor of the constant-gm bias, so Gm follows 1/R and the cutoff Gm/C follows only the R.C product. A code trimmed at 27 C and 1.8 V therefore holds over temperature and supply. Each node carries a fixed cap_mim_m3_1 plate and a binary array of MIM units, each switched to ground by its own nfet_01v8. Each node has its own continuous-time common-mode feedback. The two input transconductors have shorter degeneration segments (2.0 um against 2.5 um), which makes up for the output conductance of the ladder and centres the passband gain. The IP holds no logic, and the trim code is static on five pins.
+
+.. image:: plots/response.png
+
+2. Pins
+=======
+
+The pins of the top cell ``maalowpass`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - differential signal at 0.9 V common mode
+   * - outp, outn
+     - output
+     - buffered differential output, near 0.5 V common mode
+   * - trim4 .. trim0
+     - input
+     - static trim code at 1.8 V levels, trim4 is the MSB, a higher code lowers the cutoff
+   * - vdd
+     - supply
+     - 1.7 to 1.9 V
+   * - vss
+     - supply
+     - ground and substrate
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 holds over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - supply
+     - 1.7 to 1.9 V
+   * - temperature
+     - 0 to 85 C
+   * - input common mode
+     - 0.9 V
+   * - source
+     - 200 ohm differential (100 ohm a leg)
+   * - load
+     - 5 to 10 kohm differential in parallel with 1 pF differential
+   * - trim code
+     - written once at 27 C and 1.8 V by the procedure of section 5
+
+The sign-off corners are tt (27 C, 1.8 V, typical passives), ss_cold (slow devices with high res_high_po and MIM, 0 C, 1.7 V) and ff_hot (fast devices with low passives, 85 C, 1.9 V).
+
+4. Electrical characteristics
+=============================
+
+The table below gives the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone. In the transistor rows the three integrators are the extracted layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same netlists at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 20 24
+
+   * - Row
+     - Limit
+     - Worst value
+     - Corner
+     - Source (testbench)
+   * - -3 dB frequency, trimmed, 1.7 to 1.9 V
+     - 48 to 52 MHz
+     - 49.21 MHz
+     - ss_cold, 27 C, 1.7 V
+     - extracted integrator (trim)
+   * - -3 dB frequency, 0 to 85 C, 27 C code
+     - 45 to 55 MHz
+     - 47.54 MHz
+     - ss_cold, 85 C
+     - extracted integrator (trim)
+   * - attenuation at 200 MHz, trimmed code
+     - at least 30 dB
+     - 37.46 dB
+     - tt
+     - extracted integrator (trim)
+   * - differential output noise, 100 kHz to 100 MHz
+     - at most 450 uV
+     - 238.6 uV
+     - ff_hot
+     - extracted integrator (trim, .noise)
+   * - cutoff step between adjacent codes
+     - 0 to 2.5 %
+     - 2.384 %
+     - ss_cold
+     - extracted integrator (trimlaw)
+   * - cutoff at code 0
+     - at least 62.5 MHz
+     - 63.23 MHz
+     - tt
+     - extracted integrator (trimlaw)
+   * - cutoff at code 31
+     - at most 37.5 MHz
+     - 37.17 MHz
+     - tt
+     - extracted integrator (trimlaw)
+   * - passband gain at 1 MHz, 5 and 10 kohm
+     - -1 to 1 dB
+     - -0.310 dB
+     - ff_hot, 5 kohm
+     - extracted integrator (ac)
+   * - input P1dB at 10 MHz, both loads
+     - at least 250 mV
+     - 524.2 mV
+     - ss_cold, 5 kohm
+     - extracted integrator (p1db, 11 points)
+   * - HD3 at 200 mVppd, 5 MHz (stretch)
+     - at most -45 dBc
+     - -59.28 dBc
+     - ss_cold, 5 kohm
+     - extracted integrator (hd3)
+   * - output offset, 3 sigma of 30 samples (stretch)
+     - -15 to 15 mV
+     - -6.00 mV
+     - tt
+     - extracted integrator (offset)
+   * - supply current
+     - at most 5 mA
+     - 4.249 mA
+     - tt
+     - extracted integrator (function)
+   * - selectivity after power-up, 10 over 200 MHz, typical
+     - at least 30 dB
+     - 37.38 dB
+     - tt
+     - extracted integrator (function)
+   * - selectivity after power-up, untrimmed
+     - at least 20 dB
+     - 32.70 dB
+     - ff_hot
+     - extracted integrator (function)
+   * - common-mode loop phase margin, codes 0 and 31
+     - at least 45 deg
+     - 66.0 deg
+     - ff_hot
+     - extracted integrator (stability)
+   * - bias start-up from a 1 us supply ramp
+     - at most 5 us
+     - 1.156 us
+     - ss_cold
+     - schematic bias (startup)
+   * - model against transistors, -3 dB frequency at codes 0, 12 and 31
+     - at most 3 %
+     - 0.568 %
+     - ff_hot
+     - model and extracted integrator (model)
+   * - model cutoff at code 0 (project row)
+     - at least 62.5 MHz
+     - 63.05 MHz
+     - tt
+     - model (model)
+   * - model cutoff at code 31 (project row)
+     - at most 37.5 MHz
+     - 37.31 MHz
+     - tt
+     - model (model)
+   * - integrator input P1dB at 10 MHz (project row)
+     - at least 325 mV
+     - 527.3 mV
+     - ss_cold
+     - extracted integrator (integrator)
+   * - node common-mode error after power-up (project row)
+     - -25 to 25 mV
+     - 9.31 mV
+     - ss_cold
+     - extracted integrator (function)
+   * - node common-mode error, 30 mismatch samples (project row)
+     - -25 to 25 mV
+     - 21.23 mV
+     - tt, sample 28
+     - extracted integrator (cm_mismatch)
+   * - transconductor Gm.Rout (project row)
+     - at least 150
+     - 51.37, missed
+     - ff_hot
+     - schematic transconductor (transconductor)
+
+The Gm.Rout row of the unit transconductor is not met at any corner. Three attempts on the pair and loads reached 84.7 at best, and their records are kept in ``records/transconductor_gain/``. The row stands in ``signoff/pending`` with its attempts listed as out of reach, and the stronger input transconductors keep the passband gain within -0.10 to -0.31 dB instead.
+
+The integrator's own configuration, ``signoff run signoff/integrator.toml``, judges the integrator's input P1dB on the extracted layout with its DRC, LVS and extraction. Its limit is 250 mV, and the same 527.3 mV at ss_cold is its worst value.
+
+.. image:: plots/trim_law.png
+
+5. Trim procedure
+=================
+
+The code is written once per part, at 27 C and 1.8 V, on the tester. The tester drives a 1 MHz and a 50 MHz tone at the input in turn and reads the differential output amplitude at each. The cutoff falls monotonically with code, so the procedure binary-searches the code at which the 50 MHz reading lies 3.01 dB below the 1 MHz reading, then takes whichever of the two neighbouring codes has its cutoff nearer 50 MHz, estimated from the readings of both. Where no code crosses, the end code is written only if its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and nothing is written, as it is where the readings do not fall with code.
+
+The procedure is ``maalowpass.trim.trim`` in ``python/maalowpass/trim.py``. It takes a function that sets a code and returns the two readings, so the same code runs on the tester and in the trim testbench. The trim testbench trims every part of the sign-off run at 27 C and 1.8 V with the corner's process and passives, then measures the cutoff at the corner's supply and temperature. The codes found are 12 at tt, 3 at ss_cold and 26 at ff_hot.
+
+6. Drawn integrator
+===================
+
+The integrator (one transconductor, its common-mode feedback and its capacitor bank) is the drawn core. ``layout/integrator.tcl`` draws it flat in one Magic cell from the kit's device generators, with painted wires and no router, and ``make layout`` writes ``build/layout/integrator.gds``. The input pair is a cross-quad of lvt halves with a dummy finger at each end. The degeneration segments form one row with a dummy at each end, and the tails and loads of the two sides are interdigitated. Every MIM unit is one identical tile with its own switch and bottom net, placed in a checkerboard common-centroid matrix inside a ring of dummy units, with one fixed plate on each side. outp and outn mirror each other from the drains to the top plates.
+
+The figures below come from ``signoff extract signoff/integrator.toml integrator`` of the committed layout (capacitance only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - size
+     - 106.2 um by 128.7 um, 13673 um2
+   * - wiring capacitance, all nets
+     - 1447 fF
+   * - outp or outn, besides the MIM units and plates
+     - 245 and 248 fF
+   * - bottom plate of each trim unit, besides the MIM
+     - 3.92 to 3.94 fF, alike for every bit and side
+
+The layout passes the kit's DRC (KLayout and Magic) and matches its schematic in LVS in the integrator's own sign-off run.
+
+.. image:: plots/layout.png
+
+7. Verilog-A model
+==================
+
+7.1 Structure
+-------------
+
+The model in ``model/`` is built from three Verilog-A modules, compiled by OpenVAF into ``build/model/maalowpass.osdi`` (``make model``), and ``model/maalowpass.spice`` builds the same ladder from them as ``cells/ladder.spice`` builds from transistors. Each transconductor gives an output current of Imax tanh(Gm v / Imax) a side, where v is the input difference after a first-order lag for the cell's excess phase. It has an output conductance Go, input and output capacitances Cin and Cout, a capacitance Cfb from each input to the opposite output for the pair's gate-drain overlap, and white and 1/f output current noise. Each node integrates its currents on ddt(C V), where the bank's C(code) is C0 plus the weights of the bits that the code sets, and every transconductor adds its own Cin or Cout to the nodes that it reads or drives. Node 2 carries a second bank, and each node the routes between the integrators. The buffer is a gain with an output resistance, input and output capacitance and its gate-source capacitance between input and output.
+
+7.2 Parameters
+--------------
+
+The model testbench takes the parameters at each corner from the block runs below, through the corner's models and the sign-off netlist, in which the integrator is extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block run
+   * - Gm, excess phase, Cin, Go, Cout, Cfb of the unit and input cells
+     - one cell with its wire loads, biased by the bias cell, its loads' cmc set by a replica integrator, outputs held at vcm. AC with the input driven, then with the outputs driven.
+   * - Imax
+     - DC sweep of the same cell's input difference with the outputs held. Imax is set so that a sine compresses by 1 dB at the same drive through the tanh as through the cell's static transfer.
+   * - noise
+     - .noise of the same cell's output current, fitted to a white and a 1/f term
+   * - C0 and bit weights
+     - AC of the extracted integrator's node at codes 0, 1, 2, 4, 8 and 16, less its own transconductor's output; the same for the schematic node-2 bank with its wires
+   * - buffer gain, output resistance, capacitances
+     - two-port AC of the buffer with its wires, by currents injected at each port
+
+The parameters at tt from the CI run's model testbench are listed below, a side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit cell
+     - Input cell
+   * - Gm
+     - 314.3 uS
+     - 343.2 uS
+   * - Imax
+     - 229.7 uA
+     - 224.9 uA
+   * - lag time constant
+     - 11.6 ps
+     - 10.6 ps
+   * - Go
+     - 10.8 uS
+     - 11.0 uS
+   * - Cin, Cout, Cfb
+     - 118, 139, 11.7 fF
+     - 128, 139, 11.3 fF
+   * - white noise, 1/f corner
+     - 5.8 pA/rtHz, 449 kHz
+     - 5.7 pA/rtHz, 386 kHz
+
+The integrator's bank has C0 = 1140 fF with bit weights of 35.3, 70.2, 140.1, 280.5 and 561.5 fF, and the node-2 bank C0 = 1148 fF with 33.7 to 538.3 fF. The buffer has a gain of 0.981, 78.5 ohm of output resistance and 520 fF between input and output.
+
+7.3 Agreement
+-------------
+
+The model testbench runs the model and the transistor filter at codes 0, 12 and 31 into 10 kohm and 1 pF, and compares the -3 dB frequencies referred to the gain at 1 MHz. The table below gives the CI run's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Transistors
+     - Model
+     - Error
+   * - tt
+     - 0
+     - 63.195 MHz
+     - 63.054 MHz
+     - 0.22 %
+   * - tt
+     - 12
+     - 49.749 MHz
+     - 49.764 MHz
+     - 0.03 %
+   * - tt
+     - 31
+     - 37.133 MHz
+     - 37.314 MHz
+     - 0.49 %
+   * - ss_cold
+     - 0
+     - 53.645 MHz
+     - 53.472 MHz
+     - 0.32 %
+   * - ss_cold
+     - 12
+     - 41.516 MHz
+     - 41.500 MHz
+     - 0.04 %
+   * - ss_cold
+     - 31
+     - 30.527 MHz
+     - 30.646 MHz
+     - 0.39 %
+   * - ff_hot
+     - 0
+     - 74.351 MHz
+     - 74.291 MHz
+     - 0.08 %
+   * - ff_hot
+     - 12
+     - 59.609 MHz
+     - 59.683 MHz
+     - 0.12 %
+   * - ff_hot
+     - 31
+     - 45.247 MHz
+     - 45.505 MHz
+     - 0.57 %
+
+7.4 Noise and compression against transistors
+---------------------------------------------
+
+The output noise density of model and transistors at tt and code 12 is plotted below, from ``signoff sim build/records/model.toml model_noise --corner tt`` (``make plots``). The totals from 100 kHz to 100 MHz are 227.2 uV for the model and 225.4 uV for the transistors, 0.8 % apart. The densities agree within 0.2 % at 10 MHz and 1.7 % at the 40 MHz peak, and the model is 3 % lower at 1 MHz and 4 % higher at 100 kHz, where a single 1/f term stands for the flicker noise of the whole cell. The model has no noise source in its buffer and none on the bias lines, so the noise of the followers, the sinks and the bias is left out of its figure.
+
+.. image:: plots/noise.png
+
+@@COMPRESSION@@
+
+8. Records
+==========
+
+The runs below are too long for CI. Each is a make target whose result is committed in ``records/`` with the commands that made it, failures included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - Runs
+     - Result
+   * - ``make crossings``
+     - each block's shortest testbench at ss 0 C 1.7 V, ff 85 C 1.7 V, ss with low passives 85 C 1.7 V and ff with high passives 0 C 1.9 V, extracted integrator
+     - every row met except Gm.Rout, largest trim step 2.49 %, integrator P1dB 521 mV at worst
+   * - ``make ramps``
+     - bias start-up with 10 ns, 1 us and 1 ms supply ramps at tt, ss_cold and ff_hot
+     - started in every run
+@@RECORD_ROWS@@
+
+.. image:: plots/gain_vs_drive.png
+
+9. Faults
+=========
+
+Three faults are planted by the sign-off runs, each as a patch in ``tests/faults/`` applied to a copy of the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - bias_no_kick
+     - the kick device of the bias left out
+     - bias_startup row
+   * - unit_degeneration
+     - the unit transconductor's degeneration segments 3.0 um in place of 2.5 um in its schematic
+     - model_range_high row: the model's cutoff at code 0 falls to 57.8 MHz
+   * - plate_swap
+     - trim bit 2's MIM units drawn with their bottom plates on the node
+     - LVS of the integrator

@@ -1,0 +1,581 @@
+# ------------------------------------------------------------------ #
+# model.py: block runs and runs of the Verilog-A model               #
+# ------------------------------------------------------------------ #
+"""Parameters of the Verilog-A filter from transistor block runs, and its runs.
+
+Every capacitance, conductance and current is per side, taken with the
+two sides driven in antiphase, so a capacitor between outp and outn
+counts twice. Admittances are read at LOW (conductances, Gm) and at
+HIGH (capacitances).
+"""
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice
+from .ngspice import SimulationError
+from .compression import sweep_from_files
+from .spectrum import MeasurementError, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[2]
+LIBRARY = ROOT / "build" / "model" / "maalowpass.osdi"
+NETLIST = ROOT / "model" / "maalowpass.spice"
+
+LOW = 1e6
+HIGH = 50e6
+BIT_CODES = (0, 1, 2, 4, 8, 16)
+DROP_3DB = -3.0103
+
+
+# ------------------------------------------------------------------ parameters
+
+@dataclass
+class Parameters:
+    """The model cards, each a dictionary of Verilog-A parameters."""
+    unit: dict = field(default_factory=dict)
+    input: dict = field(default_factory=dict)
+    bank_node: dict = field(default_factory=dict)
+    bank_extra: dict = field(default_factory=dict)
+    wires: list = field(default_factory=list)
+    buffer: dict = field(default_factory=dict)
+
+    def cards(self):
+        lines = [self._card("transconductor_unit", "transconductor_model", self.unit),
+                 self._card("transconductor_input", "transconductor_model", self.input),
+                 self._card("capacitor_bank_node", "capacitor_bank_model", self.bank_node),
+                 self._card("capacitor_bank_extra", "capacitor_bank_model", self.bank_extra),
+                 self._card("buffer_output", "buffer_model", self.buffer)]
+        for node, wire in enumerate(self.wires, 1):
+            lines.append(self._card(f"wires_node{node}", "wires_model", wire))
+        return "\n".join(lines) + "\n"
+
+    @staticmethod
+    def _card(name, module, values):
+        if not values:
+            raise SimulationError(f"no parameters for {name}")
+        for key, value in values.items():
+            if not math.isfinite(value):
+                raise SimulationError(f"{name}: {key} = {value} is not finite")
+        text = " ".join(f"{key}={value:.6e}" for key, value in values.items())
+        return f".model {name} {module} {text}"
+
+    def report(self):
+        """Lines naming each parameter, for the bench's log."""
+        lines = []
+        for name in ("unit", "input", "bank_node", "bank_extra", "buffer"):
+            values = getattr(self, name)
+            lines.append(f"model {name}: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()))
+        for node, wire in enumerate(self.wires, 1):
+            lines.append(f"model wires node {node}: c {wire['c']:.4g}")
+        return lines
+
+
+# ------------------------------------------------------------------ deck parts
+
+def ladder_instance(name):
+    """Parameters that the ladder gives one transconductor instance, e.g. 'lseg=2.0 wtail=20.5'."""
+    text = (ROOT / "cells" / "ladder.spice").read_text()
+    match = re.search(rf"^{name}\s.*?\btransconductor\b(.*)$", text, re.MULTILINE)
+    if not match:
+        raise SimulationError(f"cells/ladder.spice has no transconductor instance {name}")
+    return match.group(1).strip()
+
+
+def environment(title, header, netlist, includes):
+    """Header, netlist, supply and bias shared by the block runs."""
+    files = "\n".join(f".include {ROOT}/cells/wires/{name}.spice" for name in ["bias", *includes])
+    return f"""{title}
+{header}
+.include {netlist}
+{files}
+
+vsupply vdd 0 {{vdd}}
+xbias        vbn vbp vbs vcm vdd 0  bias
+xbias_wires  vbn vbp vbs vcm 0      bias_wires
+
+* vcm copied, so the held nodes load no bias line
+ecommon cm 0 vcm 0 1
+"""
+
+
+def held_cell(prefix, instance, common):
+    """A transconductor with its input difference from one source and both outputs held at vcm."""
+    return f"""
+e{prefix}_inp   {prefix}_inp_drive  {common}  {prefix}_diff 0  0.5
+e{prefix}_inn   {prefix}_inn_drive  {common}  {prefix}_diff 0  -0.5
+v{prefix}_diff  {prefix}_diff 0 dc 0 ac 0
+v{prefix}_inp   {prefix}_inp_drive  {prefix}_inp  0
+v{prefix}_inn   {prefix}_inn_drive  {prefix}_inn  0
+x{prefix}       {prefix}_inp {prefix}_inn {prefix}_outp {prefix}_outn cmc vbn vbp vdd 0  transconductor {instance}
+x{prefix}_wires {prefix}_inp {prefix}_inn {prefix}_outp {prefix}_outn cmc 0  transconductor_wires
+v{prefix}_outp  {prefix}_outp cm dc 0 ac 0
+v{prefix}_outn  {prefix}_outn cm dc 0 ac 0 180
+h{prefix}_a     {prefix}_noise_half 0 v{prefix}_outp 0.5
+h{prefix}_b     {prefix}_noise {prefix}_noise_half v{prefix}_outn -0.5
+"""
+
+
+TRIM_PINS = """
+.param bit4 = {floor(code/16)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit0 = {code - 2*floor(code/2)}
+vtrim4 trim4_source 0 {bit4*vdd}
+vtrim3 trim3_source 0 {bit3*vdd}
+vtrim2 trim2_source 0 {bit2*vdd}
+vtrim1 trim1_source 0 {bit1*vdd}
+vtrim0 trim0_source 0 {bit0*vdd}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+"""
+
+
+def control(body):
+    return f""".control
+set num_threads=1
+{body}
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------ block run: transconductors
+
+def cells_deck(header, netlist):
+    input_instance = ladder_instance("xinput1")
+    measures = []
+    for prefix in ("unit", "input"):
+        measures.append(f"""
+* {prefix} cell: Gm and input capacitance, then output admittance
+alter @v{prefix}_diff[acmag] = 1
+ac lin 3 {LOW:g} {HIGH:g}
+let current = (i(v{prefix}_outp)-i(v{prefix}_outn))/2
+let inward = i(v{prefix}_inp)-i(v{prefix}_inn)
+let {prefix}_gm = real(current[0])
+let {prefix}_gm_high_real = real(current[2])
+let {prefix}_gm_high_imag = imag(current[2])
+let {prefix}_cin = imag(inward[2])/(2*pi*{HIGH:g})
+echo "{prefix}_gm = $&{prefix}_gm"
+echo "{prefix}_gm_high_real = $&{prefix}_gm_high_real"
+echo "{prefix}_gm_high_imag = $&{prefix}_gm_high_imag"
+echo "{prefix}_cin = $&{prefix}_cin"
+destroy all
+alter @v{prefix}_diff[acmag] = 0
+alter @v{prefix}_outp[acmag] = 0.5
+alter @v{prefix}_outn[acmag] = 0.5
+ac lin 3 {LOW:g} {HIGH:g}
+let admittance = -(i(v{prefix}_outp)-i(v{prefix}_outn))
+let reverse = i(v{prefix}_inp)-i(v{prefix}_inn)
+let {prefix}_go = real(admittance[0])
+let {prefix}_cout = imag(admittance[2])/(2*pi*{HIGH:g})
+let {prefix}_cfb = imag(reverse[2])/(2*pi*{HIGH:g})
+echo "{prefix}_go = $&{prefix}_go"
+echo "{prefix}_cout = $&{prefix}_cout"
+echo "{prefix}_cfb = $&{prefix}_cfb"
+destroy all
+alter @v{prefix}_outp[acmag] = 0
+alter @v{prefix}_outn[acmag] = 0
+
+* {prefix} cell: output current noise, input held
+noise v({prefix}_noise) v{prefix}_diff dec 20 100k 100Meg
+setplot noise1
+wrdata {prefix}_noise.data onoise_spectrum
+destroy all
+
+* {prefix} cell: static transfer, output held
+dc v{prefix}_diff -1.2 1.2 0.01
+let current = (i(v{prefix}_outp)-i(v{prefix}_outn))/2
+wrdata {prefix}_transfer.data current
+destroy all
+""")
+    return (environment("maalowpass model block run: transconductors", header, netlist, ["transconductor"])
+            + f"""
+* replica integrator, whose cmfb sets the cmc of both cells as a node's cmfb does in the ladder
+xreplica cm cm replica_outp replica_outn cmc cmc vcm vbn vbp 0 0 0 0 0 vdd 0 integrator
+
+* input cells sit on the source's 0.9 V
+vinput_common input_cm 0 0.9
+{held_cell("unit", "", "cm")}
+{held_cell("input", input_instance, "input_cm")}
+""" + control("op\n" + "".join(measures)))
+
+
+def fit_noise(path):
+    """White and 1/f terms of a current noise spectrum, A^2/Hz and A^2."""
+    frequency, density = read_columns(path)
+    power = density ** 2
+    # relative error, so both ends of the band weigh alike
+    matrix = np.column_stack([1 / power, 1 / (frequency * power)])
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones_like(power), rcond=None)
+    if not (white > 0 and flicker >= 0):
+        raise SimulationError(f"{path}: noise fit gave white {white:.3g}, flicker {flicker:.3g}")
+    fitted = white + flicker / frequency
+    error = np.max(np.abs(np.sqrt(fitted / power) - 1))
+    return white, flicker, error
+
+
+def compression_drive(transfer, slope, limit):
+    """Peak drive at which the fundamental of transfer(A sin) falls 1 dB below slope*A."""
+    angle = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    amplitudes = np.linspace(0.005, limit, 400)
+    gains = np.array([2 * np.mean(transfer(amplitude * np.sin(angle)) * np.sin(angle)) / (slope * amplitude)
+                      for amplitude in amplitudes])
+    beyond = np.nonzero(20 * np.log10(gains) <= -1.0)[0]
+    if len(beyond) == 0 or beyond[0] == 0:
+        return None
+    upper = beyond[0]
+    drop = -20 * np.log10(gains[upper - 1:upper + 1])
+    fraction = (1.0 - drop[0]) / (drop[1] - drop[0])
+    return amplitudes[upper - 1] + fraction * (amplitudes[upper] - amplitudes[upper - 1])
+
+
+def fit_limit(path, gm):
+    """Imax of i = Imax tanh(Gm v / Imax), set so that a sine compresses by 1 dB at the same
+    drive through the tanh as through the cell's static transfer, taken with the output held."""
+    voltage, current = read_columns(path)
+    current = current - np.interp(0.0, voltage, current)
+    peak = np.max(np.abs(current))
+    if not peak > 0 or np.any(np.diff(voltage) <= 0):
+        raise SimulationError(f"{path}: no usable static transfer")
+
+    middle = np.abs(voltage) <= 0.02
+    slope = np.polyfit(voltage[middle], current[middle], 1)[0]
+    reach = min(-voltage[0], voltage[-1])
+    drive = compression_drive(lambda v: np.interp(v, voltage, current), slope, reach)
+    if drive is None:
+        raise SimulationError(f"{path}: the cell does not compress by 1 dB within {reach:.2f} V")
+
+    # tanh is scale-free, so its 1 dB drive is a fixed multiple of Imax/Gm
+    unit_drive = compression_drive(np.tanh, 1.0, 4.0)
+    return gm * drive / unit_drive, peak
+
+
+def read_columns(path):
+    """Scale and values of a wrdata file of one real vector."""
+    scale, (values,) = read_wrdata(path, 1)
+    return scale, values
+
+
+def cells_run(folder, header, netlist):
+    names = [f"{prefix}_{name}" for prefix in ("unit", "input")
+             for name in ("gm", "gm_high_real", "gm_high_imag", "cin", "go", "cout", "cfb")]
+    values = simulate(folder, cells_deck(header, netlist), names)
+    cards = {}
+    for prefix in ("unit", "input"):
+        gm = values[f"{prefix}_gm"]
+        white, flicker, error = fit_noise(folder / f"{prefix}_noise.data")
+        limit, peak = fit_limit(folder / f"{prefix}_transfer.data", gm)
+        # Each port's capacitance was taken with the other port held, so both hold the feedback part.
+        feedback = values[f"{prefix}_cfb"]
+        if not 0 <= feedback < min(values[f"{prefix}_cin"], values[f"{prefix}_cout"]):
+            raise SimulationError(f"{prefix} cell: feedback capacitance {feedback:.3g} F out of range")
+        # The feedback capacitance also carries input to the held outputs, and the model has it
+        # as its own element, so only the rest of the phase goes into the lag.
+        forward = complex(values[f"{prefix}_gm_high_real"], values[f"{prefix}_gm_high_imag"])
+        forward += 0.5j * 2 * math.pi * HIGH * feedback
+        # A lag cannot stand for a lead, which is a few millidegrees at most, so a lead sets no lag.
+        phase = math.atan2(forward.imag, forward.real)
+        if not abs(phase) < 0.1:
+            raise SimulationError(f"{prefix} cell: excess phase {math.degrees(phase):.3g} deg out of range")
+        cards[prefix] = {"gm": gm, "imax": limit, "tau": max(0.0, math.tan(-phase)) / (2 * math.pi * HIGH),
+                         "go": values[f"{prefix}_go"],
+                         "cin": values[f"{prefix}_cin"] - feedback, "cout": values[f"{prefix}_cout"] - feedback,
+                         "cfb": feedback, "noise_white": white, "noise_flicker": flicker}
+        print(f"model: {prefix} cell excess phase at {HIGH / 1e6:g} MHz {math.degrees(-phase):.2f} deg, "
+              f"largest static current {peak * 1e6:.1f} uA, noise fit within {100 * error:.1f} %")
+    return cards
+
+
+# ------------------------------------------------------------------ block run: nodes
+
+def nodes_deck(header, netlist):
+    loop = " ".join(str(code) for code in BIT_CODES)
+    return (environment("maalowpass model block run: node capacitance", header, netlist,
+                        ["capacitor_bank", "ladder"])
+            + f"""
+.param code = 0
+{TRIM_PINS}
+* drawn integrator, both ports held at vcm, its node driven in antiphase
+vnode_inp node_inp cm 0
+vnode_inn node_inn cm 0
+xnode node_inp node_inn node_outp node_outn node_cmc node_cmc vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0 integrator
+vnode_outp node_outp cm dc 0 ac 0.5
+vnode_outn node_outn cm dc 0 ac 0.5 180
+
+* second bank of node 2, with its wires
+xextra       extra_outp extra_outn trim4 trim3 trim2 trim1 trim0 0 capacitor_bank
+xextra_wires extra_outp extra_outn 0 capacitor_bank_wires
+vextra_outp  extra_outp cm dc 0 ac 0.5
+vextra_outn  extra_outn cm dc 0 ac 0.5 180
+
+* routes between the integrators
+xroutes route1p route1n route2p route2n route3p route3n 0 0 0 0 0 0 0 ladder_wires
+vroute1p route1p 0 dc 0 ac 0.5
+vroute1n route1n 0 dc 0 ac 0.5 180
+vroute2p route2p 0 dc 0 ac 0.5
+vroute2n route2n 0 dc 0 ac 0.5 180
+vroute3p route3p 0 dc 0 ac 0.5
+vroute3n route3n 0 dc 0 ac 0.5 180
+""" + control(f"""
+foreach code {loop}
+  alterparam code = $code
+  reset
+  ac lin 1 {HIGH:g} {HIGH:g}
+  let node_c = imag(-(i(vnode_outp)-i(vnode_outn)))/(2*pi*{HIGH:g})
+  let extra_c = imag(-(i(vextra_outp)-i(vextra_outn)))/(2*pi*{HIGH:g})
+  echo "node_c_code$code = $&node_c"
+  echo "extra_c_code$code = $&extra_c"
+  if $code = 0
+    let route1_c = imag(-(i(vroute1p)-i(vroute1n)))/(2*pi*{HIGH:g})
+    let route2_c = imag(-(i(vroute2p)-i(vroute2n)))/(2*pi*{HIGH:g})
+    let route3_c = imag(-(i(vroute3p)-i(vroute3n)))/(2*pi*{HIGH:g})
+    echo "route1_c = $&route1_c"
+    echo "route2_c = $&route2_c"
+    echo "route3_c = $&route3_c"
+  end
+  destroy all
+end
+"""))
+
+
+def trim_law(values, prefix, less=0.0):
+    """C0 and bit weights from the capacitance at codes 0, 1, 2, 4, 8 and 16."""
+    base = values[f"{prefix}_c_code0"] - less
+    card = {"c0": base}
+    for bit in range(5):
+        weight = values[f"{prefix}_c_code{1 << bit}"] - values[f"{prefix}_c_code0"]
+        if not weight > 0:
+            raise SimulationError(f"{prefix} bit {bit} adds {weight:.3g} F")
+        card[f"weight{bit}"] = weight
+    return card
+
+
+def nodes_run(folder, header, netlist, unit):
+    names = ([f"{prefix}_c_code{code}" for prefix in ("node", "extra") for code in BIT_CODES]
+             + [f"route{node}_c" for node in (1, 2, 3)])
+    values = simulate(folder, nodes_deck(header, netlist), names)
+    # The model's integrator is the unit cell plus this bank, so the node loses the unit's own output,
+    # taken with its input held as the node was.
+    bank_node = trim_law(values, "node", less=unit["cout"] + unit["cfb"])
+    bank_extra = trim_law(values, "extra")
+    wires = [{"c": values[f"route{node}_c"]} for node in (1, 2, 3)]
+    return bank_node, bank_extra, wires
+
+
+# ------------------------------------------------------------------ block run: buffer
+# Currents are injected at one port at a time, so no held node moves the
+# followers off their own operating point. The open-circuit impedances
+# are turned into admittances: Y11 = s(cin + cgs), Y12 = -s cgs,
+# Y21 = -gain/rout, Y22 = 1/rout + s(cout + cgs).
+
+def buffer_deck(header, netlist):
+    return (environment("maalowpass model block run: buffer", header, netlist, ["buffer"])
+            + """
+rbuffer_inp   buffer_inp  cm  1G
+rbuffer_inn   buffer_inn  cm  1G
+ibuffer_inp   0 buffer_inp  dc 0 ac 0
+ibuffer_inn   0 buffer_inn  dc 0 ac 0 180
+xbuffer       buffer_inp buffer_inn buffer_outp buffer_outn vbs vdd 0 buffer
+xbuffer_wires buffer_inp buffer_inn buffer_outp buffer_outn vbs vdd 0 buffer_wires
+ibuffer_outp  0 buffer_outp dc 0 ac 0
+ibuffer_outn  0 buffer_outn dc 0 ac 0 180
+""" + control(f"""
+op
+alter @ibuffer_inp[acmag] = 0.5
+alter @ibuffer_inn[acmag] = 0.5
+ac lin 3 {LOW:g} {HIGH:g}
+let z11 = v(buffer_inp)-v(buffer_inn)
+let z21 = v(buffer_outp)-v(buffer_outn)
+set first = $curplot
+alter @ibuffer_inp[acmag] = 0
+alter @ibuffer_inn[acmag] = 0
+alter @ibuffer_outp[acmag] = 0.5
+alter @ibuffer_outn[acmag] = 0.5
+ac lin 3 {LOW:g} {HIGH:g}
+let z11 = {{$first}}.z11
+let z21 = {{$first}}.z21
+let z12 = v(buffer_inp)-v(buffer_inn)
+let z22 = v(buffer_outp)-v(buffer_outn)
+let determinant = z11*z22-z12*z21
+let y11 = z22/determinant
+let y12 = -z12/determinant
+let y21 = -z21/determinant
+let y22 = z11/determinant
+let buffer_rout = 1/real(y22[0])
+let buffer_gain = -real(y21[0])*buffer_rout
+let buffer_cgs = -imag(y12[2])/(2*pi*{HIGH:g})
+let buffer_cin = imag(y11[2])/(2*pi*{HIGH:g})-buffer_cgs
+let buffer_cout = imag(y22[2])/(2*pi*{HIGH:g})-buffer_cgs
+echo "buffer_gain = $&buffer_gain"
+echo "buffer_rout = $&buffer_rout"
+echo "buffer_cgs = $&buffer_cgs"
+echo "buffer_cin = $&buffer_cin"
+echo "buffer_cout = $&buffer_cout"
+"""))
+
+
+def buffer_run(folder, header, netlist):
+    names = ["buffer_gain", "buffer_rout", "buffer_cgs", "buffer_cin", "buffer_cout"]
+    values = simulate(folder, buffer_deck(header, netlist), names)
+    card = {name.removeprefix("buffer_"): values[name] for name in names}
+    if not (0 < card["gain"] <= 1 and card["rout"] > 0 and card["cgs"] >= 0 and card["cin"] >= 0):
+        raise SimulationError(f"buffer two-port out of range: {card}")
+    return card
+
+
+# ------------------------------------------------------------------ parameters from block runs
+
+def characterise(folder, header, netlist):
+    folder = Path(folder)
+    cells = cells_run(folder / "block_cells", header, netlist)
+    bank_node, bank_extra, wires = nodes_run(folder / "block_nodes", header, netlist, cells["unit"])
+    buffer = buffer_run(folder / "block_buffer", header, netlist)
+    return Parameters(unit=cells["unit"], input=cells["input"], bank_node=bank_node,
+                      bank_extra=bank_extra, wires=wires, buffer=buffer)
+
+
+def simulate(folder, text, names):
+    return ngspice.figures(ngspice.run(folder, text, timeout=900), names)
+
+
+# ------------------------------------------------------------------ filter runs
+
+def transistor_filter(header, netlist):
+    return f"""{header}
+.include {netlist}
+.include {ROOT}/cells/maalowpass.spice
+"""
+
+
+def model_filter(parameters, vdd):
+    """The model in place of the maalowpass cell, so the same fixture serves both."""
+    return f""".param vdd = {vdd}
+{parameters.cards()}
+.include {NETLIST}
+.subckt maalowpass inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss
+xmodel inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss maalowpass_model
+.ends maalowpass
+"""
+
+
+def fixture_deck(title, circuit, code, rload, sources, body, model):
+    load = f"pre_osdi {LIBRARY}\n" if model else ""
+    return f"""{title}
+{circuit}
+.include {ROOT}/benches/fixture.spice
+.param code = {code}
+.param rload = {rload}
+.param supply_start = 1
+.param ramp = 1u
+{sources}
+.control
+{load}set num_threads=1
+{body}
+.endc
+.end
+"""
+
+
+AC_SOURCES = """vsp sp 0 dc 0.9 ac 0.5
+vsn sn 0 dc 0.9 ac 0.5 180
+"""
+
+RESPONSE = """ac dec 100 1Meg 300Meg
+let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
+set wr_singlescale
+wrdata response.data gain
+"""
+
+
+def response(folder, circuit, code, model, rload="10k"):
+    """Frequency and gain in dB of output over the input pins."""
+    folder = Path(folder)
+    ngspice.run(folder, fixture_deck("maalowpass response", circuit, code, rload, AC_SOURCES, RESPONSE, model))
+    frequency, gain = read_columns(folder / "response.data")
+    return frequency, gain
+
+
+def cutoff(frequency, gain):
+    """-3 dB frequency against the gain at the first point, interpolated in log frequency."""
+    drop = gain - gain[0]
+    below = np.nonzero(drop <= DROP_3DB)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasurementError(f"no -3 dB crossing up to {frequency[-1]:.3g} Hz")
+    upper = below[0]
+    lower = upper - 1
+    fraction = (DROP_3DB - drop[lower]) / (drop[upper] - drop[lower])
+    logarithm = math.log(frequency[lower]) + fraction * (math.log(frequency[upper]) - math.log(frequency[lower]))
+    return math.exp(logarithm)
+
+
+# ------------------------------------------------------------------ swept drive and noise
+
+PERIODS = 4
+
+SWEEP = """save v(inp) v(inn) v(outp) v(outn)
+let index = 1
+while index <= {points}
+  let amplitude = index*{step}
+  alterparam drive = $&amplitude
+  reset
+  tran 0.25n 600n 0 0.25n
+  linearize v(inp) v(inn) v(outp) v(outn)
+  let vin = v(inp)-v(inn)
+  let vout = v(outp)-v(outn)
+  wrdata sweep_point_$&index vin vout
+  destroy all
+  let index = index + 1
+end
+"""
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number in SPICE notation, e.g. '20m' or '10Meg'."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def swept_drive(folder, circuit, points, step, frequency, rload, code=12, model=True):
+    """Fundamental gain against peak differential drive, one transient a point; step in V, frequency in Hz."""
+    folder = Path(folder)
+    sources = f""".param drive = {step}
+vsp sp 0 dc 0.9 sin(0.9 {{drive/2}} {frequency})
+vsn sn 0 dc 0.9 sin(0.9 {{-drive/2}} {frequency})
+"""
+    body = SWEEP.format(points=points, step=step)
+    ngspice.run(folder, fixture_deck("maalowpass swept drive", circuit, code, rload, sources, body, model),
+                timeout=3600)
+    return sweep_from_files([folder / f"sweep_point_{index}" for index in range(1, points + 1)],
+                            frequency, PERIODS)
+
+
+NOISE = """noise v(outp,outn) vsp dec 20 100k 100Meg
+setplot noise1
+set wr_singlescale
+wrdata noise.data onoise_spectrum
+setplot noise2
+let noise_uv = 1e6*onoise_total
+echo "noise_uv = $&noise_uv"
+"""
+
+
+def noise(folder, circuit, code, model):
+    """Output noise density and its total from 100 kHz to 100 MHz, in uV."""
+    folder = Path(folder)
+    output = ngspice.run(folder, fixture_deck("maalowpass output noise", circuit, code, "10k",
+                                              AC_SOURCES, NOISE, model))
+    frequency, density = read_columns(folder / "noise.data")
+    return frequency, density, ngspice.figures(output, ["noise_uv"])["noise_uv"]

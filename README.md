@@ -28,35 +28,11 @@ The pins of the top cell `maalowpass` are listed below.
 
 ## 3 Results
 
-The table below gives the worst value over the three sign-off corners (tt, 27 C, 1.8 V; ss_cold, ss with high passives, 0 C, 1.7 V; ff_hot, ff with low passives, 85 C, 1.9 V), from the `signoff run signoff/maalowpass.toml` of the CI run in a clean clone (section 6). In every row the three integrators are the extracted layout, and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The Verilog-A model is not built yet.
+The results table of every row, with its limit, worst value, corner and source, is section 4 of the datasheet, `doc/datasheet.rst`. It is taken from the `signoff run signoff/maalowpass.toml` of the CI run in a clean clone (section 6). Every transistor row is judged with the three integrators extracted from the layout, and the five further transconductors, the node-2 bank, the bias and the buffer schematic with estimated wire loads. Every row is met except the project row on the unit transconductor's Gm.Rout (51.4 at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach.
 
-| Row | Limit | Worst value | Where | Status |
-|---|---|---|---|---|
-| -3 dB frequency, trimmed, 1.7 to 1.9 V | >= 48 and <= 52 MHz | 49.21 MHz | ss_cold temp=27 vdd=1.7 | met |
-| -3 dB frequency, 0 to 85 C, 27 C code | >= 45 and <= 55 MHz | 47.54 MHz | ss_cold temp=85 | met |
-| attenuation at 200 MHz | >= 30 dB | 37.46 dB | tt | met |
-| output noise, 100 kHz to 100 MHz | <= 450 uV | 238.6 uV | ff_hot | met |
-| cutoff step between codes | >= 0 and <= 2.5 % | 2.3836 % | ss_cold | met |
-| cutoff at code 0 | >= 62.5 MHz | 63.225 MHz | tt | met |
-| cutoff at code 31 | <= 37.5 MHz | 37.167 MHz | tt | met |
-| passband gain at 1 MHz, 5 and 10 kohm | >= -1 and <= 1 dB | -0.3096 dB | ff_hot rload=5k | met |
-| input P1dB at 10 MHz, peak differential | >= 250 mV | 524.2 mV | ss_cold rload=5k | met |
-| HD3 at 200 mVppd, 5 MHz (stretch) | <= -45 dBc | -59.28 dBc | ss_cold rload=5k | met |
-| output offset, 3 sigma of 30 samples (stretch) | >= -15 and <= 15 mV | -6.003 mV | tt, 3sigma of 30 samples | met |
-| supply current | <= 5 mA | 4.249 mA | tt | met |
-| selectivity after power-up, 10 over 200 MHz | >= 30 dB | 37.38 dB | tt | met |
-| selectivity after power-up, untrimmed | >= 20 dB | 32.70 dB | ff_hot | met |
-| CM loop phase margin, codes 0 and 31 | >= 45 deg | 66.00 deg | ff_hot | met |
-| bias start-up from a 1 us ramp | <= 5 us | 1.156 us | ss_cold | met |
-| model against transistors, -3 dB frequency | <= 3 % | not built |  | open |
-| integrator input P1dB at 10 MHz (project row) | >= 325 mV | 527.3 mV | ss_cold | met |
-| transconductor Gm.Rout (project row) | >= 150 | 51.37 | ff_hot | missed, out of reach |
-| node common-mode error (project row) | >= -25 and <= 25 mV | 9.310 mV | ss_cold | met |
-| node common-mode error, 30 mismatch samples (project row) | >= -25 and <= 25 mV | 21.23 mV | tt sample 28 | met |
+The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction.
 
-The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction. Its input P1dB at 10 MHz is 527.3 mV at ss_cold against the 250 mV of its row (709.4 mV at best).
-
-Rows not met, and parts not built, stand in `signoff/pending`, which CI prints. The Gm.Rout row carries its three recorded attempts (`records/transconductor_gain/`). A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
+A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
 
 ## 4 Drawn integrator
 
@@ -90,9 +66,11 @@ One block is one hand-written SPICE subcircuit under `cells/`. Estimated wire lo
 
 The testbenches are plain ngspice decks in `benches/`, with Python posts for the FFT figures. The trim and stability testbenches are Python commands that build their own decks from the corner's models and netlist, with the integrator taken from the sign-off netlist. The stability testbench breaks each node's common-mode loop in a copy of the ladder, between the integrator's cmc_out and cmc ports. The trim command runs the production trim procedure at 27 C and 1.8 V, then measures at the corner's temperature and supply. The compression testbenches use a linear sweep of drive amplitude, one transient a point, with the fundamental taken by FFT, after the power-amplifier design tutorial on IHP SG13G2 (section Non-Linear Simulation).
 
-The Python package in `python/maalowpass/` holds the measurements and the production trim procedure, with tests in `tests/`. The trim procedure binary-searches the code at which the output at 50 MHz falls 3.01 dB below that at 1 MHz, then writes whichever neighbouring code has its cutoff nearer 50 MHz. Where no code crosses, it writes the end code only if that code's cutoff lies within 3 % of 50 MHz, and otherwise rejects the part and writes nothing.
+The model testbench is a Python command too. It takes the parameters of the Verilog-A model in `model/` from block runs at the corner, on the same netlists, then compares the model's -3 dB frequency with the transistor filter's at codes 0, 12 and 31. The model is built from a tanh transconductor, a bank with the binary trim law and a follower, compiled by OpenVAF, and wired as the same ladder (datasheet, section 7).
 
-Two faults are planted by the sign-off runs from `tests/faults/`. One leaves out the kick device of the bias and must fail the bias_startup row. The other draws the units of trim bit 2 with their plates swapped, so that their bottom plates reach the node, and must fail LVS.
+The Python package in `python/maalowpass/` holds the measurements, the model's block runs and fits, and the production trim procedure, with tests in `tests/`. The trim procedure binary-searches the code at which the output at 50 MHz falls 3.01 dB below that at 1 MHz, then writes whichever neighbouring code has its cutoff nearer 50 MHz. Where no code crosses, it writes the end code only if that code's cutoff lies within 3 % of 50 MHz, and otherwise rejects the part and writes nothing.
+
+Three faults are planted by the sign-off runs from `tests/faults/`. One leaves out the kick device of the bias and must fail the bias_startup row. One lengthens the unit transconductor's degeneration segments in its schematic from 2.5 to 3.0 um and must take the model's cutoff at code 0 out of its row. The third draws the units of trim bit 2 with their plates swapped, so that their bottom plates reach the node, and must fail LVS.
 
 ## 6 Use
 
@@ -102,14 +80,18 @@ The commands below do all the set-up, including the Python packages, which insta
 |---|---|
 | `make` | the whole filter at the typical corner: power-up and selectivity, passband gain and the trim with cutoff, attenuation and noise |
 | `make layout` | the drawn integrator, `build/layout/integrator.gds` |
-| `make check` | the Python tests, the layout, then `signoff run` on each configuration in `signoff/` |
+| `make model` | the Verilog-A model, compiled by OpenVAF into `build/model/maalowpass.osdi` |
+| `make check` | the Python tests, the layout and the model, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | each block's shortest testbench at the four crossings of the ranges, written to `records/crossings.txt` |
 | `make ramps` | bias start-up with 10 ns, 1 us and 1 ms supply ramps at the three corners, written to `records/ramps.txt` |
+| `make sweep51` | the 51-point swept drive at 10 MHz on transistors at tt at both loads and on the model at the three corners, written to `records/sweep51.txt` |
+| `make compression40` | compression at 40 MHz on transistors at tt at both loads and on the model at the three corners, written to `records/compression40.txt` |
+| `make plots` | the datasheet's plots in `doc/plots/`, from the runs that `doc/plots/runs.txt` names |
 
-The project needs the sign-off command `signoff`, ngspice, Magic, Netgen, KLayout and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
+The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
 In a clean clone with an empty home folder, `.ci/run` passed in about 19 minutes on 8 cores, of which `make check` took 1062 s, while the crossing and ramp records ran beside it on one core. The whole-filter sign-off run took 901 s of that and the integrator's about 150 s, inside the 30 minutes that CI aims at.
 
 ## 7 Documents
 
-`doc/design_review.rst` keeps the findings of the design review, each with the testbench or run that covers it, and the crossing runs. `doc/notes/` holds a short note on each design failure met, with its cause and fix. `records/` holds the recorded runs that are too long for CI, each with the command that made it.
+`doc/datasheet.rst` is the datasheet, with the results of every row, the trim procedure, the drawn integrator, the model and the records. `doc/design_review.rst` keeps the findings of the design review, each with the testbench or run that covers it, and the crossing runs. `doc/notes/` holds a short note on each design failure met, with its cause and fix. `records/` holds the recorded runs that are too long for CI, each with the command that made it.
