@@ -237,7 +237,7 @@ The layout passes the kit's DRC (KLayout and Magic) and matches its schematic in
 7.1 Structure
 -------------
 
-The model in ``model/`` is built from three Verilog-A modules, compiled by OpenVAF into ``build/model/maalowpass.osdi`` (``make model``), and ``model/maalowpass.spice`` builds the same ladder from them as ``cells/ladder.spice`` builds from transistors. Each transconductor gives an output current of Imax tanh(Gm v / Imax) a side, where v is the input difference after a first-order lag for the cell's excess phase. It has an output conductance Go, input and output capacitances Cin and Cout, a capacitance Cfb from each input to the opposite output for the pair's gate-drain overlap, and white and 1/f output current noise. Each node integrates its currents on ddt(C V), where the bank's C(code) is C0 plus the weights of the bits that the code sets, and every transconductor adds its own Cin or Cout to the nodes that it reads or drives. Node 2 carries a second bank, and each node the routes between the integrators. The buffer is a gain with an output resistance, input and output capacitance and its gate-source capacitance between input and output.
+The model in ``model/`` is built from four Verilog-A modules, compiled by OpenVAF into ``build/model/maalowpass.osdi`` (``make model``), and ``model/maalowpass.spice`` builds the same ladder from them as ``cells/ladder.spice`` builds from transistors. Each transconductor gives an output current of Imax tanh(Gm v / Imax) a side, where v is the input difference after a first-order lag for the cell's excess phase. It has an output conductance Go, input and output capacitances Cin and Cout, a capacitance Cfb from each input to the opposite output for the pair's gate-drain overlap, and white and 1/f output current noise. Each node integrates its currents on ddt(C V), where the bank's C(code) is C0 plus the weights of the bits that the code sets, and every transconductor adds its own Cin or Cout to the nodes that it reads or drives. Node 2 carries a second bank, and each node the routes between the integrators. The buffer is a gain with an output resistance, input and output capacitance and its gate-source capacitance between input and output.
 
 7.2 Parameters
 --------------
@@ -355,7 +355,25 @@ The output noise density of model and transistors at tt and code 12 is plotted b
 
 .. image:: plots/noise.png
 
-@@COMPRESSION@@
+The input compression of model and transistors is compared in the swept-drive records of section 8, at trim code 12 and both load ends. The table below gives their P1dB at tt in mV peak differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone
+     - Transistors, 5 and 10 kohm
+     - Model, 5 and 10 kohm
+     - Record
+   * - 10 MHz, 51 points
+     - 590.8, 591.1
+     - 779.1, 779.2
+     - ``records/sweep51.txt``
+   * - 40 MHz, 11 points
+     - 372.4, 372.8
+     - 373.3, 373.8
+     - ``records/compression40.txt``
+
+At 40 MHz, where node 1 peaks, model and transistors agree within 0.3 %. At 10 MHz the model is 32 % optimistic, so its compression figures there must not be read as the filter's. The model's cells compress only through the tanh, which bends early and gently, while the degenerated pair stays nearly linear until its tail current is steered and then clips (the transistor curves below fall by only 0.18 dB up to 400 mV and reach the 1 dB point 191 mV further on). The model has no limit on output swing either. Scratch runs of the 11-point swept drive at 10 MHz, tt and 10 kohm, made while the model was built and not kept as records, placed part of the difference in the input cells: with all cells as transistors the filter's P1dB was 589 mV, with the two input cells replaced by their model 663 mV, and with the three feed cells replaced 592 mV. The binding P1dB row is judged on transistors only.
 
 8. Records
 ==========
@@ -374,7 +392,17 @@ The runs below are too long for CI. Each is a make target whose result is commit
    * - ``make ramps``
      - bias start-up with 10 ns, 1 us and 1 ms supply ramps at tt, ss_cold and ff_hot
      - started in every run
-@@RECORD_ROWS@@
+   * - ``make sweep51``
+     - 51-point swept drive at 10 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot
+     - transistors 590.8 and 591.1 mV, model 681 to 960.5 mV
+   * - ``make compression40``
+     - 11-point swept drive at 40 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot
+     - transistors 372.4 and 372.8 mV, model 275.7 mV at ss_cold to 587.8 mV at ff_hot
+   * - Gm.Rout attempts
+     - the transconductor testbench at tt with three changes of pair and loads (``records/transconductor_gain/``)
+     - 84.7 at best against 150
+
+Every figure of the records is measured with the integrator extracted, and the model records take their parameters from block runs on the same netlists at each corner.
 
 .. image:: plots/gain_vs_drive.png
 

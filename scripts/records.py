@@ -549,7 +549,7 @@ def sweep_record(record, schematic):
     text = [
         f"make {record}" + (" SCHEMATIC=1" if schematic else ""),
         "",
-        f"The swept drive at {frequency} with {sweep['points']} points of {sweep['step']}V peak differential "
+        f"The swept drive at {frequency} with {sweep['points']} points of {spice_number(sweep['step']) * 1e3:g} mV peak differential "
         "each, at trim code 12, on the transistor filter at tt at both load ends and on the Verilog-A model at "
         "the three locked corners. Each point is one transient whose fundamental is taken by FFT. The transistor "
         f"runs use the p1db testbench through signoff sim, {netlist_statement(schematic)}. The model runs use "
@@ -562,8 +562,8 @@ def sweep_record(record, schematic):
         "Each run was made with the commands below.",
         "",
         *[f"    signoff sim {MODEL_CONFIG} p1db_{record} --corner tt{' --schematic' if schematic else ''} "
-          f"--at rload={load},frequency={sweep['frequency']},points={sweep['points']},drive_step={sweep['step']}"
-          for load in LOADS],
+          f"--at rload={load} --at frequency={sweep['frequency']} --at points={sweep['points']} "
+          f"--at drive_step={sweep['step']}" for load in LOADS],
         *[f"    signoff sim {MODEL_CONFIG} model_{record} --corner {corner}{' --schematic' if schematic else ''}"
           for corner in MODEL_CORNERS],
         "",
