@@ -1,3 +1,3 @@
 # ------------------------------------------------------------------ #
-# maalowpass: measurements and production trim                       #
+# maalowpass: measurements, model fits and production trim           #
 # ------------------------------------------------------------------ #
