@@ -422,7 +422,7 @@ Three faults are planted by the sign-off runs, each as a patch in ``tests/faults
      - bias_startup row
    * - unit_degeneration
      - the unit transconductor's degeneration segments 3.0 um in place of 2.5 um in its schematic
-     - model_range_high row: the model's cutoff at code 0 falls to 57.8 MHz
+     - model_range_high row: the model's cutoff at code 0 falls to 57.77 MHz (faults check of the CI run)
    * - plate_swap
      - trim bit 2's MIM units drawn with their bottom plates on the node
      - LVS of the integrator

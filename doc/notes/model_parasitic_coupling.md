@@ -11,3 +11,7 @@
 **Cause.** Half of that phase is the feedback capacitance carrying the input to the held outputs, which the model already has as its own element, so the lag counted it twice.
 
 **Fix.** The lag is set from the forward admittance less the feedback capacitance's part (0.21 degrees at 50 MHz at tt). The model then agrees within 0.22 %, 0.03 % and 0.49 % at codes 0, 12 and 31 at tt, and within 0.6 % at ss_cold and ff_hot (model testbench, extracted integrator).
+
+**Seen next.** Under the unit_degeneration fault, whose unit cell has 8 % less Gm (289 against 314 uS at tt), the model testbench stopped at tt because the unit cell's excess phase, less the feedback capacitance's part, came out as a lead of 0.0075 degrees, which its range check refused. The faults check counted the stopped run as no catch (sign-off run with --only faults).
+
+**Fix.** A lead of that size is left as no lag at all, and only a phase beyond 5.7 degrees either way stops the testbench. In a patched copy the model's cutoff at code 0 then fell to 57.77 MHz, out of its row (model testbench at tt).
