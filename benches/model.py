@@ -20,7 +20,7 @@ import numpy as np  # noqa: E402
 
 from maalowpass import model  # noqa: E402
 from maalowpass.compression import input_p1db  # noqa: E402
-from maalowpass.ngspice import SimulationError  # noqa: E402
+from maalowpass.ngspice import SimulationError, spice_number  # noqa: E402
 from maalowpass.spectrum import MeasurementError  # noqa: E402
 
 CODES = (0, 12, 31)
@@ -96,7 +96,7 @@ def main():
                     "model": model.model_filter(parameters, vdd)}
         if arguments.sweep:
             points, step, frequency = arguments.sweep
-            sweep(folder, circuits["model"], int(points), model.spice_number(step), model.spice_number(frequency))
+            sweep(folder, circuits["model"], int(points), spice_number(step), spice_number(frequency))
         elif arguments.noise:
             noise(folder, circuits)
         else:

@@ -204,7 +204,7 @@ The integrator's own configuration, ``signoff run signoff/integrator.toml``, jud
 
 The code is written once per part, at 27 C and 1.8 V, on the tester. The tester drives a 1 MHz and a 50 MHz tone at the input in turn and reads the differential output amplitude at each. The cutoff falls monotonically with code, so the procedure binary-searches the code at which the 50 MHz reading lies 3.01 dB below the 1 MHz reading, then takes whichever of the two neighbouring codes has its cutoff nearer 50 MHz, estimated from the readings of both. Where no code crosses, the end code is written only if its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and nothing is written, as it is where the readings do not fall with code.
 
-The procedure is ``maalowpass.trim.trim`` in ``python/maalowpass/trim.py``. It takes a function that sets a code and returns the two readings, so the same code runs on the tester and in the trim testbench. The trim testbench trims every part of the sign-off run at 27 C and 1.8 V with the corner's process and passives, then measures the cutoff at the corner's supply and temperature. The codes found are 12 at tt, 3 at ss_cold and 26 at ff_hot.
+The procedure is ``maalowpass.trim.trim`` in ``python/maalowpass/trim.py``. It takes a function that sets a code and returns the two readings, so the same code runs on the tester and in the trim testbench. The trim testbench trims every part of the sign-off run at 27 C and 1.8 V with the corner's process and passives, then measures the cutoff at the corner's supply and temperature. The codes found in the CI run are 12 at tt, 3 at ss_cold and 26 at ff_hot (extracted integrator).
 
 6. Drawn integrator
 ===================
@@ -366,11 +366,11 @@ The input compression of model and transistors is compared in the swept-drive re
      - Record
    * - 10 MHz, 51 points
      - 590.8, 591.1
-     - 779.1, 779.2
+     - 778.8, 778.9
      - ``records/sweep51.txt``
    * - 40 MHz, 11 points
      - 372.4, 372.8
-     - 373.3, 373.8
+     - 373.2, 373.7
      - ``records/compression40.txt``
 
 At 40 MHz, where node 1 peaks, model and transistors agree within 0.3 %. At 10 MHz the model is 32 % optimistic, so its compression figures there must not be read as the filter's. The model's cells compress only through the tanh, which bends early and gently, while the degenerated pair stays nearly linear until its tail current is steered and then clips (the transistor curves below fall by only 0.18 dB up to 400 mV and reach the 1 dB point 191 mV further on). The model has no limit on output swing either. Scratch runs of the 11-point swept drive at 10 MHz, tt and 10 kohm, made while the model was built and not kept as records, placed part of the difference in the input cells: with all cells as transistors the filter's P1dB was 589 mV, with the two input cells replaced by their model 663 mV, and with the three feed cells replaced 592 mV. The binding P1dB row is judged on transistors only.
@@ -394,10 +394,10 @@ The runs below are too long for CI. Each is a make target whose result is commit
      - started in every run
    * - ``make sweep51``
      - 51-point swept drive at 10 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot
-     - transistors 590.8 and 591.1 mV, model 681 to 960.5 mV
+     - transistors 590.8 and 591.1 mV, model 680.6 to 960.2 mV
    * - ``make compression40``
      - 11-point swept drive at 40 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot
-     - transistors 372.4 and 372.8 mV, model 275.7 mV at ss_cold to 587.8 mV at ff_hot
+     - transistors 372.4 and 372.8 mV, model 275.6 mV at ss_cold to 587.7 mV at ff_hot
    * - Gm.Rout attempts
      - the transconductor testbench at tt with three changes of pair and loads (``records/transconductor_gain/``)
      - 84.7 at best against 150

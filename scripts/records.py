@@ -12,6 +12,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from maalowpass.ngspice import spice_number  # noqa: E402
 
 CONFIG = "signoff/maalowpass.toml"
 CROSSINGS_CONFIG = "build/records/crossings.toml"
@@ -156,16 +159,6 @@ def write_model_config():
     records.append({**model, "name": "model_noise", "command": f"{model['command']} --noise"})
     write_config(MODEL_CONFIG, [corner for corner in limits["corner"] if corner["name"] in MODEL_CORNERS], records)
 
-
-def spice_number(text):
-    suffixes = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6}
-    match = re.fullmatch(r"([\d.]+)(meg|k|m|u)?", text.lower())
-    if not match:
-        raise SignoffError(f"cannot read {text!r}")
-    return float(match.group(1)) * suffixes.get(match.group(2), 1.0)
-
-
-# ------------------------------------------------------------------ runs
 
 def simulate(config, bench, corner, at, schematic):
     """One signoff sim run, with the figures that signoff printed."""

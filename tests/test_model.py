@@ -8,9 +8,8 @@ import pytest
 from scipy.integrate import quad
 from scipy.optimize import brentq
 
-from maalowpass.model import (Parameters, compression_drive, cutoff, fit_limit, fit_noise, read_columns,
-                              spice_number, trim_law)
-from maalowpass.ngspice import SimulationError
+from maalowpass.model import Parameters, compression_drive, cutoff, fit_limit, fit_noise, read_columns, trim_law
+from maalowpass.ngspice import SimulationError, spice_number
 from maalowpass.spectrum import MeasurementError
 
 
@@ -109,7 +108,7 @@ def test_limit_of_a_sign_swapped_cell_is_the_same(tmp_path):
 def test_linear_cell_has_no_limit(tmp_path):
     voltage = np.linspace(-1.2, 1.2, 241)
     path = write(tmp_path / "transfer.data", voltage, 314e-6 * voltage)
-    with pytest.raises(SimulationError):
+    with pytest.raises(MeasurementError):
         fit_limit(path, 314e-6)
 
 
@@ -119,7 +118,7 @@ def test_tanh_compression_drive_agrees_with_quadrature():
         return value / (math.pi * amplitude)
 
     exact = brentq(lambda amplitude: gain(amplitude) - 10 ** (-1 / 20), 0.05, 4.0)
-    assert compression_drive(np.tanh, 1.0, 4.0) == pytest.approx(exact, rel=2e-3)
+    assert compression_drive(np.tanh, 4.0) == pytest.approx(exact, rel=2e-3)
 
 
 # ------------------------------------------------------------------ files and numbers

@@ -18,7 +18,7 @@ import numpy as np
 
 from . import ngspice
 from .ngspice import SimulationError
-from .compression import sweep_from_files
+from .compression import SweepPoint, input_p1db, sweep_from_files
 from .spectrum import MeasurementError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -222,19 +222,12 @@ def fit_noise(path):
     return white, flicker, error
 
 
-def compression_drive(transfer, slope, limit):
-    """Peak drive at which the fundamental of transfer(A sin) falls 1 dB below slope*A."""
+def compression_drive(transfer, limit):
+    """Peak drive at which the fundamental of transfer(A sin) falls 1 dB below its small-signal gain."""
     angle = np.linspace(0, 2 * np.pi, 512, endpoint=False)
-    amplitudes = np.linspace(0.005, limit, 400)
-    gains = np.array([2 * np.mean(transfer(amplitude * np.sin(angle)) * np.sin(angle)) / (slope * amplitude)
-                      for amplitude in amplitudes])
-    beyond = np.nonzero(20 * np.log10(gains) <= -1.0)[0]
-    if len(beyond) == 0 or beyond[0] == 0:
-        return None
-    upper = beyond[0]
-    drop = -20 * np.log10(gains[upper - 1:upper + 1])
-    fraction = (1.0 - drop[0]) / (drop[1] - drop[0])
-    return amplitudes[upper - 1] + fraction * (amplitudes[upper] - amplitudes[upper - 1])
+    points = [SweepPoint(amplitude, 2 * abs(np.mean(transfer(amplitude * np.sin(angle)) * np.sin(angle))))
+              for amplitude in np.linspace(0.005, limit, 400)]
+    return input_p1db(points)
 
 
 def fit_limit(path, gm):
@@ -243,19 +236,14 @@ def fit_limit(path, gm):
     voltage, current = read_columns(path)
     current = current - np.interp(0.0, voltage, current)
     peak = np.max(np.abs(current))
-    if not peak > 0 or np.any(np.diff(voltage) <= 0):
-        raise SimulationError(f"{path}: no usable static transfer")
+    if not peak > 0:
+        raise SimulationError(f"{path}: no current in the static transfer")
 
-    middle = np.abs(voltage) <= 0.02
-    slope = np.polyfit(voltage[middle], current[middle], 1)[0]
     reach = min(-voltage[0], voltage[-1])
-    drive = compression_drive(lambda v: np.interp(v, voltage, current), slope, reach)
-    if drive is None:
-        raise SimulationError(f"{path}: the cell does not compress by 1 dB within {reach:.2f} V")
+    drive = compression_drive(lambda v: np.interp(v, voltage, current), reach)
 
     # tanh is scale-free, so its 1 dB drive is a fixed multiple of Imax/Gm
-    unit_drive = compression_drive(np.tanh, 1.0, 4.0)
-    return gm * drive / unit_drive, peak
+    return gm * drive / compression_drive(np.tanh, 4.0), peak
 
 
 def read_columns(path):
@@ -535,17 +523,6 @@ while index <= {points}
   let index = index + 1
 end
 """
-
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    """A number in SPICE notation, e.g. '20m' or '10Meg'."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def swept_drive(folder, circuit, points, step, frequency, rload, code=12, model=True):

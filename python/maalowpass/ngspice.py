@@ -54,3 +54,16 @@ def figures(output, names):
     if missing:
         raise SimulationError(f"no {', '.join(missing)} in the log")
     return values
+
+
+# ------------------------------------------------------------------ numbers
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number in SPICE notation, e.g. '20m' or '10Meg'."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
