@@ -272,7 +272,7 @@ The parameters at tt from the CI run's model testbench are listed below, a side.
      - 314.3 uS
      - 343.2 uS
    * - Imax
-     - 229.7 uA
+     - 229.6 uA
      - 224.9 uA
    * - lag time constant
      - 11.6 ps

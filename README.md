@@ -90,7 +90,7 @@ The commands below do all the set-up, including the Python packages, which insta
 
 The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-In a clean clone with an empty home folder, `.ci/run` passed in about 14 minutes on 8 cores, of which `make check` took 809 s. The specification check of the whole filter took 644 s of that and the integrator's 118 s, inside the 30 minutes that CI aims at.
+In a clean clone with an empty home folder, `.ci/run` passed in about 12 minutes on 8 cores, of which `make check` took 693 s. The specification check of the whole filter took 539 s of that and the integrator's 111 s, inside the 30 minutes that CI aims at.
 
 ## 7 Documents
 
