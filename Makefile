@@ -25,6 +25,7 @@ layout: $(LAYOUT)
 
 $(LAYOUT): layout/integrator.tcl layout/transconductor.tcl layout/capacitor_bank.tcl
 	mkdir -p $(dir $@)
+	rm -f $@
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integrator.tcl > magic.log 2>&1 < /dev/null
 	test -s $@
 

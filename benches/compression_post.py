@@ -9,15 +9,19 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from maalowpass.compression import input_p1db, sweep_from_files  # noqa: E402
+from maalowpass.ngspice import spice_number  # noqa: E402
 from maalowpass.spectrum import MeasurementError  # noqa: E402
 
-FREQUENCY = 10e6
 PERIODS = 4
 
 
 def main():
     points = int(sys.argv[1])
-    frequency = float(sys.argv[2]) if len(sys.argv) > 2 else FREQUENCY
+    # the tone from the command line, else the row's, else the deck's default
+    if len(sys.argv) > 2:
+        frequency = float(sys.argv[2])
+    else:
+        frequency = spice_number(os.environ.get("SIGNOFF_FREQUENCY", "10Meg"))
     folder = Path(os.environ["SIGNOFF_DIR"])
     paths = [folder / f"sweep_point_{index}" for index in range(1, points + 1)]
     try:

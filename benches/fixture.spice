@@ -3,6 +3,9 @@
 * ------------------------------------------------------------------ *
 * The deck sets code, rload, supply_start and ramp, and drives sp and sn.
 * supply_start = 1 gives a supply already up, 0 a ramp from ground.
+* mode is 0 for the 50 MHz mode unless the deck or the row sets 1, and the
+* pin changes to the other mode at mode_edge, which lies beyond every run
+* unless the deck sets it.
 
 * supply through its package resistance
 vsupply vdd_source 0 dc {vdd} pwl(0 {supply_start*vdd} {ramp} {vdd})
@@ -29,8 +32,14 @@ rtrim2 trim2_source trim2 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
 
+* mode pin through the same pad resistance
+.param mode = 0
+.param mode_edge = 1
+vmode mode_source 0 dc {mode*vdd} pwl(0 {supply_start*mode*vdd} {ramp} {mode*vdd} {mode_edge} {mode*vdd} {mode_edge+1n} {(1-mode)*vdd})
+rmode mode_source mode 1k
+
 * filter
-xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd 0 maalowpass
+xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 mode vdd 0 maalowpass
 
 * slicer load
 rload outp outn {rload}

@@ -1,4 +1,4 @@
-maalowpass third harmonic at 5 MHz
+maalowpass third harmonic
 * ------------------------------------------------------------------ *
 * hd3.sp: HD3 at 200 mV peak-to-peak differential                    *
 * ------------------------------------------------------------------ *
@@ -10,15 +10,21 @@ maalowpass third harmonic at 5 MHz
 .param rload = 10k
 .param supply_start = 1
 .param ramp = 1u
+.param tone = 5Meg
+.csparam tone = {tone}
 
-vsp sp 0 dc 0.9 sin(0.9 50m 5Meg)
-vsn sn 0 dc 0.9 sin(0.9 -50m 5Meg)
+vsp sp 0 dc 0.9 sin(0.9 50m {tone})
+vsn sn 0 dc 0.9 sin(0.9 -50m {tone})
 
 .options reltol=1e-5
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
-tran 0.1n 1u 0 0.1n
+
+* one period to settle, four for the post
+let stop = 5/tone
+set stop = $&stop
+tran 0.1n $stop 0 0.1n
 linearize v(inp) v(inn) v(outp) v(outn)
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)

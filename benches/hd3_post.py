@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------ #
-# hd3_post.py: third harmonic of the 5 MHz record                    #
+# hd3_post.py: third harmonic of the tone record                     #
 # ------------------------------------------------------------------ #
 import os
 import sys
@@ -9,13 +9,16 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from maalowpass.compression import harmonic_distortion  # noqa: E402
+from maalowpass.ngspice import spice_number  # noqa: E402
 from maalowpass.spectrum import MeasurementError  # noqa: E402
 
 
 def main():
     record = Path(os.environ["SIGNOFF_DIR"]) / "hd3_record"
+    # the row's tone, else the deck's default
+    tone = spice_number(os.environ.get("SIGNOFF_TONE", "5Meg"))
     try:
-        print(f"hd3_dbc = {harmonic_distortion(record, 5e6, 4):.2f}")
+        print(f"hd3_dbc = {harmonic_distortion(record, tone, 4):.2f}")
     except MeasurementError as error:
         print(f"hd3_post: {error}", file=sys.stderr)
         return 1

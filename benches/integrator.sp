@@ -17,8 +17,8 @@ maalowpass node-1 integrator swept-drive compression
 .csparam drive_step = {drive_step}
 
 vsupply vdd 0 {vdd}
-xbias        vbn vbp vbs vcm vdd 0  bias
-xbias_wires  vbn vbp vbs vcm 0      bias_wires
+xbias        vbn vbp vbn_b vbp_b vbs vcm mode vdd 0  bias
+xbias_wires  vbn vbp vbn_b vbp_b vbs vcm 0      bias_wires
 
 * drive, peak differential, 100 ohm a leg
 vsp sp 0 dc 0.9 sin(0.9 {drive/2} 10Meg)
@@ -33,18 +33,21 @@ rtrim2 trim2 vdd 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
+* 50 MHz mode
+rmode mode 0 1k
+
 * node 1, its input cells at the ladder's lseg
-xnode1   n1n n1p n1p n1n cmc1 cmc1 vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0  integrator
-xinput1  inp inn n1p n1n cmc1 vbn vbp vdd 0  transconductor lseg=2.0
-xinput2  inp inn n1p n1n cmc1 vbn vbp vdd 0  transconductor lseg=2.0
-xfeed    n1n n1p n1p n1n cmc1 vbn vbp vdd 0  transconductor
+xnode1   n1n n1p n1p n1n cmc1 cmc1 vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd 0  integrator
+xinput1  inp inn n1p n1n cmc1 vbn vbp vbn_b vbp_b vdd 0  transconductor lseg=2.0
+xinput2  inp inn n1p n1n cmc1 vbn vbp vbn_b vbp_b vdd 0  transconductor lseg=2.0
+xfeed    n1n n1p n1p n1n cmc1 vbn vbp vbn_b vbp_b vdd 0  transconductor
 xinput1_wires  inp inn n1p n1n cmc1 0  transconductor_wires
 xinput2_wires  inp inn n1p n1n cmc1 0  transconductor_wires
 xfeed_wires    n1n n1p n1p n1n cmc1 0  transconductor_wires
 
 * node-2 integrator as the load, terminated on itself
-xnode2   n1p n1n n2p n2n cmc2 cmc2 vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0  integrator
-xclose   n2n n2p n2p n2n cmc2 vbn vbp vdd 0  transconductor
+xnode2   n1p n1n n2p n2n cmc2 cmc2 vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd 0  integrator
+xclose   n2n n2p n2p n2n cmc2 vbn vbp vbn_b vbp_b vdd 0  transconductor
 
 * load of the buffer sinks on vbs
 xsink vbs_load vbs 0 0 sky130_fd_pr__nfet_01v8 w=480 l=2 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84 $ the 24 buffer sinks on vbs

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from maalowpass import model  # noqa: E402
+from maalowpass import model, ngspice  # noqa: E402
 from maalowpass.compression import input_p1db  # noqa: E402
 from maalowpass.ngspice import SimulationError, spice_number  # noqa: E402
 from maalowpass.spectrum import MeasurementError  # noqa: E402
@@ -89,6 +89,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
+        if ngspice.mode_setting() != 0:
+            raise SimulationError("the model has the 50 MHz mode only")
         parameters = model.characterise(folder, header, netlist)
         for line in parameters.report():
             print(line)

@@ -2,7 +2,8 @@
 # ------------------------------------------------------------------ #
 # stability.py: common-mode loop margin of each ladder node          #
 # ------------------------------------------------------------------ #
-"""Phase margin of each node's CM loop in the whole filter, at codes 0 and 31.
+"""Phase margin of each node's CM loop in the whole filter, at codes 0 and 31,
+in the mode that the row sets (50 MHz unless set).
 
 For node k, copies of the ladder and the filter are made in the run folder,
 in which the cmc_out port of node k's integrator reaches the node's cmc net
@@ -95,7 +96,7 @@ def probed_netlist(node):
     return "\n".join([ladder, top, fixture])
 
 
-def run(node, header, netlist, folder):
+def run(node, header, netlist, folder, mode):
     drive = "xdut.xladder.cmc_drive"
     source = "v.xdut.xladder.vprobe"
     deck = f"""maalowpass common-mode loop of node {node}
@@ -104,6 +105,7 @@ def run(node, header, netlist, folder):
 .include {ROOT}/cells/maalowpass.spice
 {probed_netlist(node)}
 .param code = 0
+.param mode = {mode}
 .param rload = 10k
 .param supply_start = 1
 .param ramp = 1u
@@ -130,7 +132,8 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
-        margins = [margin for node in (1, 2, 3) for margin in run(node, header, netlist, folder / f"node{node}")]
+        mode = ngspice.mode_setting()
+        margins = [margin for node in (1, 2, 3) for margin in run(node, header, netlist, folder / f"node{node}", mode)]
     except (BenchError, ngspice.SimulationError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1

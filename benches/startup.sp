@@ -7,6 +7,7 @@ bias start-up from a supply ramp
 .param tramp = 1n
 .param kick  = 20u
 .param ramp  = 1u
+.param mode  = 0
 .csparam ramp = {ramp}
 
 * ------------------------------------------------------------------ supply
@@ -18,8 +19,12 @@ vload vdd    vddload 0
 * ------------------------------------------------------------------ bias and wires
 .include cells/wires/bias.spice
 
-xbias vbn vbp vbs vcm vdd 0 bias
-xwire vbn vbp vbs vcm 0 bias_wires
+xbias vbn vbp vbn_b vbp_b vbs vcm mode vdd 0 bias
+xwire vbn vbp vbn_b vbp_b vbs vcm 0 bias_wires
+
+* mode pin follows the supply through its pad resistance
+vmode mode_source 0 pwl(0 0 {tramp} {mode*vdd})
+rmode mode_source mode 1k
 
 * A bench current pulse starts the core in the forced run only, so a start-up
 * circuit that does nothing cannot set its own reference.
@@ -39,46 +44,81 @@ vprobe_sink sink_probe 0 0.5
 xprobe_sink sink_probe vbs 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ one 50 uA buffer sink unit
 
 * ------------------------------------------------------------------ filter loads
-* Transconductor tails, 16 groups of 7 vbn units
-xtail01 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail02 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail03 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail04 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail05 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail06 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail07 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail08 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail09 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail10 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail11 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail12 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail13 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail14 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail15 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
-xtail16 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=140 l=1 nf=14 ad=40.6 as=40.6 pd=288.12 ps=288.12   $ seven tail units, one side of a transconductor
+* Transconductor tails, 16 groups of 7 fingers on vbn for half A and 16 on vbn_b for half B
+xtaila01 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila02 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila03 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila04 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila05 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila06 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila07 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila08 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila09 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila10 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila11 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila12 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila13 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila14 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila15 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtaila16 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half A
+xtailb01 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb02 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb03 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb04 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb05 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb06 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb07 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb08 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb09 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb10 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb11 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb12 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb13 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb14 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb15 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
+xtailb16 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=70 l=1 nf=7 ad=20.3 as=20.3 pd=144.06 ps=144.06   $ seven 10 um tail fingers, one side of half B
 
-* Common-mode feedback tails, 3 groups of 3 vbn units
-xcmfb1 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48   $ the twelve tail units of one cmfb
-xcmfb2 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48   $ the twelve tail units of one cmfb
-xcmfb3 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=6 ad=17.4 as=17.4 pd=123.48 ps=123.48   $ the twelve tail units of one cmfb
+* Common-mode feedback tails, 3 groups of 8 fingers on vbn and 3 on vbn_b
+xcmfba1 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   $ the eight 5 um vbn tail fingers of one cmfb
+xcmfba2 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   $ the eight 5 um vbn tail fingers of one cmfb
+xcmfba3 tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   $ the eight 5 um vbn tail fingers of one cmfb
+xcmfbb1 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   $ the eight 5 um vbn_b tail fingers of one cmfb
+xcmfbb2 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   $ the eight 5 um vbn_b tail fingers of one cmfb
+xcmfbb3 tail vbn_b 0 0 sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64   $ the eight 5 um vbn_b tail fingers of one cmfb
 
-* Transconductor loads, 16 groups of 6 vbp units
-xload01 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload02 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload03 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload04 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload05 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload06 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload07 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload08 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload09 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload10 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload11 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload12 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload13 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload14 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload15 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
-xload16 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=144 l=2 nf=12 ad=41.76 as=41.76 pd=294.96 ps=294.96   $ gate area of one transconductor side's loads on vbp
+* Transconductor loads, 16 groups on vbp for half A and 16 on vbp_b for half B
+xloada01 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada02 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada03 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada04 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada05 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada06 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada07 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada08 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada09 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada10 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada11 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada12 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada13 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada14 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada15 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloada16 load vbp vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half A
+xloadb01 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb02 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb03 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb04 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb05 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb06 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb07 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb08 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb09 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb10 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb11 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb12 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb13 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb14 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb15 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
+xloadb16 load vbp_b vddload vddload sky130_fd_pr__pfet_01v8 w=66 l=2 nf=6 ad=19.14 as=19.14 pd=135.48 ps=135.48   $ six 11 um load fingers, one side of half B
 
 * Buffer sinks, 2 groups of 12 vbs units
 xsink1 sink vbs 0 0 sky130_fd_pr__nfet_01v8 w=240 l=2 nf=24 ad=69.6 as=69.6 pd=493.92 ps=493.92   $ the twelve sinks of one buffer side

@@ -9,8 +9,8 @@ maalowpass unit transconductor gain Gm.Rout
 .include cells/wires/bias.spice
 
 vsupply vdd 0 {vdd}
-xbias        vbn vbp vbs vcm vdd 0  bias
-xbias_wires  vbn vbp vbs vcm 0      bias_wires
+xbias        vbn vbp vbn_b vbp_b vbs vcm mode vdd 0  bias
+xbias_wires  vbn vbp vbn_b vbp_b vbs vcm 0      bias_wires
 
 * input at vcm, 100 ohm a leg
 vsp sp 0 dc {0.61*vdd} ac 0.5
@@ -25,7 +25,10 @@ rtrim2 trim2 vdd 1k
 rtrim1 trim1 0 1k
 rtrim0 trim0 0 1k
 
-xnode inp inn outp outn cmc cmc vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0 integrator
+* 50 MHz mode
+rmode mode 0 1k
+
+xnode inp inn outp outn cmc cmc vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd 0 integrator
 
 * load of the buffer sinks on vbs
 xsink vbs_load vbs 0 0 sky130_fd_pr__nfet_01v8 w=480 l=2 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84 $ the 24 buffer sinks on vbs

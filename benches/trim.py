@@ -6,6 +6,8 @@
 
 The trim runs use a copy of the corner's header with its temperature and
 supply replaced, so the process and passives stay those of the corner.
+The code is written in the mode that trim_mode names (50 MHz unless set),
+and the trimmed response is measured in the mode that mode names.
 """
 
 import os
@@ -18,7 +20,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from maalowpass import ngspice  # noqa: E402
 from maalowpass.ngspice import SimulationError  # noqa: E402
-from maalowpass.trim import TrimError, trim  # noqa: E402
+from maalowpass.trim import TARGET_HZ, TrimError, trim  # noqa: E402
 
 
 # ------------------------------------------------------------------ decks
@@ -32,7 +34,7 @@ def trim_header(header):
     return header
 
 
-def deck(title, header, code, control):
+def deck(title, header, code, mode, control):
     netlist = os.environ["SIGNOFF_NETLIST"]
     return f"""{title}
 {header}
@@ -40,6 +42,7 @@ def deck(title, header, code, control):
 .include {ROOT}/cells/maalowpass.spice
 .include {ROOT}/benches/fixture.spice
 .param code = {code}
+.param mode = {mode}
 .param rload = 10k
 .param supply_start = 1
 .param ramp = 1u
@@ -62,7 +65,7 @@ def simulate(folder, text, names):
 READ_CODE = """ac lin 1 1Meg 1Meg
 let reading_low = mag(v(outp)-v(outn))
 echo "reading_low = $&reading_low"
-ac lin 1 50Meg 50Meg
+ac lin 1 {target:g} {target:g}
 let reading_high = mag(v(outp)-v(outn))
 echo "reading_high = $&reading_high"
 """
@@ -72,10 +75,13 @@ let gain = db(v(outp)-v(outn))
 let drop = gain - gain[0]
 meas ac f3db when drop=-3.0103 fall=1
 meas ac rejection find drop at=200Meg
+meas ac rejection_half find drop at=100Meg
 let f3db_mhz = f3db/1e6
 let atten_200mhz_db = -rejection
+let atten_100mhz_db = -rejection_half
 echo "f3db_mhz = $&f3db_mhz"
 echo "atten_200mhz_db = $&atten_200mhz_db"
+echo "atten_100mhz_db = $&atten_100mhz_db"
 noise v(outp,outn) vsp dec 50 100k 100Meg
 setplot noise2
 let noise_uv = 1e6*onoise_total
@@ -87,23 +93,28 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     try:
+        mode = ngspice.mode_setting("mode")
+        trim_mode = ngspice.mode_setting("trim_mode")
+        target = TARGET_HZ / (1 + trim_mode)
         trim_point = trim_header(header)
 
         def measure(code):
             values = simulate(folder / f"trim_code_{code:02d}",
-                              deck("maalowpass trim reading", trim_point, code, READ_CODE),
+                              deck("maalowpass trim reading", trim_point, code, trim_mode,
+                                   READ_CODE.format(target=target)),
                               ["reading_low", "reading_high"])
             return values["reading_low"], values["reading_high"]
 
-        result = trim(measure)
-        print(f"trim: {result.report()}")
-        values = simulate(folder / "measure", deck("maalowpass trimmed response", header, result.code, MEASURE),
-                          ["f3db_mhz", "atten_200mhz_db", "noise_uv"])
+        result = trim(measure, target=target)
+        print(f"trim: at {target / 1e6:g} MHz, {result.report()}")
+        values = simulate(folder / "measure",
+                          deck("maalowpass trimmed response", header, result.code, mode, MEASURE),
+                          ["f3db_mhz", "atten_200mhz_db", "atten_100mhz_db", "noise_uv"])
     except (TrimError, SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"code = {result.code}")
-    for name in ("f3db_mhz", "atten_200mhz_db", "noise_uv"):
+    for name in ("f3db_mhz", "atten_200mhz_db", "atten_100mhz_db", "noise_uv"):
         print(f"{name} = {values[name]:.4g}")
     return 0
 

@@ -10,17 +10,22 @@ maalowpass cutoff at every trim code
 .param rload = 10k
 .param supply_start = 1
 .param ramp = 1u
+.csparam mode = {mode}
 
 vsp sp 0 dc 0.9 ac 0.5
 vsn sn 0 dc 0.9 ac 0.5 180
 
 .control
 set num_threads=1
+* The sweep starts a fifth of the nominal cutoff below it in either mode,
+* because the drop is taken from its first point.
+let start = 10e6/(1 + mode)
+set start = $&start
 let index = 0
 while index < 32
   alterparam code = $&index
   reset
-  ac dec 200 10Meg 150Meg
+  ac dec 200 $start 150Meg
   let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
   let drop = gain - gain[0]
   meas ac f3db when drop=-3.0103 fall=1
@@ -28,7 +33,7 @@ while index < 32
   * A missed crossing leaves f3db from the code before, so the sweep must
   * itself reach -3 dB and the crossing must lie inside it.
   let deepest = vecmin(drop)
-  if (deepest > -3.0103) | (f3db < 10e6) | (f3db > 150e6)
+  if (deepest > -3.0103) | (f3db < start) | (f3db > 150e6)
     echo "trimlaw: no -3 dB crossing at code $&index"
     quit 1
   end

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------ *
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29*nf), W in um.
 
-.subckt bias vbn vbp vbs vcm vdd vss
+.subckt bias vbn vbp vbn_b vbp_b vbs vcm mode vdd vss
 
 * ------------------------------------------------------------------ core
 * The pfet diode on vbp is the load reference of the filter. The core's own
@@ -43,41 +43,79 @@ xr1c  source vss vss sky130_fd_pr__res_high_po_0p35 l=1.78   $ 20 uA a unit pair
 xr1d  source vss vss sky130_fd_pr__res_high_po_0p35 l=1.78   $ 20 uA a unit pair; same res_high_po as the degeneration
 
 * ------------------------------------------------------------------ tail reference
-* Sixteen units on each side of this mirror, because a mismatch between the
+* Many fingers on each side of this mirror, because a mismatch between the
 * vbn diode and the vbp feed moves the tails against the loads of every
-* transconductor at once, and so every node's common mode.
-xp10a vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10b vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10c vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10d vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10e vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10f vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10g vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10h vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10i vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10j vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10k vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10l vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10m vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10n vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10o vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xp10p vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16   $ twice a 10 uA load unit; 16 units halve the ratio error of four
-xn11a vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11b vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11c vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11d vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11e vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11f vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11g vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11h vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11i vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11j vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11k vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11l vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11m vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11n vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11o vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
-xn11p vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbn reference, the same unit as a 20 uA tail
+* transconductor at once, and so every node's common mode. The feed is made
+* of the fixed loads' finger and the diode of the tails' finger, written one
+* finger a device as they are drawn, so that the tail-to-load ratio holds at
+* every process corner.
+xp10_0  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_1  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_2  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_3  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_4  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_5  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_6  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_7  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_8  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_9  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_10 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_11 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_12 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_13 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_14 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_15 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_16 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_17 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_18 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_19 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_20 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_21 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_22 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_23 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_24 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_25 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_26 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_27 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_28 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_29 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_30 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_31 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_32 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_33 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xp10_34 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xn11_0  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_1  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_2  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_3  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_4  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_5  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_6  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_7  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_8  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_9  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_10 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_11 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_12 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_13 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_14 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_15 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_16 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_17 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_18 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_19 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_20 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_21 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_22 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_23 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_24 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_25 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_26 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_27 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_28 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_29 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_30 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+xn11_31 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
 
 * ------------------------------------------------------------------ buffer sink reference
 xp5a vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ five load units, 50 uA into the vbs diode
@@ -95,6 +133,18 @@ xp7a kick  vss  pull vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.1
 xp7b pull  vss  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ longest pfet of the model; two in series halve the idle current
 xn8  kick  core vss  vss sky130_fd_pr__nfet_01v8 w=4    l=1  nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ senses the core and releases the kick once the core runs
 xn9  vbp   kick vss  vss sky130_fd_pr__nfet_01v8 w=2    l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ kick; pulls vbp hard against tens of pF of load gates
+
+* ------------------------------------------------------------------ mode switches
+* vbn_b and vbp_b follow vbn and vbp in the 50 MHz mode and are held at the
+* rails in the 25 MHz mode, which turns off half B of every transconductor and cmfb.
+xinvn   modeb mode  vss   vss sky130_fd_pr__nfet_01v8 w=1  l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ mode complement for the gates below
+xinvp   modeb mode  vdd   vdd sky130_fd_pr__pfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ mode complement for the gates below
+xpassnn vbn_b modeb vbn   vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ carries no DC current; a few hundred ohm against 10 pF of tail gates
+xpassnp vbn_b mode  vbn   vdd sky130_fd_pr__pfet_01v8 w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ carries no DC current; a few hundred ohm against 10 pF of tail gates
+xholdn  vbn_b mode  vss   vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ holds the half-B tails off
+xpasspn vbp_b modeb vbp   vss sky130_fd_pr__nfet_01v8 w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ carries no DC current; 18 pF of load gates on vbp_b
+xpasspp vbp_b mode  vbp   vdd sky130_fd_pr__pfet_01v8 w=8  l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ carries no DC current; 18 pF of load gates on vbp_b
+xholdp  vbp_b modeb vdd   vdd sky130_fd_pr__pfet_01v8 w=4  l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ holds the half-B loads off
 
 * ------------------------------------------------------------------ vcm divider
 * 11 of 18 equal segments below vcm, 0.611 of vdd.

@@ -10,10 +10,10 @@
 .include cells/cmfb.spice
 .include cells/capacitor_bank.spice
 
-.subckt integrator inp inn outp outn cmc_out cmc vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt integrator inp inn outp outn cmc_out cmc vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd vss
 
-xgm    inp  inn  outp outn cmc vbn vbp vdd vss                 transconductor
-xcm    outp outn vcm  cmc_out  vbn vdd vss                     cmfb
-xbank  outp outn trim4 trim3 trim2 trim1 trim0 vss             capacitor_bank
+xgm    inp  inn  outp outn cmc vbn vbp vbn_b vbp_b vdd vss     transconductor
+xcm    outp outn vcm  cmc_out  vbn vbn_b vdd vss               cmfb
+xbank  outp outn trim4 trim3 trim2 trim1 trim0 mode vss        capacitor_bank
 
 .ends integrator

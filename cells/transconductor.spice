@@ -1,76 +1,97 @@
 * ------------------------------------------------------------------ *
-* transconductor.spice: degenerated NMOS pair, split tails and loads *
+* transconductor.spice: degenerated NMOS pair in two halves         *
 * ------------------------------------------------------------------ *
 
 * Junction rule: ad = as = 0.29*w, pd = ps = 2*(w + 0.29*nf), in um.
+* Matched devices are written one finger a device, as they are drawn and extracted.
 * lseg sets the degeneration: 2.5 for the unit cell, 2.0 for the input cells, whose extra Gm centres the passband gain.
-* wtail sets the tail unit width: 20 for the unit cell, 20.5 for the input cells, whose tails sit 0.2 V lower
+* wtail sets the tail finger width: 10 for the unit cell, 10.25 for the input cells, whose tails sit 0.2 V lower
 * on the 0.9 V input common mode and would otherwise lose 2.5 % of their current and lift node 1.
+* Half B is turned off in the 25 MHz mode by vbn_b at vss and vbp_b at vdd. Its pair stays on the
+* signal and its drains on the node, so the node keeps most of its capacitance.
 
-.subckt transconductor inp inn outp outn cmc vbn vbp vdd vss lseg=2.5 wtail=20
+.subckt transconductor inp inn outp outn cmc vbn vbp vbn_b vbp_b vdd vss lseg=2.5 wtail=10
 
-* ------------------------------------------------------------------ input pair, drain of the inp device is outn
+* ------------------------------------------------------------------ half A, upper row of the cross-quad
 
-xinp0       outn   inp    sp     vss  sky130_fd_pr__nfet_01v8_lvt  w=20    l=1    nf=4 ad=5.8   as=5.8   pd=42.32  ps=42.32   $ lvt for headroom at 0.9 V input; L 1 um for Early voltage and offset
-xinn0       outp   inn    sn     vss  sky130_fd_pr__nfet_01v8_lvt  w=20    l=1    nf=4 ad=5.8   as=5.8   pd=42.32  ps=42.32   $ lvt for headroom at 0.9 V input; L 1 um for Early voltage and offset
-xinp1       outn   inp    sp     vss  sky130_fd_pr__nfet_01v8_lvt  w=20    l=1    nf=4 ad=5.8   as=5.8   pd=42.32  ps=42.32   $ lvt for headroom at 0.9 V input; L 1 um for Early voltage and offset
-xinn1       outp   inn    sn     vss  sky130_fd_pr__nfet_01v8_lvt  w=20    l=1    nf=4 ad=5.8   as=5.8   pd=42.32  ps=42.32   $ lvt for headroom at 0.9 V input; L 1 um for Early voltage and offset
+xinp0       outn   inp    spa    vss  sky130_fd_pr__nfet_01v8_lvt  w=20    l=1    nf=4 ad=5.8   as=5.8   pd=42.32  ps=42.32   $ lvt for headroom at 0.9 V input; L 1 um for Early voltage and offset
+xinn0       outp   inn    sna    vss  sky130_fd_pr__nfet_01v8_lvt  w=20    l=1    nf=4 ad=5.8   as=5.8   pd=42.32  ps=42.32   $ lvt for headroom at 0.9 V input; L 1 um for Early voltage and offset
 
-* ------------------------------------------------------------------ degeneration, four strings of two segments
+xdegp0   spa    mid0  vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two segments a string, two strings a half; same res_high_po as the bias
+xdegn0   mid0   sna   vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two segments a string, two strings a half; same res_high_po as the bias
+xdegp1   spa    mid1  vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two segments a string, two strings a half; same res_high_po as the bias
+xdegn1   mid1   sna   vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two segments a string, two strings a half; same res_high_po as the bias
 
-xdegp0   sp     mid0  vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two 2.5 um segments a string set Gm 314 uS; same res_high_po as the bias
-xdegn0   mid0   sn    vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two 2.5 um segments a string set Gm 314 uS; same res_high_po as the bias
-xdegp1   sp     mid1  vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two 2.5 um segments a string set Gm 314 uS; same res_high_po as the bias
-xdegn1   mid1   sn    vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two 2.5 um segments a string set Gm 314 uS; same res_high_po as the bias
-xdegp2   sp     mid2  vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two 2.5 um segments a string set Gm 314 uS; same res_high_po as the bias
-xdegn2   mid2   sn    vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two 2.5 um segments a string set Gm 314 uS; same res_high_po as the bias
-xdegp3   sp     mid3  vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two 2.5 um segments a string set Gm 314 uS; same res_high_po as the bias
-xdegn3   mid3   sn    vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two 2.5 um segments a string set Gm 314 uS; same res_high_po as the bias
+xtailpa0    spa    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpa1    spa    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpa2    spa    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpa3    spa    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpa4    spa    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpa5    spa    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpa6    spa    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailna0    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailna1    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailna2    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailna3    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailna4    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailna5    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailna6    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
 
-* ------------------------------------------------------------------ tails, 7 x 20 uA each
+xloadpa0    outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadpa1    outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadpa2    outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadpa3    outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadpa4    outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadpa5    outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadna0    outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadna1    outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadna2    outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadna3    outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadna4    outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadna5    outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
 
-xtailp0     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn0     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp1     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn1     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp2     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn2     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp3     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn3     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp4     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn4     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp5     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn5     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailp6     sp     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
-xtailn6     sn     vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=2 ad=5.8   as=5.8   pd=41.16  ps=41.16   $ 20 uA unit; 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+* ------------------------------------------------------------------ half B, lower row of the cross-quad
 
-* ------------------------------------------------------------------ fixed loads on vbp, 11 x 10 uA each
+xinp1       outn   inp    spb    vss  sky130_fd_pr__nfet_01v8_lvt  w=20    l=1    nf=4 ad=5.8   as=5.8   pd=42.32  ps=42.32   $ lvt for headroom at 0.9 V input; L 1 um for Early voltage and offset
+xinn1       outp   inn    snb    vss  sky130_fd_pr__nfet_01v8_lvt  w=20    l=1    nf=4 ad=5.8   as=5.8   pd=42.32  ps=42.32   $ lvt for headroom at 0.9 V input; L 1 um for Early voltage and offset
 
-xloadp0     outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn0     outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadp1     outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn1     outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadp2     outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn2     outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadp3     outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn3     outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadp4     outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn4     outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadp5     outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn5     outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadp6     outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn6     outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadp7     outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn7     outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadp8     outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn8     outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadp9     outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn9     outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadp10    outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
-xloadn10    outn   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12    l=2    nf=1 ad=3.48  as=3.48  pd=24.58  ps=24.58   $ 10 uA unit; 110 of 140 uA on vbp, L 2 um keeps node capacitance low
+xdegp2   spb    mid2  vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two segments a string, two strings a half; same res_high_po as the bias
+xdegn2   mid2   snb   vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two segments a string, two strings a half; same res_high_po as the bias
+xdegp3   spb    mid3  vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two segments a string, two strings a half; same res_high_po as the bias
+xdegn3   mid3   snb   vss sky130_fd_pr__res_high_po_0p35 l={lseg}   $ two segments a string, two strings a half; same res_high_po as the bias
 
-* ------------------------------------------------------------------ loads on cmc
+xtailpb0    spb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpb1    spb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpb2    spb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpb3    spb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpb4    spb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpb5    spb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailpb6    spb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailnb0    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailnb1    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailnb2    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailnb3    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailnb4    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailnb5    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xtailnb6    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
 
-xcmcp       outp   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12.5  l=1    nf=2 ad=3.63  as=3.63  pd=26.16  ps=26.16   $ the fifth of the load on cmc; 12.5 um against the cmfb diode's 11.6 um centres the node
-xcmcn       outn   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=12.5  l=1    nf=2 ad=3.63  as=3.63  pd=26.16  ps=26.16   $ the fifth of the load on cmc; 12.5 um against the cmfb diode's 11.6 um centres the node
+xloadpb0    outp   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadpb1    outp   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadpb2    outp   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadpb3    outp   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadpb4    outp   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadpb5    outp   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadnb0    outn   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadnb1    outn   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadnb2    outn   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadnb3    outn   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadnb4    outn   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+xloadnb5    outn   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
+
+* ------------------------------------------------------------------ loads on cmc, whole in both modes
+
+xcmcp0      outp   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=6.25  l=1    nf=1 ad=1.81  as=1.81  pd=13.08  ps=13.08   $ the fifth of the load on cmc, 15 uA a finger
+xcmcp1      outp   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=6.25  l=1    nf=1 ad=1.81  as=1.81  pd=13.08  ps=13.08   $ the fifth of the load on cmc, 15 uA a finger
+xcmcn0      outn   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=6.25  l=1    nf=1 ad=1.81  as=1.81  pd=13.08  ps=13.08   $ the fifth of the load on cmc, 15 uA a finger
+xcmcn1      outn   cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=6.25  l=1    nf=1 ad=1.81  as=1.81  pd=13.08  ps=13.08   $ the fifth of the load on cmc, 15 uA a finger
 .ends transconductor

@@ -4,8 +4,8 @@
 
 # Both sides must stay on the 0.01 um grid, because the kit draws each
 # device about its centre.
-set capacitor_bank_unit_side   4.20
-set capacitor_bank_plate_side 20.24
+set capacitor_bank_unit_side   4.23
+set capacitor_bank_plate_side 19.96
 
 namespace eval capacitor_bank {
 
@@ -16,12 +16,13 @@ namespace eval capacitor_bank {
     # bit of each side is made of pairs placed point-symmetrically about
     # the centre, and the n map is the p map mirrored left to right, so
     # both sides of bits 4 to 1 centre exactly. p0 and n0 share the row
-    # below the centre, and the two spare places above them are dummies.
+    # below the centre, and the mode units pm and nm the two places above
+    # them, each on the colour of its side.
     variable map {
         {n3 p4 n1 p4 n4 p1 n4 p3}
         {p4 n2 p4 n3 p3 n4 p2 n4}
         {n2 p4 n3 p4 n4 p3 n4 p2}
-        {p4 n3 p4 d  d  n4 p3 n4}
+        {p4 n3 p4 nm pm n4 p3 n4}
         {n4 p3 n4 p0 n0 p4 n3 p4}
         {p2 n4 p3 n4 p4 n3 p4 n2}
         {n4 p2 n4 p3 n3 p4 n2 p4}
@@ -32,8 +33,9 @@ namespace eval capacitor_bank {
 
     # The column gap holds the switch and keeps the drain tab 1.34 um from
     # the next capm (Magic's capm.11). The band under each row of plates
-    # holds, from the bottom, the vss rail, trim buses 0 to 4 and the gate
+    # holds, from the bottom, the vss rail, the gate buses and the gate
     # pads, with a met5 strap and the met4 lead pads above them.
+    variable buses        {trim0 trim1 trim2 trim3 trim4 mode}
     variable gap          1.45
     variable plate_gap    1.45
     variable rail_margin  0.15
@@ -82,11 +84,19 @@ proc capacitor_bank::port {layer x1 y1 x2 y2} {
 }
 
 proc capacitor_bank::band {} {
+    variable buses
     variable bus_base
     variable bus_pitch
     variable bus_width
     variable bus_margin
-    return [expr {$bus_base + 4 * $bus_pitch + $bus_width + $bus_margin}]
+    return [expr {$bus_base + ([llength $buses] - 1) * $bus_pitch + $bus_width + $bus_margin}]
+}
+
+# gate bus of a unit, counted from the rail up
+proc capacitor_bank::bus {cell} {
+    variable buses
+    set bit [string index $cell 1]
+    return [lsearch $buses [expr {$bit eq "m" ? "mode" : "trim$bit"}]]
 }
 
 # The kit's generators always draw at the origin, so each device is drawn
@@ -238,9 +248,8 @@ proc capacitor_bank::tile {px py cell} {
     rect m4 [expr {$x - $half}] $below [expr {$x + $half}] [expr {$py + 0.7}]
     square m4 $x $below $pad_side
 
-    # gate onto its trim bus
-    set bit [string index $cell 1]
-    set bus_y [expr {$py - $band + $bus_base + $bit * $bus_pitch + $bus_width / 2.0}]
+    # gate onto its bus
+    set bus_y [expr {$py - $band + $bus_base + [bus $cell] * $bus_pitch + $bus_width / 2.0}]
     rect li [expr {$gate_x - 0.085}] [expr {$bus_y - 0.085}] \
         [expr {$gate_x + 0.085}] [expr {$diff_y - 0.19}]
     square mcon $gate_x $bus_y 0.17
@@ -279,11 +288,11 @@ proc capacitor_bank_draw {x0 y0} {
     set band        [capacitor_bank::band]
     set half_strap  [expr {$strap_width / 2.0}]
 
-    # The top band, 2.74 um deep, holds a rail, trim buses and their
+    # The top band, 3.14 um deep, holds a rail, gate buses and their
     # risers up to 0.19 um under the top edge and the outp strap on met5
-    # up to 0.57 um under it, and the nearest capm is 2.94 um down. The
+    # up to 0.77 um under it, and the nearest capm is 3.34 um down. The
     # transconductor above must keep its met1 and met2 0.14 um and its met5
-    # 1.03 um clear of the edge, and its met4 0.3 um from the outp and outn
+    # 0.83 um clear of the edge, and its met4 0.3 um from the outp and outn
     # pads. Its met3 may come up to the edge.
 
     # frame
@@ -338,12 +347,14 @@ proc capacitor_bank_draw {x0 y0} {
     set ports [dict create vss [list [capacitor_bank::port m1 $x0 $y0 \
         $x1 [expr {$y0 + $rail_width}]]]]
 
-    # trim buses, fed from risers under the dummy columns
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set offset [expr {$riser_first + (4 - $bit) * $riser_pitch}]
+    # gate buses, fed from risers under the dummy columns
+    set buses $capacitor_bank::buses
+    foreach name $buses {
+        set bus [lsearch $buses $name]
+        set offset [expr {$riser_first + ([llength $buses] - 1 - $bus) * $riser_pitch}]
         set xs [list [expr {$left + $offset}] [expr {$right - $offset}]]
         for {set row 0} {$row <= 10} {incr row} {
-            set y [expr {$bottom + $row * $pitch_y - $band + $bus_base + $bit * $bus_pitch}]
+            set y [expr {$bottom + $row * $pitch_y - $band + $bus_base + $bus * $bus_pitch}]
             capacitor_bank::rect m1 [expr {[lindex $xs 0] - 0.16}] $y \
                 [expr {[lindex $xs 1] + 0.16}] [expr {$y + $bus_width}]
             foreach x $xs {
@@ -354,7 +365,7 @@ proc capacitor_bank_draw {x0 y0} {
         foreach x $xs {
             capacitor_bank::rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] \
                 [expr {$y + $bus_width + 0.06}]
-            dict lappend ports trim$bit [capacitor_bank::port m2 [expr {$x - $half}] $y0 \
+            dict lappend ports $name [capacitor_bank::port m2 [expr {$x - $half}] $y0 \
                 [expr {$x + $half}] [expr {$y0 + $rail_width}]]
         }
     }

@@ -81,12 +81,11 @@ integrator::rect m1 [expr {$bank_width + 0.5}] $bank_y1 [expr {$bank_width + $st
 integrator::rect m1 $vss_x2 $vss_y1 [expr {$bank_width + $strap + 0.5}] $vss_y2
 
 # ------------------------------------------------------------------ ports
-foreach net {inp inn outp outn cmc_out cmc vcm vbn vbp vdd} {
+foreach net {inp inn outp outn cmc_out cmc vcm vbn vbp vbn_b vbp_b vdd} {
     integrator::pin $net [lindex [dict get $gm $net] 0]
 }
-integrator::pin vss [lindex [dict get $bank vss] 0]
-foreach bit {4 3 2 1 0} {
-    integrator::pin trim$bit [lindex [dict get $bank trim$bit] 0]
+foreach net {trim4 trim3 trim2 trim1 trim0 mode vss} {
+    integrator::pin $net [lindex [dict get $bank $net] 0]
 }
 
 # ------------------------------------------------------------------ output

@@ -129,9 +129,10 @@ proc transconductor::cmfb_half {xe sign ystrap yrail} {
         edge       0.85
         vddline    3.1
         sense      4.7
-        tails      6.015
+        tails      4.73
         reference  6.9
         resistor   9.5
+        tails_b    10.53
     } {
         set x($name) [expr {$xe + $in * $u}]
     }
@@ -144,27 +145,30 @@ proc transconductor::cmfb_half {xe sign ystrap yrail} {
     tap  psd [expr {$x(edge) - 0.25}] 8.7 [expr {$x(edge) + 0.25}] 27.6
     rect psd [expr {$x(edge) - 0.25}] 8.15 [expr {$x(edge) + 0.25}] 8.7
     vwire m1 $x(edge) $yrail 8.6 0.5
-    set xfar [expr {$x(tails) + $in * 4.0}]
+    set xfar [expr {$x(tails_b) + $in * 2.9}]
     tap  psd [expr {$x(edge) - $in * 0.25}] 8.15 $xfar 8.55
     rect m1 $x(edge) 8.1 $xfar 8.6
 
-    # tails, strips D S D S D S D from the edge, drains spo spr spo spr
-    mos $nfet {w 5 l 1 nf 6 topc 1 botc 0} $x(tails) 11.5
-    for {set j 0} {$j <= 6} {incr j} {
-        set xs [expr {$x(tails) + $in * ($j - 3) * 1.29}]
-        switch [expr {$j % 4}] {
-            0       { via $xs 12.6 1 }
-            2       { via $xs 10.6 1 }
-            default { vwire m1 $xs 8.4 9.2 0.23 }
+    # tails, four 5 um fingers on vbn and four on vbn_b, each group with
+    # strips spo vss spr vss spo
+    foreach unit {tails tails_b} bias {6.675 7.35} drop {-1.935 1.935} {
+        mos $nfet {w 5 l 1 nf 4 topc 1 botc 0} $x($unit) 11.5
+        foreach offset {-2.58 -1.29 0 1.29 2.58} y {12.6 vss 10.6 vss 12.6} {
+            set xs [expr {$x($unit) + $in * $offset}]
+            if {$y eq "vss"} {
+                vwire m1 $xs 8.4 9.2 0.23
+            } else {
+                via $xs $y 1
+            }
         }
+        hwire m1 [expr {$x($unit) - 2.415}] [expr {$x($unit) + 2.415}] 14.275 0.23
+        set xv [expr {$x($unit) + $in * $drop}]
+        stack $xv 14.275 1 3
+        vwire m3 $xv $bias 14.275 0.4
+        via $xv $bias 2
     }
-    hwire m2 [expr {$x(tails) - 3.87}] [expr {$x(tails) + 3.87}] 12.6 0.4
-    hwire m2 [expr {$x(tails) - 3.87}] [expr {$x(tails) + 3.87}] 10.6 0.4
-    hwire m1 [expr {$x(tails) - 3.705}] [expr {$x(tails) + 3.705}] 14.275 0.23
-    set xv [expr {$x(tails) - $in * 3.225}]
-    stack $xv 14.275 1 3
-    vwire m3 $xv 6.675 14.275 0.4
-    via $xv 6.675 2
+    hwire m2 [expr {$x(tails) - $in * 2.58}] [expr {$x(tails_b) + $in * 2.58}] 12.6 0.4
+    hwire m2 $x(tails) $x(tails_b) 10.6 0.4
 
     # sense and reference devices
     mos $nfet {w 4 l 0.5 nf 1 topc 1 botc 0} $x(sense) 25.4
@@ -223,16 +227,32 @@ proc transconductor::draw {x0 y0} {
 
     # vertical lines, offset from the centre line (p side left, n side right)
     set output  2.38
-    set source  3.67
     set input   4.96
     set spine   8.65
 
+    # source lines, half A from the upper row, half B from the lower row
+    foreach net {spa sna spb snb} offset {-3.67 3.67 4.96 -4.96} {
+        set line($net) [expr {$xc + $offset}]
+    }
+
     # horizontal metal2 tracks
+    set track(spa)      4.6
+    set track(sna)      3.4
+    set track(spb)      2.2
+    set track(snb)      1.0
     set track(vbn)      6.675
+    set track(vbn_b)    7.35
     set track(cmc_out)  29.15
     set track(vcm)      29.75
     set track(cmc)      30.35
     set track(vbp)      30.95
+    set track(vbp_b)    31.55
+
+    # degeneration straps over the upper ends of the segments
+    set strap(spa)      14.08
+    set strap(sna)      13.56
+    set strap(spb)      13.04
+    set strap(snb)      12.52
 
     # The region is drawn in a scratch cell with its corner at (0, bottom),
     # because the tails grow below the origin of the rest of the drawing.  The
@@ -251,35 +271,59 @@ proc transconductor::draw {x0 y0} {
     tap nsd 1.8 43.65 [expr {$width - 1.8}] 44.15
 
     # ------------------------------------------------------------ tails
-    # 14 units of two 10 um fingers sharing a drain, sp sn sp sn ...
-    mos $nfet {w 10 l 1 nf 30 topc 1 botc 0} $xc 1.4
-    set strip [strips $xc 30 1.29]
-    set gate  [gates  $xc 30 1.29]
-    for {set j 0} {$j <= 30} {incr j} {
-        if {$j % 2 || $j == 0 || $j == 30} {
-            vwire m1 [lindex $strip $j] [expr {$bottom + 0.5}] -3.4 0.23
-        } else {
-            via [lindex $strip $j] [expr {$j % 4 ? 4.6 : 3.0}] 1
-        }
-    }
-    hwire m2 [lindex $strip 0] [lindex $strip 30] 4.6 0.4
-    hwire m2 [lindex $strip 0] [lindex $strip 30] 3.0 0.4
-    tie [lindex $gate 0]  1.29 6.4 n -1 0.275
-    tie [lindex $gate 29] 1.29 6.4 n  1 0.275
-    hwire m1 [expr {[lindex $gate 1] - 0.48}] [expr {[lindex $gate 28] + 0.48}] $track(vbn) 0.23
+    # One array a half, A left on vbn and B right on vbn_b: dummy, 14
+    # fingers of 10 um, dummy. The drain strips run p n p n ... with 1 2 2 2
+    # fingers on p and 2 2 2 1 on n, so each half is centred alone. A dummy
+    # lies between an end drain and the outer strip, so the outer strip and
+    # the dummy's gate are tied to that drain, and LVS drops the dummy as
+    # shorted.
     hwire m2 0 $width $track(vbn) 0.35
-    foreach i {1 7 14 15 22 28} {
-        via [lindex $gate $i] $track(vbn) 1
+    hwire m2 0 $width $track(vbn_b) 0.35
+    foreach half {a b} side {-1 1} bias {vbn vbn_b} taps {{1 7 12} {3 8 14}} {
+        set p sp$half
+        set n sn$half
+        set xt [expr {$xc + $side * 10.67}]
+        mos $nfet {w 10 l 1 nf 16 topc 1 botc 0} $xt 1.4
+        set gate [gates $xt 16 1.29]
+        set reach [dict create $p [list $line($p)] $n [list $line($n)]]
+        foreach xs [strips $xt 16 1.29] net [list $p $p vss $n vss $p vss $n vss $p vss $n vss $p vss $n $n] {
+            if {$net eq "vss"} {
+                vwire m1 $xs [expr {$bottom + 0.5}] -3.4 0.23
+            } else {
+                via $xs $track($net) 1
+                dict lappend reach $net $xs
+            }
+        }
+        dict for {net xs} $reach {
+            hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track($net) 0.4
+        }
+        tie [lindex $gate 0]  1.29 6.4 n -1 0.275
+        tie [lindex $gate 15] 1.29 6.4 n  1 0.275
+        hwire m1 [expr {[lindex $gate 1] - 0.48}] [expr {[lindex $gate 14] + 0.48}] $track(vbn) 0.23
+        foreach i $taps {
+            set xg [lindex $gate $i]
+            vwire m1 $xg $track(vbn) $track($bias) 0.3
+            via $xg $track($bias) 1
+        }
     }
 
     # ------------------------------------------------------------ degeneration
-    # dummy, p n p n p n p n, dummy; each p n pair is one string sp-mid-sn
+    # dummy, strings of half A B B A, dummy; each string is a p segment and
+    # an n segment joined at the bottom, sp-mid-sn
     place sky130_fd_pr__res_high_po_0p35 {l 2.5 nx 10 guard 0} $xc 10.93
     set segment [gates $xc 10 0.83]
-    hwire m2 [expr {$xc - 3.87}] [lindex $segment 7] 13.65 0.4
-    hwire m2 [lindex $segment 2] [expr {$xc + 3.87}] 12.75 0.4
-    for {set k 1} {$k <= 8} {incr k} {
-        via [lindex $segment $k] [expr {$k % 2 ? 13.65 : 12.75}] 1
+    set reach [dict create]
+    foreach net {spa sna spb snb} {
+        dict set reach $net [list $line($net)]
+    }
+    foreach k {1 3 5 7} half {a b b a} {
+        foreach net [list sp$half sn$half] xs [lrange $segment $k [expr {$k + 1}]] {
+            via $xs $strap($net) 1
+            dict lappend reach $net $xs
+        }
+    }
+    dict for {net xs} $reach {
+        hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $strap($net) 0.32
     }
     for {set k 1} {$k <= 8} {incr k 2} {
         hwire m1 [expr {[lindex $segment $k] - 0.125}] [expr {[lindex $segment [expr {$k + 1}]] + 0.125}] 8.4 0.4
@@ -294,7 +338,8 @@ proc transconductor::draw {x0 y0} {
     }
 
     # ------------------------------------------------------------ input pair
-    # cross-quad: upper row A B, lower row B A (A on inp), dummy at each end
+    # cross-quad: half A upper row, half B lower row, inp devices upper left
+    # and lower right, dummy at each end
     foreach yd {24.9 17.9} {
         foreach side {-1 1} {
             set xdummy [expr {$xc + $side * 7.14}]
@@ -316,7 +361,7 @@ proc transconductor::draw {x0 y0} {
     }
     tap psd [expr {$xc - 8.9}] 28.25 [expr {$xc + 8.9}] 28.65
 
-    # drain and source straps, sources on the even strips
+    # drain and source straps, sources on the even strips, each device's own
     set left  [strips [expr {$xc - 3.025}] 4 1.29]
     set right [strips [expr {$xc + 3.025}] 4 1.29]
     foreach j {0 1 2 3 4} {
@@ -324,16 +369,16 @@ proc transconductor::draw {x0 y0} {
         via [lindex $left $j]  [expr {$even ? 23.6 : 24.9}] 1
         via [lindex $right $j] [expr {$even ? 23.6 : 26.2}] 1
         via [lindex $left $j]  [expr {$even ? 16.6 : 19.2}] 1
-        via [lindex $right $j] [expr {$even ? 17.9 : 19.2}] 1
+        via [lindex $right $j] [expr {$even ? 16.6 : 19.2}] 1
     }
     hwire m2 [expr {$xc - 2.63}]  [expr {$xc + 4.515}] 26.2 0.4
     hwire m2 [expr {$xc - 4.515}] [expr {$xc + 2.63}]  24.9 0.4
-    hwire m2 [expr {$xc - 5.8}]   [expr {$xc - 0.25}]  23.6 0.4
-    hwire m2 [expr {$xc + 0.25}]  [expr {$xc + 5.8}]   23.6 0.4
     hwire m2 [expr {$xc - 4.515}] [expr {$xc - 1.535}] 19.2 0.4
     hwire m2 [expr {$xc + 1.535}] [expr {$xc + 4.515}] 19.2 0.4
-    hwire m2 [expr {$xc - 3.87}]  [expr {$xc + 5.8}]   17.9 0.4
-    hwire m2 [expr {$xc - 5.8}]   [expr {$xc + 3.87}]  16.6 0.4
+    foreach y {23.6 16.6} {
+        hwire m2 [expr {$xc - 5.8}] [expr {$xc - 0.25}] $y 0.4
+        hwire m2 [expr {$xc + 0.25}] [expr {$xc + 5.8}] $y 0.4
+    }
 
     # gate bars; the lower row's bars cross over on metal2 between the rows
     foreach y {27.675 20.675} {
@@ -354,17 +399,17 @@ proc transconductor::draw {x0 y0} {
     }
 
     # source lines down through the degeneration to the tails
-    foreach side {-1 1} ylower {17.9 16.6} yres {13.65 12.75} ytail {4.6 3.0} {
-        set xs [expr {$xc + $side * $source}]
-        vwire m3 $xs $ytail 23.6 0.4
-        foreach y [list 23.6 $ylower $yres $ytail] {
-            via $xs $y 2
+    foreach net {spa sna spb snb} ypair {23.6 23.6 16.6 16.6} {
+        vwire m3 $line($net) $track($net) $ypair 0.4
+        foreach y [list $ypair $strap($net) $track($net)] {
+            via $line($net) $y 2
         }
     }
 
     # ------------------------------------------------------------ loads
-    # each side of the centre: dummy, six units p n p n p n, dummy
-    foreach side {-1 1} {
+    # each side of the centre: dummy, six units p n p n p n, dummy; half A
+    # left on vbp, half B right on vbp_b
+    foreach side {-1 1} bias {vbp vbp_b} {
         set xb [expr {$xc + $side * 20.79}]
         mos $pfet {w 11 l 2 nf 14 topc 0 botc 1} $xb 37.6
         set strip [strips $xb 14 2.29]
@@ -380,8 +425,8 @@ proc transconductor::draw {x0 y0} {
         tie [lindex $gate 13] 2.29 32.1 s  1 0.32
         hwire m1 [expr {[lindex $gate 1] - 0.98}] [expr {[lindex $gate 12] + 0.98}] 31.78 0.23
         set xv [lindex $gate [expr {$side < 0 ? 3 : 10}]]
-        vwire m1 $xv $track(vbp) 31.8 0.3
-        via $xv $track(vbp) 1
+        vwire m1 $xv $track($bias) 31.8 0.3
+        via $xv $track($bias) 1
     }
 
     # cmc loads: dummy, p p, n n, dummy
@@ -402,10 +447,10 @@ proc transconductor::draw {x0 y0} {
     # cmfb diode split into one finger at each end of the row
     foreach side {-1 1} {
         set xd [expr {$xc + $side * 38.355}]
-        mos $pfet {w 5.8 l 1 nf 1 topc 0 botc 1} $xd 40.2
+        mos $pfet {w 8 l 1 nf 1 topc 0 botc 1} $xd 39.1
         vwire m1 [expr {$xd + $side * 0.645}] 42.9 43.8 0.23
-        tie $xd 1.29 37.3 s [expr {-$side}] 0.32
-        vwire m1 $xd $track(cmc_out) 37.1 0.3
+        tie $xd 1.29 35.1 s [expr {-$side}] 0.32
+        vwire m1 $xd $track(cmc_out) 34.9 0.3
         via $xd $track(cmc_out) 1
     }
 
@@ -422,7 +467,7 @@ proc transconductor::draw {x0 y0} {
     }
 
     # ------------------------------------------------------------ cmfb
-    foreach net {cmc_out vcm cmc vbp} {
+    foreach net {cmc_out vcm cmc vbp vbp_b} {
         hwire m2 0 $width $track($net) 0.3
     }
     cmfb_half 0      -1 41.0 [expr {$bottom + 0.5}]
@@ -443,8 +488,8 @@ proc transconductor::draw {x0 y0} {
         set xi [expr {$xc + $side * $input}]
         dict set pins $net [list [list m2 [expr {$xi - 0.25}] 43.9 [expr {$xi + 0.25}] $top]]
     }
-    foreach net {cmc_out vcm cmc vbp vbn} {
-        set half [expr {$net eq "vbn" ? 0.175 : 0.15}]
+    foreach net {cmc_out vcm cmc vbp vbp_b vbn vbn_b} {
+        set half [expr {$net in {vbn vbn_b} ? 0.175 : 0.15}]
         set ya [expr {$track($net) - $half}]
         set yb [expr {$track($net) + $half}]
         dict set pins $net [list [list m2 0 $ya 1.0 $yb] [list m2 [expr {$width - 1.0}] $ya $width $yb]]

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------ #
 import pytest
 
-from maalowpass.ngspice import SimulationError, figures, run
+from maalowpass.ngspice import SimulationError, figures, mode_setting, run
 
 DIVIDER = """divider
 vsupply top 0 1.8
@@ -41,3 +41,23 @@ def test_divider_runs(tmp_path):
 def test_deck_error_fails(tmp_path):
     with pytest.raises(SimulationError):
         run(tmp_path / "broken", DIVIDER.replace("rlower middle 0 1k", "xlower middle 0 nokit_resistor"))
+
+
+# ------------------------------------------------------------------ modes
+
+def test_mode_defaults_to_50_mhz(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_MODE", raising=False)
+    assert mode_setting() == 0
+
+
+@pytest.mark.parametrize("text, expected", [("1", 1), ("1.0", 1), ("0", 0)])
+def test_mode_is_read(monkeypatch, text, expected):
+    monkeypatch.setenv("SIGNOFF_TRIM_MODE", text)
+    assert mode_setting("trim_mode") == expected
+
+
+@pytest.mark.parametrize("text", ["2", "0.5", "high", ""])
+def test_garbled_mode_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_MODE", text)
+    with pytest.raises(SimulationError):
+        mode_setting()

@@ -12,8 +12,8 @@ def butterworth(frequency, cutoff):
     return 1.0 / math.sqrt(1.0 + (frequency / cutoff) ** 6)
 
 
-def part(cutoff_code0=65e6, cutoff_code31=37e6, gain=1.0, high_scale=1.0):
-    """A synthetic part whose capacitance grows linearly with code."""
+def part(cutoff_code0=65e6, cutoff_code31=37e6, gain=1.0, high_scale=1.0, target=50e6):
+    """A synthetic part whose capacitance grows linearly with code, read at 1 MHz and the target."""
     step = (cutoff_code0 / cutoff_code31 - 1.0) / 31
     calls = []
 
@@ -23,7 +23,7 @@ def part(cutoff_code0=65e6, cutoff_code31=37e6, gain=1.0, high_scale=1.0):
     def measure(code):
         calls.append(code)
         return (gain * butterworth(1e6, cutoff(code)),
-                gain * high_scale * butterworth(50e6, cutoff(code)))
+                gain * high_scale * butterworth(target, cutoff(code)))
 
     measure.cutoff = cutoff
     measure.calls = calls
@@ -55,6 +55,14 @@ def test_cutoff_estimate_inverts_the_response():
     for cutoff in (40e6, 50e6, 63e6):
         ratio = 20 * math.log10(butterworth(50e6, cutoff))
         assert cutoff_estimate(ratio) == pytest.approx(cutoff, rel=1e-9)
+
+
+def test_known_code_at_25_mhz():
+    measure = part(cutoff_code0=32.5e6, cutoff_code31=18.5e6, target=25e6)
+    assert measure.cutoff(12) == pytest.approx(25.12e6, rel=1e-3)
+    result = trim(measure, target=25e6)
+    assert result.code == 12
+    assert result.cutoff_hz == pytest.approx(measure.cutoff(12), rel=1e-6)
 
 
 # ------------------------------------------------------------------ scale and sign

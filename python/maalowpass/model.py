@@ -94,8 +94,8 @@ def environment(title, header, netlist, includes):
 {files}
 
 vsupply vdd 0 {{vdd}}
-xbias        vbn vbp vbs vcm vdd 0  bias
-xbias_wires  vbn vbp vbs vcm 0      bias_wires
+xbias        vbn vbp vbn_b vbp_b vbs vcm 0 vdd 0  bias
+xbias_wires  vbn vbp vbn_b vbp_b vbs vcm 0      bias_wires
 
 * vcm copied, so the held nodes load no bias line
 ecommon cm 0 vcm 0 1
@@ -110,7 +110,7 @@ e{prefix}_inn   {prefix}_inn_drive  {common}  {prefix}_diff 0  -0.5
 v{prefix}_diff  {prefix}_diff 0 dc 0 ac 0
 v{prefix}_inp   {prefix}_inp_drive  {prefix}_inp  0
 v{prefix}_inn   {prefix}_inn_drive  {prefix}_inn  0
-x{prefix}       {prefix}_inp {prefix}_inn {prefix}_outp {prefix}_outn cmc vbn vbp vdd 0  transconductor {instance}
+x{prefix}       {prefix}_inp {prefix}_inn {prefix}_outp {prefix}_outn cmc vbn vbp vbn_b vbp_b vdd 0  transconductor {instance}
 x{prefix}_wires {prefix}_inp {prefix}_inn {prefix}_outp {prefix}_outn cmc 0  transconductor_wires
 v{prefix}_outp  {prefix}_outp cm dc 0 ac 0
 v{prefix}_outn  {prefix}_outn cm dc 0 ac 0 180
@@ -199,7 +199,7 @@ destroy all
     return (environment("maalowpass model block run: transconductors", header, netlist, ["transconductor"])
             + f"""
 * replica integrator, whose cmfb sets the cmc of both cells as a node's cmfb does in the ladder
-xreplica cm cm replica_outp replica_outn cmc cmc vcm vbn vbp 0 0 0 0 0 vdd 0 integrator
+xreplica cm cm replica_outp replica_outn cmc cmc vcm vbn vbp vbn_b vbp_b 0 0 0 0 0 0 vdd 0 integrator
 
 * input cells sit on the source's 0.9 V
 vinput_common input_cm 0 0.9
@@ -294,18 +294,18 @@ def nodes_deck(header, netlist):
 * drawn integrator, both ports held at vcm, its node driven in antiphase
 vnode_inp node_inp cm 0
 vnode_inn node_inn cm 0
-xnode node_inp node_inn node_outp node_outn node_cmc node_cmc vcm vbn vbp trim4 trim3 trim2 trim1 trim0 vdd 0 integrator
+xnode node_inp node_inn node_outp node_outn node_cmc node_cmc vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 0 vdd 0 integrator
 vnode_outp node_outp cm dc 0 ac 0.5
 vnode_outn node_outn cm dc 0 ac 0.5 180
 
 * second bank of node 2, with its wires
-xextra       extra_outp extra_outn trim4 trim3 trim2 trim1 trim0 0 capacitor_bank
+xextra       extra_outp extra_outn trim4 trim3 trim2 trim1 trim0 0 0 capacitor_bank
 xextra_wires extra_outp extra_outn 0 capacitor_bank_wires
 vextra_outp  extra_outp cm dc 0 ac 0.5
 vextra_outn  extra_outn cm dc 0 ac 0.5 180
 
 * routes between the integrators
-xroutes route1p route1n route2p route2n route3p route3n 0 0 0 0 0 0 0 ladder_wires
+xroutes route1p route1n route2p route2n route3p route3n 0 0 0 0 0 0 0 0 0 ladder_wires
 vroute1p route1p 0 dc 0 ac 0.5
 vroute1n route1n 0 dc 0 ac 0.5 180
 vroute2p route2p 0 dc 0 ac 0.5
@@ -444,11 +444,14 @@ def transistor_filter(header, netlist):
 
 
 def model_filter(parameters, vdd):
-    """The model in place of the maalowpass cell, so the same fixture serves both."""
+    """The model in place of the maalowpass cell, so the same fixture serves both.
+
+    The model has the 50 MHz mode only, so the mode pin is left unconnected inside.
+    """
     return f""".param vdd = {vdd}
 {parameters.cards()}
 .include {NETLIST}
-.subckt maalowpass inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss
+.subckt maalowpass inp inn outp outn trim4 trim3 trim2 trim1 trim0 mode vdd vss
 xmodel inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss maalowpass_model
 .ends maalowpass
 """

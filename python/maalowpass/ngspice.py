@@ -2,6 +2,7 @@
 # ngspice.py: batch runs of decks built by the command benches       #
 # ------------------------------------------------------------------ #
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -67,3 +68,17 @@ def spice_number(text):
     if not match:
         raise ValueError(f"{text!r} is not a number")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+# ------------------------------------------------------------------ modes
+
+def mode_setting(name="mode"):
+    """A mode parameter of the sign-off row, 0 (50 MHz) where the row sets none, 1 for 25 MHz."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}", "0")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise SimulationError(f"{name} = {text} is not a number") from error
+    if value not in (0.0, 1.0):
+        raise SimulationError(f"{name} = {text}: a mode is 0 or 1")
+    return int(value)

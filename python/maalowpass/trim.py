@@ -1,14 +1,14 @@
 # ------------------------------------------------------------------ #
 # trim.py: production cutoff trim                                    #
 # ------------------------------------------------------------------ #
-"""Production trim of the 50 MHz cutoff.
+"""Production trim of the cutoff, 50 MHz or 25 MHz.
 
-For a code, the tester reads the output amplitude at 1 MHz and at 50 MHz.
-Cutoff falls monotonically with code, so the ratio at 50 MHz does too. The
-code at which the ratio first falls below -3.01 dB is found by binary search,
-and of it and the code before, the one whose cutoff lies nearer 50 MHz is
-written. The cutoff of a code is estimated from its ratio by the third-order
-Butterworth magnitude.
+For a code, the tester reads the output amplitude at 1 MHz and at the target
+cutoff. Cutoff falls monotonically with code, so the ratio at the target
+does too. The code at which the ratio first falls below -3.01 dB is found by
+binary search, and of it and the code before, the one whose cutoff lies
+nearer the target is written. The cutoff of a code is estimated from its
+ratio by the third-order Butterworth magnitude.
 """
 
 import math
@@ -42,7 +42,7 @@ class TrimResult:
 
 
 def ratio_db(reading):
-    """Gain at 50 MHz over gain at 1 MHz, in dB, from one (low, high) reading."""
+    """Gain at the target over gain at 1 MHz, in dB, from one (low, high) reading."""
     try:
         low, high = (float(value) for value in reading)
     except (TypeError, ValueError) as error:
@@ -51,7 +51,7 @@ def ratio_db(reading):
         raise TrimError(f"garbled reading {reading!r}")
     value = 20.0 * math.log10(high / low)
     if value > MAXIMUM_RATIO_DB:
-        raise TrimError(f"50 MHz reading {value:.2f} dB above 1 MHz: no low-pass gives that")
+        raise TrimError(f"target reading {value:.2f} dB above 1 MHz: no low-pass gives that")
     return value
 
 
@@ -63,11 +63,11 @@ def cutoff_estimate(ratio_in_db, frequency=TARGET_HZ):
     return frequency / excess ** (1.0 / (2 * ORDER))
 
 
-def trim(measure, codes=CODES):
-    """Trim one part. `measure(code)` returns (amplitude at 1 MHz, at 50 MHz).
+def trim(measure, codes=CODES, target=TARGET_HZ):
+    """Trim one part. `measure(code)` returns (amplitude at 1 MHz, at the target).
 
     Raises TrimError on a garbled reading, on readings that do not fall with
-    code, and where no code can bring the cutoff within 3 % of 50 MHz.
+    code, and where no code can bring the cutoff within 3 % of the target.
     """
     readings = {}
 
@@ -99,12 +99,12 @@ def trim(measure, codes=CODES):
         candidates = [low, high]
 
     # nearer neighbour
-    cutoffs = {code: cutoff_estimate(ratio(code)) for code in candidates}
-    code = min(candidates, key=lambda each: abs(cutoffs[each] - TARGET_HZ))
+    cutoffs = {code: cutoff_estimate(ratio(code), target) for code in candidates}
+    code = min(candidates, key=lambda each: abs(cutoffs[each] - target))
     end_code = len(candidates) == 1
-    error = abs(cutoffs[code] / TARGET_HZ - 1.0)
+    error = abs(cutoffs[code] / target - 1.0)
     if end_code and error > END_CODE_TOLERANCE:
         raise TrimError(
             f"no code crosses {CROSSING_DB} dB and end code {code} leaves the cutoff at "
-            f"{cutoffs[code] / 1e6:.1f} MHz: part rejected")
+            f"{cutoffs[code] / 1e6:.1f} MHz against {target / 1e6:g} MHz: part rejected")
     return TrimResult(code, ratio(code), cutoffs[code], end_code, dict(readings))

@@ -1,0 +1,37 @@
+maalowpass mode change after power-up
+* ------------------------------------------------------------------ *
+* mode.sp: settling after a change of mode                           *
+* ------------------------------------------------------------------ *
+* The filter powers up in the mode that the row sets and changes to the
+* other mode at mode_edge, with a 1 MHz tone on the input throughout.
+.include cells/maalowpass.spice
+.include cells/integrator.spice
+.include benches/fixture.spice
+
+.param code = 12
+.param rload = 10k
+.param supply_start = 0
+.param ramp = 1u
+.param mode_edge = 3u
+
+* 1 MHz tone, 100 mV peak differential, in both modes' passband
+vsp sp 0 dc 0.9 sin(0.9 50m 1Meg)
+vsn sn 0 dc 0.9 sin(0.9 -50m 1Meg)
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v(xdut.xladder.n1n)
++ v(xdut.xladder.n2p) v(xdut.xladder.n2n) v(xdut.node3p) v(xdut.node3n)
+tran 1n 10u 0 1n
+
+* The post finds the edge on the mode pin itself.
+linearize v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v(xdut.xladder.n1n)
++ v(xdut.xladder.n2p) v(xdut.xladder.n2n) v(xdut.node3p) v(xdut.node3n)
+let vout = v(outp)-v(outn)
+let pin = v(mode)
+let cm1 = (v(xdut.xladder.n1p)+v(xdut.xladder.n1n))/2 - v(xdut.vcm)
+let cm2 = (v(xdut.xladder.n2p)+v(xdut.xladder.n2n))/2 - v(xdut.vcm)
+let cm3 = (v(xdut.node3p)+v(xdut.node3n))/2 - v(xdut.vcm)
+wrdata mode_record vout pin cm1 cm2 cm3
+.endc
+.end
