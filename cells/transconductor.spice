@@ -36,6 +36,8 @@ xtailna3    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1
 xtailna4    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
 xtailna5    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
 xtailna6    sna    vbn    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xdummypa    spa    vss    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad=0     as={0.29*wtail} pd=0      ps={2*wtail+0.58}   $ end dummy of the tail row, off; its drain is the end finger's own
+xdummyna    sna    vss    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad=0     as={0.29*wtail} pd=0      ps={2*wtail+0.58}   $ end dummy of the tail row, off; its drain is the end finger's own
 
 xloadpa0    outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
 xloadpa1    outp   vbp    vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
@@ -74,6 +76,8 @@ xtailnb3    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1
 xtailnb4    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
 xtailnb5    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
 xtailnb6    snb    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad={0.29*wtail} as={0.29*wtail} pd={2*wtail+0.58} ps={2*wtail+0.58}   $ 10 uA finger, as wide as the bias reference's; 70 uA a half side, 140 uA a side keeps tail current over Gm >= 330 mV at ss_cold
+xdummypb    spb    vss    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad=0     as={0.29*wtail} pd=0      ps={2*wtail+0.58}   $ end dummy of the tail row, off; its drain is the end finger's own
+xdummynb    snb    vss    vss    vss  sky130_fd_pr__nfet_01v8      w={wtail} l=1    nf=1 ad=0     as={0.29*wtail} pd=0      ps={2*wtail+0.58}   $ end dummy of the tail row, off; its drain is the end finger's own
 
 xloadpb0    outp   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low
 xloadpb1    outp   vbp_b  vdd    vdd  sky130_fd_pr__pfet_01v8      w=11    l=2    nf=1 ad=3.19  as=3.19  pd=22.58  ps=22.58   $ 9.2 uA finger, the tail reference's own; 55 uA a half side, L 2 um keeps node capacitance low

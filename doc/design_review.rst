@@ -5,7 +5,7 @@ maalowpass design review of the plan
 1. Method
 =========
 
-The plan was checked against the requirements by reading and hand calculation, without simulation. Each finding gives a case that fails, its severity, the change made to the plan and the testbench or run that covers it. Findings 10 to 14 come from a review of the layout, model and fault plan, and findings 15 and 16 from a second reading of the plan.
+The plan was checked against the requirements by reading and hand calculation, without simulation. Each finding gives a case that fails, its severity, the change made to the plan and the testbench or run that covers it. Findings 10 to 14 come from a review of the layout, model and fault plan, and findings 15 and 16 from a second reading of the plan. Findings 17 to 21 come from a review of the plan for the 25 MHz mode and the drawn leaf cells.
 
 2. Findings
 ===========
@@ -101,6 +101,31 @@ The table below lists every finding that held for the plan.
      - A part passes while it is wrong
      - An end code is accepted only where its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and no code is written. Readings that do not fall with code are rejected.
      - Trim procedure tests of an open high path, stuck equal readings and an out-of-range part.
+   * - 17
+     - At tt in the 25 MHz mode, code 31 sits 0.9 % inside its row once Gm halves, and the off half's gates lose 2 to 4 % of a node's capacitance, which lifts code 31 past 18.75 MHz and every step at ss_cold and at the fast crossing towards 2.5 %.
+     - Fails rows
+     - Each bank gains a mode unit switched in by the mode pin, sized on the extracted filter, so that one code serves both modes. The 50 MHz window is re-centred for the off mode unit's bottom-plate load.
+     - trim_range_high_25mhz, trim_range_low_25mhz, trim_step_25mhz, fc_trimmed_25mhz and fc_temperature_25mhz rows, and ``make crossings`` in both modes (section 6).
+   * - 18
+     - Once the transconductor is drawn, the input cells' instance parameters (lseg 2.0 um and wider tails) cannot reach an extraction, so they become unit cells and the passband gain at ff_hot and 5 kohm falls past -1 dB.
+     - Fails a row
+     - A named cell, transconductor_input, with those parameters fixed in its schematic and its drawing.
+     - Not built yet: the cell is drawn with the leaf cells, and its row and the passband_gain row on every leaf extracted stand in ``signoff/pending`` until then.
+   * - 19
+     - In the 25 MHz mode each cell's tails carry 70 uA a side against 55 uA of fixed load, so with the cmfb unchanged its sense pairs must unbalance by about 8 uA, about 130 mV of node common-mode error.
+     - Fails rows
+     - Half of every cmfb's tail fingers sit on vbn_b, so the diode current halves with the cells' own.
+     - cm_error_25mhz, cm_mismatch_25mhz and cmfb_phase_margin_25mhz rows, and the mode_change row (section 6).
+   * - 20
+     - Once a cell is drawn, the benches simulate its extraction, so a fault patched into its schematic alone changes only the LVS reference. The mode fault would then fail LVS rather than its row, and a degeneration slip would pass LVS and never reach the simulated circuit.
+     - Voids the faults check
+     - A circuit fault in a drawn cell patches its layout script and its schematic alike, and the sign-off rebuilds the layout (build = "make layout").
+     - The mode_ignored and unit_degeneration faults of the sign-off run, each patching the transconductor's schematic and the integrator's drawing. bias_no_kick patches the bias schematic, which is not drawn yet.
+   * - 21
+     - The two followers of the buffer in one deep n-well share a p-well whose body ties go to outp and to outn, which shorts the output.
+     - Fails LVS
+     - Each follower whole in its own p-well inside its own deep n-well, the two mirrored, with only the sinks interdigitated.
+     - Not built yet: the buffer's LVS and its gain row stand in ``signoff/pending`` until the buffer is drawn.
 
 3. Crossing runs
 ================

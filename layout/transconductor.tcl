@@ -274,9 +274,9 @@ proc transconductor::draw {x0 y0} {
     # One array a half, A left on vbn and B right on vbn_b: dummy, 14
     # fingers of 10 um, dummy. The drain strips run p n p n ... with 1 2 2 2
     # fingers on p and 2 2 2 1 on n, so each half is centred alone. A dummy
-    # lies between an end drain and the outer strip, so the outer strip and
-    # the dummy's gate are tied to that drain, and LVS drops the dummy as
-    # shorted.
+    # lies between an end drain and the outer strip. Its gate and the outer
+    # strip go to vss, so it is an off device on that drain, which the
+    # schematic carries, and the outer diffusion stays off the source node.
     hwire m2 0 $width $track(vbn) 0.35
     hwire m2 0 $width $track(vbn_b) 0.35
     foreach half {a b} side {-1 1} bias {vbn vbn_b} taps {{1 7 12} {3 8 14}} {
@@ -286,7 +286,7 @@ proc transconductor::draw {x0 y0} {
         mos $nfet {w 10 l 1 nf 16 topc 1 botc 0} $xt 1.4
         set gate [gates $xt 16 1.29]
         set reach [dict create $p [list $line($p)] $n [list $line($n)]]
-        foreach xs [strips $xt 16 1.29] net [list $p $p vss $n vss $p vss $n vss $p vss $n vss $p vss $n $n] {
+        foreach xs [strips $xt 16 1.29] net [list vss $p vss $n vss $p vss $n vss $p vss $n vss $p vss $n vss] {
             if {$net eq "vss"} {
                 vwire m1 $xs [expr {$bottom + 0.5}] -3.4 0.23
             } else {

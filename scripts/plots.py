@@ -205,30 +205,36 @@ def read_trim_log(path):
 
 
 def trim_law():
+    # Both modes run at every corner, in folders named by corner and mode.
+    modes = {0: ("", TARGET_MHZ), 1: ("_mode_1", TARGET_MHZ / 2)}
     cutoffs = {}
     lines = []
     sources = set()
     for corner in TRIM_CORNERS:
         # every run empties the bench folder, so each log is read before the next run
         command, source = simulate(CONFIG, "trimlaw", corner)
-        log = SIGNOFF / f"maalowpass.sim.trimlaw/spec/trimlaw/{corner}/run.log"
-        cutoffs[corner] = read_trim_log(log)
         sources.add(source)
-        lines += [command, f"read {relative(log)}"]
+        lines.append(command)
+        for mode, (suffix, _) in modes.items():
+            log = SIGNOFF / f"maalowpass.sim.trimlaw/spec/trimlaw/{corner}{suffix}/run.log"
+            cutoffs[corner, mode] = read_trim_log(log)
+            lines.append(f"read {relative(log)}")
 
     codes = np.arange(TRIM_STEPS + 1)
-    fig, axes = figure()
-    for corner in TRIM_CORNERS:
-        axes.plot(codes, cutoffs[corner], marker=".", label=corner)
-    for limit in TRIM_ROWS_MHZ:
-        axes.axhline(limit, color="black", linestyle=":", linewidth=1)
-    axes.axhline(TARGET_MHZ, color="grey", linestyle="-.", linewidth=1, label=f"{TARGET_MHZ:g} MHz target")
-    axes.plot([], [], color="black", linestyle=":", linewidth=1,
-              label=f"rows at tt ({', '.join(f'{limit:g}' for limit in TRIM_ROWS_MHZ)} MHz)")
-    axes.set_xlim(0, TRIM_STEPS)
-    finish(axes, "Trim code", "Cutoff (MHz)", "Cutoff against trim code")
+    fig, panels = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI)
+    for axes, (mode, (_, target)) in zip(panels, modes.items()):
+        scale = target / TARGET_MHZ
+        for corner in TRIM_CORNERS:
+            axes.plot(codes, cutoffs[corner, mode], marker=".", markersize=3, label=corner)
+        for limit in TRIM_ROWS_MHZ:
+            axes.axhline(limit * scale, color="black", linestyle=":", linewidth=1)
+        axes.axhline(target, color="grey", linestyle="-.", linewidth=1, label=f"{target:g} MHz target")
+        axes.plot([], [], color="black", linestyle=":", linewidth=1,
+                  label=f"rows at tt ({', '.join(f'{limit * scale:g}' for limit in TRIM_ROWS_MHZ)} MHz)")
+        axes.set_xlim(0, TRIM_STEPS)
+        finish(axes, "Trim code", "Cutoff (MHz)", f"{target:g} MHz mode")
     save(fig, "trim_law.png", f"signoff sim {CONFIG} trimlaw --corner C, for C in "
-         f"{', '.join(TRIM_CORNERS)} in turn ({', '.join(sorted(sources))})")
+         f"{', '.join(TRIM_CORNERS)} in turn, both modes ({', '.join(sorted(sources))})")
     return lines
 
 

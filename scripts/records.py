@@ -29,14 +29,15 @@ CROSSINGS = [
     {"name": "ff_high_passives",  "process": "ff", "vdd": 1.9, "temp": 0,  "res": "high", "cap": "high"},
 ]
 
-# Shortest bench for each block, in order of run time at tt
+# Shortest bench for each block, in order of run time at tt, with the modes
+# it runs in. The transconductor and integrator decks hold the mode pin low.
 CROSSING_BENCHES = [
-    ("transconductor", ["transconductor"]),
-    ("ac",             ["buffer", "whole filter"]),
-    ("startup",        ["bias"]),
-    ("stability",      ["cmfb"]),
-    ("trimlaw",        ["capacitor_bank"]),
-    ("integrator",     ["integrator"]),
+    ("transconductor", ["transconductor"],         [0]),
+    ("ac",             ["buffer", "whole filter"], [0, 1]),
+    ("startup",        ["bias"],                   [0, 1]),
+    ("stability",      ["cmfb"],                   [0, 1]),
+    ("trimlaw",        ["capacitor_bank"],         [0, 1]),
+    ("integrator",     ["integrator"],             [0]),
 ]
 
 # Benches with a load row run at its harder end only
@@ -230,8 +231,14 @@ def verdict(span, row):
     return "met"
 
 
-def judge(run, bench, corner, rows, notes=None):
-    """Table lines of each row that the bench feeds, and the run's state.
+def row_modes(row):
+    """The modes that a row holds in, 0 (50 MHz) unless its at sets the mode."""
+    mode = row.get("at", {}).get("mode", 0)
+    return set(mode) if isinstance(mode, list) else {mode}
+
+
+def judge(run, bench, corner, rows, notes=None, mode=0):
+    """Table lines of each row that the bench feeds in this mode, and the run's state.
 
     A row for other corners, or a stretch row, is judged but sets no missed
     state. A row named in notes is only recorded. A missing figure always counts.
@@ -241,7 +248,7 @@ def judge(run, bench, corner, rows, notes=None):
     missing = []
     for row in rows:
         owner, _, figure = row["figure"].partition(".")
-        if owner != bench:
+        if owner != bench or mode not in row_modes(row):
             continue
         remarks = []
         if row.get("corners") and corner not in row["corners"]:
@@ -310,23 +317,25 @@ def crossings(schematic):
     benches = {bench["name"] for bench in source.get("bench", [])}
 
     loads = {}
-    for bench, _ in CROSSING_BENCHES:
+    for bench, _, _ in CROSSING_BENCHES:
         if bench not in benches:
             raise SignoffError(f"{CONFIG} has no bench {bench}")
         rated = any("rload" in row.get("at", {}) for row in rows if row["figure"].startswith(bench + "."))
         loads[bench] = {"rload": HARD_LOAD} if rated else {}
 
+    columns = [(bench, mode) for bench, _, modes in CROSSING_BENCHES for mode in modes]
     sections = []
     summary = []
     for number, crossing in enumerate(CROSSINGS, 1):
         name = crossing["name"]
         sections += [f"4.{number} {name}", ""]
         states = []
-        for bench, _ in CROSSING_BENCHES:
-            run = simulate(CROSSINGS_CONFIG, bench, name, loads[bench], schematic)
-            table, state = judge(run, bench, name, rows)
-            load = f", rload = {loads[bench]['rload']}" if loads[bench] else ""
-            sections += result_block(f"{bench}{load}", run, table)
+        for bench, mode in columns:
+            at = {**loads[bench], **({"mode": mode} if mode else {})}
+            run = simulate(CROSSINGS_CONFIG, bench, name, at, schematic)
+            table, state = judge(run, bench, name, rows, mode=mode)
+            settings = "".join(f", {key} = {value}" for key, value in at.items())
+            sections += result_block(f"{bench}{settings}", run, table)
             states.append(state)
         summary.append(f"| {name} | " + " | ".join(states) + " |")
 
@@ -337,11 +346,11 @@ def crossings(schematic):
                              f"{crossing['temp']} | {crossing['vdd']} |")
 
     bench_rows = []
-    for bench, blocks in CROSSING_BENCHES:
+    for bench, blocks, modes in CROSSING_BENCHES:
         load = f"rload = {HARD_LOAD}" if loads[bench] else "deck default"
-        bench_rows.append(f"| {bench} | {', '.join(blocks)} | {load} |")
+        bench_rows.append(f"| {bench} | {', '.join(blocks)} | {load} | {', '.join(map(str, modes))} |")
 
-    names = [bench for bench, _ in CROSSING_BENCHES]
+    names = [f"{bench} mode {mode}" for bench, mode in columns]
     text = [
         "make crossings" + (" SCHEMATIC=1" if schematic else ""),
         "",
@@ -364,10 +373,11 @@ def crossings(schematic):
         "2 Benches",
         "",
         "Each bench below is the shortest that exercises its blocks. A bench with a load row runs at the harder "
-        f"end ({HARD_LOAD}), and the others at the deck's own load.",
+        f"end ({HARD_LOAD}), and the others at the deck's own load. Mode 0 is the 50 MHz mode and mode 1 the "
+        "25 MHz mode, and a run is judged against the rows of its own mode.",
         "",
-        "| Bench | Blocks | Load |",
-        "|---|---|---|",
+        "| Bench | Blocks | Load | Modes |",
+        "|---|---|---|---|",
         *bench_rows,
         "",
         "3 Summary",
