@@ -1,11 +1,13 @@
-=====================================================
-maalowpass: trimmed 50 MHz gm-C low-pass filter
-=====================================================
+===============================================================
+maalowpass: trimmed 50 MHz and 25 MHz gm-C low-pass filter
+===============================================================
 
 1. Description
 ==============
 
 maalowpass is a third-order Butterworth gm-C low-pass filter on SKY130 with a 50 MHz cutoff, trimmed once in production with a 5-bit code. It sits between the transimpedance amplifier and the slicer of a 100 Mb/s optical receiver and drives the slicer through a source-follower buffer.
+
+A static mode pin halves the cutoff to 25 MHz, and the code written in the 50 MHz mode serves both modes.
 
 The filter is a leapfrog ladder of eight identical source-degenerated NMOS transconductors on three capacitor nodes (C, 2C and C). Each transconductor degenerates its lvt pair with res_high_po segments of the same kind as the resistor of the constant-gm bias, so Gm follows 1/R and the cutoff Gm/C follows only the R.C product. A code trimmed at 27 C and 1.8 V therefore holds over temperature and supply. Each node carries a fixed cap_mim_m3_1 plate and a binary array of MIM units, each switched to ground by its own nfet_01v8. Each node has its own continuous-time common-mode feedback. The two input transconductors have shorter degeneration segments (2.0 um against 2.5 um), which makes up for the output conductance of the ladder and centres the passband gain. The IP holds no logic, and the trim code is static on five pins.
 
@@ -31,6 +33,9 @@ The pins of the top cell ``maalowpass`` are listed below.
    * - trim4 .. trim0
      - input
      - static trim code at 1.8 V levels, trim4 is the MSB, a higher code lowers the cutoff
+   * - mode
+     - input
+     - static cutoff mode at 1.8 V levels, low for 50 MHz and high for 25 MHz
    * - vdd
      - supply
      - 1.7 to 1.9 V
@@ -59,7 +64,9 @@ Every figure of section 4 holds over the conditions below.
    * - load
      - 5 to 10 kohm differential in parallel with 1 pF differential
    * - trim code
-     - written once at 27 C and 1.8 V by the procedure of section 5
+     - written once at 27 C and 1.8 V by the procedure of section 5, in the 50 MHz mode
+   * - mode
+     - static, changed only with the filter powered up and its output not in use for 5 us
 
 The sign-off corners are tt (27 C, 1.8 V, typical passives), ss_cold (slow devices with high res_high_po and MIM, 0 C, 1.7 V) and ff_hot (fast devices with low passives, 85 C, 1.9 V).
 
@@ -202,14 +209,47 @@ The integrator's own configuration, ``signoff run signoff/integrator.toml``, jud
 5. Trim procedure
 =================
 
-The code is written once per part, at 27 C and 1.8 V, on the tester. The tester drives a 1 MHz and a 50 MHz tone at the input in turn and reads the differential output amplitude at each. The cutoff falls monotonically with code, so the procedure binary-searches the code at which the 50 MHz reading lies 3.01 dB below the 1 MHz reading, then takes whichever of the two neighbouring codes has its cutoff nearer 50 MHz, estimated from the readings of both. Where no code crosses, the end code is written only if its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and nothing is written, as it is where the readings do not fall with code.
+The code is written once per part, at 27 C and 1.8 V, on the tester, in the 50 MHz mode. The tester drives a 1 MHz and a 50 MHz tone at the input in turn and reads the differential output amplitude at each. The cutoff falls monotonically with code, so the procedure binary-searches the code at which the 50 MHz reading lies 3.01 dB below the 1 MHz reading, then takes whichever of the two neighbouring codes has its cutoff nearer 50 MHz, estimated from the readings of both. Where no code crosses, the end code is written only if its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and nothing is written, as it is where the readings do not fall with code. The code written in the 50 MHz mode also serves the 25 MHz mode (section 6). A part used only in the 25 MHz mode can be trimmed in that mode, with 25 MHz in place of 50 MHz.
 
-The procedure is ``maalowpass.trim.trim`` in ``python/maalowpass/trim.py``. It takes a function that sets a code and returns the two readings, so the same code runs on the tester and in the trim testbench. The trim testbench trims every part of the sign-off run at 27 C and 1.8 V with the corner's process and passives, then measures the cutoff at the corner's supply and temperature. The codes found in the CI run are 12 at tt, 3 at ss_cold and 26 at ff_hot (extracted integrator).
+The procedure is ``maalowpass.trim.trim`` in ``python/maalowpass/trim.py``. It takes a function that sets a code and returns the two readings, and the target cutoff, so the same code runs on the tester and in the trim testbench. The trim testbench trims every part of the sign-off run at 27 C and 1.8 V with the corner's process and passives, then measures the cutoff at the corner's supply and temperature, in the mode of the row. CODES_PLACEHOLDER
 
-6. Drawn integrator
+6. The 25 MHz mode
+==================
+
+The cutoff is Gm/C, so the 25 MHz mode halves every transconductor's Gm and leaves every capacitor in place. The R.C tracking and the trim law then hold in both modes. Each transconductor is two matched halves, A and B. A half is one lvt pair device a side with its own two source nodes, two degeneration strings between them, seven 10 um tail fingers a side and six 11 um fixed-load fingers a side. The loads on cmc are shared. In the 25 MHz mode the bias turns half B off through its gate lines, vbn_b and vbp_b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - 50 MHz mode (mode low)
+     - 25 MHz mode (mode high)
+   * - half A
+     - tails on vbn, fixed loads on vbp
+     - unchanged
+   * - half B
+     - tails on vbn_b, passed from vbn; fixed loads on vbp_b, passed from vbp
+     - vbn_b held at vss and vbp_b at vdd, no current; its pair stays on the signal and its drains on the node
+   * - cmfb
+     - four 5 um tail fingers a branch, two of them on vbn_b
+     - the vbn_b fingers off, so the cmfb current and its diode halve with the cells
+   * - bank
+     - mode unit off
+     - mode unit on, one MIM unit a side
+   * - bias core and buffer
+     - on
+     - unchanged
+
+The bias drives vbn_b and vbp_b through a transmission gate from vbn and vbp, and holds them at the rails with a pull-down and a pull-up, controlled by the mode pin and its complement from a two-transistor inverter. No switch sits in the signal path. Because the cmfb's diode current halves with the cells' own current into their cmc loads, each node balances at the same small error in both modes.
+
+Half B's gates see floating sources once it is off, so each cell's input capacitance falls, by 10.1 fF a side in a block run of one unit cell at tt (56.8 to 46.7 fF, schematic, outputs held at vcm). A scratch run of the extracted filter at tt with the mode units held off gave 32.54 MHz at code 0 and 18.90 MHz at code 31 in the 25 MHz mode, 2.8 % and 2.2 % above half of the 50 MHz mode's cutoffs, so code 31 missed its 18.75 MHz row. One unit of the trim array a side in every bank, switched in by the mode pin, restores the halving within 0.2 % at both ends of the range, and node 2, with its two banks, gets two. In the 50 MHz mode the off mode unit adds its series bottom-plate load, about 3.5 fF a side, which the trim window takes in (the design note on the trim window after the mode unit).
+
+The mode testbench powers the filter up in one mode with a 1 MHz tone of 100 mV peak differential at the input, and changes the mode pin through 1 kohm at 3 us. Its post finds the edge on the pin and reads when the node common modes stay within 5 mV of their final values and the output within 1 % of the tone's amplitude from the steady tone of the last microsecond. MODE_PLACEHOLDER
+
+7. Drawn integrator
 ===================
 
-The integrator (one transconductor, its common-mode feedback and its capacitor bank) is the drawn core. ``layout/integrator.tcl`` draws it flat in one Magic cell from the kit's device generators, with painted wires and no router, and ``make layout`` writes ``build/layout/integrator.gds``. The input pair is a cross-quad of lvt halves with a dummy finger at each end. The degeneration segments form one row with a dummy at each end, and the tails and loads of the two sides are interdigitated. Every MIM unit is one identical tile with its own switch and bottom net, placed in a checkerboard common-centroid matrix inside a ring of dummy units, with one fixed plate on each side. outp and outn mirror each other from the drains to the top plates.
+The integrator (one transconductor, its common-mode feedback and its capacitor bank) is the drawn core. ``layout/integrator.tcl`` draws it flat in one Magic cell from the kit's device generators, with painted wires and no router, and ``make layout`` writes ``build/layout/integrator.gds``. The input pair is a cross-quad of lvt devices with a dummy finger at each end, whose upper row is half A and lower row half B, so the whole pair is common-centroid and each half alone cancels a gradient across the rows. The degeneration segments form one row with a dummy at each end and the strings of the halves in the order A B B A. Each half's tails are one array of fourteen 10 um fingers with its p and n drains interdigitated and an off dummy at each end, half A on the left and half B on the right. The left load row is half A's and the right one half B's, each with its p and n fingers interdigitated. Every MIM unit, the two mode units included, is one identical tile with its own switch and bottom net, placed in a checkerboard common-centroid matrix inside a ring of dummy units, with one fixed plate on each side. The mode units fill the two places above the centre, and a sixth gate bus carries the mode pin through every band. outp and outn mirror each other from the drains to the top plates.
 
 The figures below come from ``signoff extract signoff/integrator.toml integrator`` of the committed layout (capacitance only).
 
@@ -231,15 +271,17 @@ The layout passes the kit's DRC (KLayout and Magic) and matches its schematic in
 
 .. image:: plots/layout.png
 
-7. Verilog-A model
+8. Verilog-A model
 ==================
 
-7.1 Structure
+8.1 Structure
 -------------
+
+The model has the 50 MHz mode only. Its mode pin is left open, and the model testbench refuses a run in the 25 MHz mode.
 
 The model in ``model/`` is built from four Verilog-A modules, compiled by OpenVAF into ``build/model/maalowpass.osdi`` (``make model``), and ``model/maalowpass.spice`` builds the same ladder from them as ``cells/ladder.spice`` builds from transistors. Each transconductor gives an output current of Imax tanh(Gm v / Imax) a side, where v is the input difference after a first-order lag for the cell's excess phase. It has an output conductance Go, input and output capacitances Cin and Cout, a capacitance Cfb from each input to the opposite output for the pair's gate-drain overlap, and white and 1/f output current noise. Each node integrates its currents on ddt(C V), where the bank's C(code) is C0 plus the weights of the bits that the code sets, and every transconductor adds its own Cin or Cout to the nodes that it reads or drives. Node 2 carries a second bank, and each node the routes between the integrators. The buffer is a gain with an output resistance, input and output capacitance and its gate-source capacitance between input and output.
 
-7.2 Parameters
+8.2 Parameters
 --------------
 
 The model testbench takes the parameters at each corner from the block runs below, through the corner's models and the sign-off netlist, in which the integrator is extracted.
@@ -289,7 +331,7 @@ The parameters at tt from the CI run's model testbench are listed below, a side.
 
 The integrator's bank has C0 = 1140 fF with bit weights of 35.3, 70.2, 140.1, 280.5 and 561.5 fF, and the node-2 bank C0 = 1148 fF with 33.7 to 538.3 fF. The buffer has a gain of 0.981, 78.5 ohm of output resistance and 520 fF between input and output.
 
-7.3 Agreement
+8.3 Agreement
 -------------
 
 The model testbench runs the model and the transistor filter at codes 0, 12 and 31 into 10 kohm and 1 pF, and compares the -3 dB frequencies referred to the gain at 1 MHz. The table below gives the CI run's figures.
@@ -348,14 +390,14 @@ The model testbench runs the model and the transistor filter at codes 0, 12 and 
      - 45.505 MHz
      - 0.57 %
 
-7.4 Noise and compression against transistors
+8.4 Noise and compression against transistors
 ---------------------------------------------
 
 The output noise density of model and transistors at tt and code 12 is plotted below, from ``signoff sim build/records/model.toml model_noise --corner tt`` (``make plots``). The totals from 100 kHz to 100 MHz are 227.2 uV for the model and 225.4 uV for the transistors, 0.8 % apart. The densities agree within 0.2 % at 10 MHz and 1.7 % at the 40 MHz peak, and the model is 3 % lower at 1 MHz and 4 % higher at 100 kHz, where a single 1/f term stands for the flicker noise of the whole cell. The model has no noise source in its buffer and none on the bias lines, so the noise of the followers, the sinks and the bias is left out of its figure.
 
 .. image:: plots/noise.png
 
-The input compression of model and transistors is compared in the swept-drive records of section 8, at trim code 12 and both load ends. The table below gives their P1dB at tt in mV peak differential.
+The input compression of model and transistors is compared in the swept-drive records of section 9, at trim code 12 and both load ends. The table below gives their P1dB at tt in mV peak differential.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +417,7 @@ The input compression of model and transistors is compared in the swept-drive re
 
 At 40 MHz, where node 1 peaks, model and transistors agree within 0.3 %. At 10 MHz the model is 32 % optimistic, so its compression figures there must not be read as the filter's. The model's cells compress only through the tanh, which bends early and gently, while the degenerated pair stays nearly linear until its tail current is steered and then clips (the transistor curves below fall by only 0.18 dB up to 400 mV and reach the 1 dB point 191 mV further on). The model has no limit on output swing either. Scratch runs of the 11-point swept drive at 10 MHz, tt and 10 kohm, made while the model was built and not kept as records, placed part of the difference in the input cells: with all cells as transistors the filter's P1dB was 589 mV, with the two input cells replaced by their model 663 mV, and with the three feed cells replaced 592 mV. The binding P1dB row is judged on transistors only.
 
-8. Records
+9. Records
 ==========
 
 The runs below are too long for CI. Each is a make target whose result is committed in ``records/`` with the commands that made it, failures included.
@@ -406,10 +448,10 @@ Every figure of the records is measured with the integrator extracted, and the m
 
 .. image:: plots/gain_vs_drive.png
 
-9. Faults
-=========
+10. Faults
+==========
 
-Three faults are planted by the sign-off runs, each as a patch in ``tests/faults/`` applied to a copy of the project.
+Four faults are planted by the sign-off runs, each as a patch in ``tests/faults/`` applied to a copy of the project. A fault in the drawn integrator patches its layout script with the schematic and rebuilds the layout, because every testbench simulates the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -421,8 +463,11 @@ Three faults are planted by the sign-off runs, each as a patch in ``tests/faults
      - the kick device of the bias left out
      - bias_startup row
    * - unit_degeneration
-     - the unit transconductor's degeneration segments 3.0 um in place of 2.5 um in its schematic
-     - model_range_high row: the model's cutoff at code 0 falls to 57.77 MHz (faults check of the CI run)
+     - the unit transconductor's degeneration segments 3.0 um in place of 2.5 um, in its schematic and in the drawn integrator
+     - model_range_high row: UNITDEG_PLACEHOLDER
+   * - mode_ignored
+     - half B's tail and load gates on vbn and vbp, in the schematic and in the drawn integrator, so that the mode pin does nothing
+     - trim_range_low_25mhz row: MODEIGN_PLACEHOLDER
    * - plate_swap
      - trim bit 2's MIM units drawn with their bottom plates on the node
      - LVS of the integrator

@@ -160,7 +160,7 @@ Each was a scratch run of the schematic with the kit's corner files crossed by h
 
 At the slow crossing the input tails keep 75 mV of margin at rest, so they leave saturation near the trough of a 250 mV peak differential input, as finding 15 predicted. The gain, the trimmed cutoff and the compression still hold there with margin.
 
-``make crossings`` now runs each block's shortest testbench through the sign-off command at four crossings, with the drawn integrator extracted, and writes ``records/crossings.txt`` with every figure against its row. The crossings are ss at 0 C and 1.7 V and ff at 85 C and 1.7 V with typical passives, ss with low passives at 85 C and 1.7 V, and ff with high passives at 0 C and 1.9 V. Every testbench met its rows at every crossing except the transconductor's Gm.Rout row, which stands open at every corner too. The largest trim step, 2.49 % at ff with high passives, stays inside its 2.5 % limit, and the integrator's input P1dB is 521 mV at worst, at the same crossing, against the 325 mV of its project row.
+``make crossings`` now runs each block's shortest testbench through the sign-off command at four crossings, in both modes where the block has them, with the drawn integrator extracted, and writes ``records/crossings.txt`` with every figure against the rows of its own mode. The crossings are ss at 0 C and 1.7 V and ff at 85 C and 1.7 V with typical passives, ss with low passives at 85 C and 1.7 V, and ff with high passives at 0 C and 1.9 V. Every testbench met its rows at every crossing except two. The transconductor's Gm.Rout row stands open at every corner too. At ff with high passives the first trim step is 2.60 % in the 50 MHz mode and 2.50 % in the 25 MHz mode, past the 2.5 % limit, as finding 17 foresaw for that crossing. That case stands in ``signoff/pending`` with the design note on the trim step at the fast crossing, which gives why the unit was kept. The integrator's input P1dB is 527 mV at worst, at ff with high passives, against the 325 mV of its project row.
 
 4. Layout review runs
 =====================
