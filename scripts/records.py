@@ -155,7 +155,8 @@ def write_model_config():
     for name, sweep in SWEEPS.items():
         records.append({**model, "name": f"model_{name}", "minutes": 30,
                         "command": f"{model['command']} --sweep {sweep['points']} {sweep['step']} {sweep['frequency']}"})
-        records.append({**benches["p1db"], "name": f"p1db_{name}", "minutes": 30,
+        # A 51-point sweep of the extracted filter takes about 45 minutes a load.
+        records.append({**benches["p1db"], "name": f"p1db_{name}", "minutes": 120,
                         "post": f"{post} {sweep['points']} {spice_number(sweep['frequency']):g}"})
     records.append({**model, "name": "model_noise", "command": f"{model['command']} --noise"})
     write_config(MODEL_CONFIG, [corner for corner in limits["corner"] if corner["name"] in MODEL_CORNERS], records)
