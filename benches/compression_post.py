@@ -12,7 +12,9 @@ from maalowpass.compression import input_p1db, sweep_from_files  # noqa: E402
 from maalowpass.ngspice import spice_number  # noqa: E402
 from maalowpass.spectrum import MeasurementError  # noqa: E402
 
+# The record is 600 ns long, and the last 400 ns hold up to four whole periods.
 PERIODS = 4
+WINDOW = 400e-9
 
 
 def main():
@@ -24,8 +26,9 @@ def main():
         frequency = spice_number(os.environ.get("SIGNOFF_FREQUENCY", "10Meg"))
     folder = Path(os.environ["SIGNOFF_DIR"])
     paths = [folder / f"sweep_point_{index}" for index in range(1, points + 1)]
+    periods = min(PERIODS, int(WINDOW * frequency + 1e-6))
     try:
-        sweep = sweep_from_files(paths, frequency, PERIODS)
+        sweep = sweep_from_files(paths, frequency, periods)
         for point in sweep:
             print(f"sweep: drive {point.drive * 1e3:8.2f} mV  gain {point.gain_db:7.3f} dB")
         print(f"p1db_mv = {input_p1db(sweep) * 1e3:.1f}")

@@ -11,7 +11,6 @@ maalowpass third harmonic
 .param supply_start = 1
 .param ramp = 1u
 .param tone = 5Meg
-.csparam tone = {tone}
 
 vsp sp 0 dc 0.9 sin(0.9 50m {tone})
 vsn sn 0 dc 0.9 sin(0.9 -50m {tone})
@@ -21,10 +20,7 @@ vsn sn 0 dc 0.9 sin(0.9 -50m {tone})
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
 
-* one period to settle, four for the post
-let stop = 5/tone
-set stop = $&stop
-tran 0.1n $stop 0 0.1n
+tran 0.1n 1u 0 0.1n
 linearize v(inp) v(inn) v(outp) v(outn)
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)

@@ -15,10 +15,11 @@ from maalowpass.spectrum import MeasurementError  # noqa: E402
 
 def main():
     record = Path(os.environ["SIGNOFF_DIR"]) / "hd3_record"
-    # the row's tone, else the deck's default
+    # the row's tone, else the deck's default, over up to four whole periods of the last 800 ns
     tone = spice_number(os.environ.get("SIGNOFF_TONE", "5Meg"))
+    periods = min(4, int(800e-9 * tone + 1e-6))
     try:
-        print(f"hd3_dbc = {harmonic_distortion(record, tone, 4):.2f}")
+        print(f"hd3_dbc = {harmonic_distortion(record, tone, periods):.2f}")
     except MeasurementError as error:
         print(f"hd3_post: {error}", file=sys.stderr)
         return 1

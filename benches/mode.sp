@@ -3,7 +3,8 @@ maalowpass mode change after power-up
 * mode.sp: settling after a change of mode                           *
 * ------------------------------------------------------------------ *
 * The filter powers up in the mode that the row sets and changes to the
-* other mode at mode_edge, with a 1 MHz tone on the input throughout.
+* other mode at mode_edge, with a 1 MHz tone on the input throughout. The
+* supply current and node common modes of the first mode are read before the edge.
 .include cells/maalowpass.spice
 .include cells/integrator.spice
 .include benches/fixture.spice
@@ -20,12 +21,12 @@ vsn sn 0 dc 0.9 sin(0.9 -50m 1Meg)
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v(xdut.xladder.n1n)
+save i(vsupply) v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v(xdut.xladder.n1n)
 + v(xdut.xladder.n2p) v(xdut.xladder.n2n) v(xdut.node3p) v(xdut.node3n)
 tran 1n 10u 0 1n
 
 * The post finds the edge on the mode pin itself.
-linearize v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v(xdut.xladder.n1n)
+linearize i(vsupply) v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v(xdut.xladder.n1n)
 + v(xdut.xladder.n2p) v(xdut.xladder.n2n) v(xdut.node3p) v(xdut.node3n)
 let vout = v(outp)-v(outn)
 let pin = v(mode)
@@ -33,5 +34,19 @@ let cm1 = (v(xdut.xladder.n1p)+v(xdut.xladder.n1n))/2 - v(xdut.vcm)
 let cm2 = (v(xdut.xladder.n2p)+v(xdut.xladder.n2n))/2 - v(xdut.vcm)
 let cm3 = (v(xdut.node3p)+v(xdut.node3n))/2 - v(xdut.vcm)
 wrdata mode_record vout pin cm1 cm2 cm3
+
+* supply current and common-mode error in the first mode, before the edge
+meas tran supply_average avg i(vsupply) from=2.7u to=3u
+let idd_ma = -1000*supply_average
+echo "idd_ma = $&idd_ma"
+meas tran cm_error1 avg cm1 from=2.7u to=3u
+meas tran cm_error2 avg cm2 from=2.7u to=3u
+meas tran cm_error3 avg cm3 from=2.7u to=3u
+let cm_error_mv = 1000*cm_error1
+echo "cm_error_mv = $&cm_error_mv"
+let cm_error_mv = 1000*cm_error2
+echo "cm_error_mv = $&cm_error_mv"
+let cm_error_mv = 1000*cm_error3
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

@@ -16,7 +16,6 @@ maalowpass input 1 dB compression
 .param frequency = 10Meg
 .csparam points = {points}
 .csparam drive_step = {drive_step}
-.csparam frequency = {frequency}
 
 * drive is peak differential, split between the legs
 vsp sp 0 dc 0.9 sin(0.9 {drive/2} {frequency})
@@ -25,18 +24,12 @@ vsn sn 0 dc 0.9 sin(0.9 {-drive/2} {frequency})
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
-* at least two periods to settle and four for the post
-let stop = 600e-9
-if 6/frequency > stop
-  let stop = 6/frequency
-end
-set stop = $&stop
 let index = 1
 while index <= points
   let amplitude = index*drive_step
   alterparam drive = $&amplitude
   reset
-  tran 0.25n $stop 0 0.25n
+  tran 0.25n 600n 0 0.25n
   linearize v(inp) v(inn) v(outp) v(outn)
   let vin = v(inp)-v(inn)
   let vout = v(outp)-v(outn)
