@@ -2,13 +2,15 @@
 * fixture.spice: source, load, trim pins and supply of the filter    *
 * ------------------------------------------------------------------ *
 * The deck sets code, rload, supply_start and ramp, and drives sp and sn.
-* supply_start = 1 gives a supply already up, 0 a ramp from ground.
+* supply_start = 1 gives a supply already up, 0 a ramp from ground. The
+* sources carry no separate dc value, so an operating point is taken at
+* their time-0 values; a deck that ramps from ground runs with uic instead.
 * mode is 0 for the 50 MHz mode unless the deck or the row sets 1, and the
 * pin changes to the other mode at mode_edge, which lies beyond every run
 * unless the deck sets it.
 
 * supply through its package resistance
-vsupply vdd_source 0 dc {vdd} pwl(0 {supply_start*vdd} {ramp} {vdd})
+vsupply vdd_source 0 pwl(0 {supply_start*vdd} {ramp} {vdd})
 rsupply vdd_source vdd 0.5
 
 * source, 100 ohm a leg
@@ -21,11 +23,11 @@ rsourcen sn inn 100
 .param bit2 = {floor(code/4) - 2*floor(code/8)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit0 = {code - 2*floor(code/2)}
-vtrim4 trim4_source 0 dc {bit4*vdd} pwl(0 {supply_start*bit4*vdd} {ramp} {bit4*vdd})
-vtrim3 trim3_source 0 dc {bit3*vdd} pwl(0 {supply_start*bit3*vdd} {ramp} {bit3*vdd})
-vtrim2 trim2_source 0 dc {bit2*vdd} pwl(0 {supply_start*bit2*vdd} {ramp} {bit2*vdd})
-vtrim1 trim1_source 0 dc {bit1*vdd} pwl(0 {supply_start*bit1*vdd} {ramp} {bit1*vdd})
-vtrim0 trim0_source 0 dc {bit0*vdd} pwl(0 {supply_start*bit0*vdd} {ramp} {bit0*vdd})
+vtrim4 trim4_source 0 pwl(0 {supply_start*bit4*vdd} {ramp} {bit4*vdd})
+vtrim3 trim3_source 0 pwl(0 {supply_start*bit3*vdd} {ramp} {bit3*vdd})
+vtrim2 trim2_source 0 pwl(0 {supply_start*bit2*vdd} {ramp} {bit2*vdd})
+vtrim1 trim1_source 0 pwl(0 {supply_start*bit1*vdd} {ramp} {bit1*vdd})
+vtrim0 trim0_source 0 pwl(0 {supply_start*bit0*vdd} {ramp} {bit0*vdd})
 rtrim4 trim4_source trim4 1k
 rtrim3 trim3_source trim3 1k
 rtrim2 trim2_source trim2 1k
@@ -35,7 +37,7 @@ rtrim0 trim0_source trim0 1k
 * mode pin through the same pad resistance
 .param mode = 0
 .param mode_edge = 1
-vmode mode_source 0 dc {mode*vdd} pwl(0 {supply_start*mode*vdd} {ramp} {mode*vdd} {mode_edge} {mode*vdd} {mode_edge+1n} {(1-mode)*vdd})
+vmode mode_source 0 pwl(0 {supply_start*mode*vdd} {ramp} {mode*vdd} {mode_edge} {mode*vdd} {mode_edge+1n} {(1-mode)*vdd})
 rmode mode_source mode 1k
 
 * filter

@@ -11,18 +11,25 @@ maalowpass power-up and two-tone selectivity
 .param supply_start = 0
 .param ramp = 1u
 
-* 10 MHz and 200 MHz tones, 50 mV peak differential each, after settling
+* 10 MHz and 200 MHz tones, 50 mV peak differential each, after settling,
+* on an input common mode that rises with the supply as the source's would
 vsp1 sp tone_p dc 0 sin(0 25m 10Meg 3u)
-vsp2 tone_p 0 dc 0.9 sin(0.9 25m 200Meg 3u)
+vsp2 tone_p source_cm dc 0 sin(0 25m 200Meg 3u)
 vsn1 sn tone_n dc 0 sin(0 -25m 10Meg 3u)
-vsn2 tone_n 0 dc 0.9 sin(0.9 -25m 200Meg 3u)
+vsn2 tone_n source_cm dc 0 sin(0 -25m 200Meg 3u)
+vsource_cm source_cm 0 pwl(0 0 {ramp} 0.9)
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) i(vsupply) v(xdut.vcm)
+save v(inp) v(inn) v(outp) v(outn) v(vdd) i(vsupply) v(xdut.vcm)
 + v(xdut.xladder.n1p) v(xdut.xladder.n1n) v(xdut.xladder.n2p) v(xdut.xladder.n2n)
 + v(xdut.node3p) v(xdut.node3n)
-tran 0.1n 3.6u 0 0.1n
+* uic: no operating point, so every node starts at 0 V with the supply,
+* trim pins and mode pin at 0 V too, and the filter powers up from the ramp
+tran 0.1n 3.6u 0 0.1n uic
+let vdd_start = v(vdd)[0]
+let node1_start = v(xdut.xladder.n1p)[0]
+echo "start: uic, vdd $&vdd_start V and node 1 $&node1_start V at time 0"
 
 * supply current and common-mode error before the tones
 meas tran supply_average avg i(vsupply) from=2.7u to=3u

@@ -15,15 +15,22 @@ maalowpass mode change after power-up
 .param ramp = 1u
 .param mode_edge = 3u
 
-* 1 MHz tone, 100 mV peak differential, in both modes' passband
-vsp sp 0 dc 0.9 sin(0.9 50m 1Meg)
-vsn sn 0 dc 0.9 sin(0.9 -50m 1Meg)
+* 1 MHz tone, 100 mV peak differential, in both modes' passband, on an input
+* common mode that rises with the supply as the source's would
+vsp sp source_cm dc 0 sin(0 50m 1Meg)
+vsn sn source_cm dc 0 sin(0 -50m 1Meg)
+vsource_cm source_cm 0 pwl(0 0 {ramp} 0.9)
 
 .control
 set num_threads=1
-save i(vsupply) v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v(xdut.xladder.n1n)
+save v(vdd) i(vsupply) v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v(xdut.xladder.n1n)
 + v(xdut.xladder.n2p) v(xdut.xladder.n2n) v(xdut.node3p) v(xdut.node3n)
-tran 1n 10u 0 1n
+* uic: no operating point, so every node starts at 0 V with the supply,
+* trim pins and mode pin at 0 V too, and the filter powers up from the ramp
+tran 1n 10u 0 1n uic
+let vdd_start = v(vdd)[0]
+let node1_start = v(xdut.xladder.n1p)[0]
+echo "start: uic, vdd $&vdd_start V and node 1 $&node1_start V at time 0"
 
 * The post finds the edge on the mode pin itself.
 linearize i(vsupply) v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v(xdut.xladder.n1n)

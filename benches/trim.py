@@ -10,6 +10,7 @@ The code is written in the mode that trim_mode names (50 MHz unless set),
 and the trimmed response is measured in the mode that mode names.
 """
 
+import functools
 import os
 import re
 import sys
@@ -98,6 +99,9 @@ def main():
         target = TARGET_HZ / (1 + trim_mode)
         trim_point = trim_header(header)
 
+        # A simulated reading has no noise, so the procedure's check reading of
+        # the chosen code is the search's reading of it, kept here.
+        @functools.cache
         def measure(code):
             values = simulate(folder / f"trim_code_{code:02d}",
                               deck("maalowpass trim reading", trim_point, code, trim_mode,

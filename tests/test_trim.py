@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------ #
 import math
 
+import numpy
 import pytest
 
+from maalowpass import trim as trim_module
 from maalowpass.trim import TrimError, cutoff_estimate, trim
 
 
@@ -136,3 +138,79 @@ def test_open_high_path_is_rejected():
 def test_stuck_equal_readings_are_rejected():
     with pytest.raises(TrimError):
         trim(lambda code: (0.5, 0.5))
+
+
+# ------------------------------------------------------------------ check reading
+
+def test_check_reading_off_target_rejects_the_part():
+    measure = part()
+    seen = set()
+
+    def drifting(code):
+        low, high = measure(code)
+        if code in seen:
+            return low, high * 0.5
+        seen.add(code)
+        return low, high
+
+    with pytest.raises(TrimError, match="check reading"):
+        trim(drifting)
+
+
+def test_check_reading_is_a_new_reading():
+    measure = part()
+    result = trim(measure)
+    assert measure.calls.count(result.code) == 2
+    assert result.check_hz == pytest.approx(result.cutoff_hz, rel=1e-9)
+
+
+# ------------------------------------------------------------------ noisy readings
+
+NOISE_PARTS = 2000
+
+
+def noisy_fleet(noise_db, target, seed=12, parts=NOISE_PARTS):
+    """Trim a seeded fleet whose readings carry noise_db rms each; count the outcomes.
+
+    Each part's code-0 cutoff lies uniformly between 1.1 and 1.6 times the
+    target, with the code-31 cutoff at 0.582 of it, the ratio of the drawn
+    filter. The written code is judged by the part's true cutoff.
+    """
+    rng = numpy.random.default_rng(seed)
+    rejected = outside = 0
+    for cutoff_code0 in rng.uniform(1.1 * target, 1.6 * target, parts):
+        measure = part(cutoff_code0=cutoff_code0, cutoff_code31=0.582 * cutoff_code0, target=target)
+
+        def noisy(code):
+            low, high = measure(code)
+            low_db, high_db = rng.normal(0.0, noise_db, 2)
+            return low * 10 ** (low_db / 20), high * 10 ** (high_db / 20)
+
+        try:
+            result = trim(noisy, target=target)
+        except TrimError:
+            rejected += 1
+            continue
+        if abs(measure.cutoff(result.code) / target - 1.0) > 0.04:
+            outside += 1
+    return rejected, outside
+
+
+def test_noiseless_fleet_is_written_inside_4_percent():
+    assert noisy_fleet(0.0, 50e6, parts=200) == (0, 0)
+
+
+@pytest.mark.parametrize("target", [50e6, 25e6])
+def test_noisy_readings_figure(target, capsys, monkeypatch):
+    """Reports how many parts are rejected or written outside 4 %, with the check
+    reading and with its tolerance lifted for comparison; a figure, not a bar."""
+    for noise_db in (0.1, 0.2, 0.3):
+        rejected, outside = noisy_fleet(noise_db, target)
+        with monkeypatch.context() as patch:
+            patch.setattr(trim_module, "CHECK_TOLERANCE", math.inf)
+            unchecked_rejected, unchecked_outside = noisy_fleet(noise_db, target)
+        assert 0 <= rejected + outside <= NOISE_PARTS
+        with capsys.disabled():
+            print(f"\ntrim at {target / 1e6:g} MHz, {noise_db} dB rms on each reading, {NOISE_PARTS} parts: "
+                  f"{rejected} rejected, {outside} written outside 4 %; without the check reading "
+                  f"{unchecked_rejected} rejected, {unchecked_outside} written outside 4 %", end="")

@@ -9,6 +9,10 @@ does too. The code at which the ratio first falls below -3.01 dB is found by
 binary search, and of it and the code before, the one whose cutoff lies
 nearer the target is written. The cutoff of a code is estimated from its
 ratio by the third-order Butterworth magnitude.
+
+A tester's readings carry noise, so once the code is chosen it is read once
+more, and the part is rejected, with nothing written, when the cutoff
+estimated from that new reading lies more than 3 % from the target.
 """
 
 import math
@@ -19,6 +23,7 @@ TARGET_HZ = 50e6
 CROSSING_DB = -3.0103
 ORDER = 3
 END_CODE_TOLERANCE = 0.03
+CHECK_TOLERANCE = 0.03
 MAXIMUM_RATIO_DB = 1.0
 
 
@@ -33,9 +38,11 @@ class TrimResult:
     cutoff_hz: float
     end_code: bool
     readings: dict
+    check_hz: float
 
     def report(self):
-        text = f"code {self.code}, ratio {self.ratio_db:.3f} dB, cutoff estimate {self.cutoff_hz / 1e6:.2f} MHz"
+        text = (f"code {self.code}, ratio {self.ratio_db:.3f} dB, cutoff estimate {self.cutoff_hz / 1e6:.2f} MHz, "
+                f"{self.check_hz / 1e6:.2f} MHz on the check reading")
         if self.end_code:
             text += ", end code: trim range exhausted"
         return text
@@ -67,7 +74,8 @@ def trim(measure, codes=CODES, target=TARGET_HZ):
     """Trim one part. `measure(code)` returns (amplitude at 1 MHz, at the target).
 
     Raises TrimError on a garbled reading, on readings that do not fall with
-    code, and where no code can bring the cutoff within 3 % of the target.
+    code, where no code can bring the cutoff within 3 % of the target, and
+    where the check reading of the chosen code puts it more than 3 % away.
     """
     readings = {}
 
@@ -107,4 +115,11 @@ def trim(measure, codes=CODES, target=TARGET_HZ):
         raise TrimError(
             f"no code crosses {CROSSING_DB} dB and end code {code} leaves the cutoff at "
             f"{cutoffs[code] / 1e6:.1f} MHz against {target / 1e6:g} MHz: part rejected")
-    return TrimResult(code, ratio(code), cutoffs[code], end_code, dict(readings))
+
+    # check reading of the chosen code, not taken from the search's readings
+    check = cutoff_estimate(ratio_db(measure(code)), target)
+    if abs(check / target - 1.0) > CHECK_TOLERANCE:
+        raise TrimError(
+            f"check reading of code {code} gives {check / 1e6:.2f} MHz against "
+            f"{target / 1e6:g} MHz: part rejected")
+    return TrimResult(code, ratio(code), cutoffs[code], end_code, dict(readings), check)

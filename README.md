@@ -72,7 +72,7 @@ The testbenches are plain ngspice decks in `benches/`, with Python posts for the
 
 The model testbench is a Python command too. It takes the parameters of the Verilog-A model in `model/` from block runs at the corner, on the same netlists, then compares the model's -3 dB frequency with the transistor filter's at codes 0, 12 and 31. The model is built from a tanh transconductor, a bank with the binary trim law and a follower, compiled by OpenVAF, and wired as the same ladder (datasheet, section 8).
 
-The Python package in `python/maalowpass/` holds the measurements, the model's block runs and fits, and the production trim procedure, with tests in `tests/`. The trim procedure binary-searches the code at which the output at the target cutoff (50 MHz, or 25 MHz for a part used in the 25 MHz mode only) falls 3.01 dB below that at 1 MHz, then writes whichever neighbouring code has its cutoff nearer the target. Where no code crosses, it writes the end code only if that code's cutoff lies within 3 % of the target, and otherwise rejects the part and writes nothing.
+The Python package in `python/maalowpass/` holds the measurements, the model's block runs and fits, and the production trim procedure, with tests in `tests/`. The trim procedure binary-searches the code at which the output at the target cutoff (50 MHz, or 25 MHz for a part used in the 25 MHz mode only) falls 3.01 dB below that at 1 MHz, then writes whichever neighbouring code has its cutoff nearer the target. Where no code crosses, it writes the end code only if that code's cutoff lies within 3 % of the target, and otherwise rejects the part and writes nothing. Before writing, it reads the chosen code once more and rejects the part, writing nothing, when the cutoff estimated from that check reading lies more than 3 % from the target. A test trims a seeded fleet of 2000 synthetic parts whose readings carry 0.1, 0.2 or 0.3 dB rms of noise each and prints how many are rejected and how many are written outside 4 % (datasheet, section 5); it reports those counts and sets no bar on them.
 
 Four faults are planted by the sign-off runs from `tests/faults/`. One leaves out the kick device of the bias and must fail the bias_startup row. One lengthens the unit transconductor's degeneration segments from 2.5 to 3.0 um, in its schematic and in the drawn integrator alike, and must take the model's cutoff at code 0 out of its row. One ties half B's tail and load gates to vbn and vbp, in the schematic and the drawing alike, so that the mode pin does nothing, and must fail the 25 MHz mode's code-31 range row. The fourth draws the units of trim bit 2 with their plates swapped, so that their bottom plates reach the node, and must fail LVS. A fault in a drawn cell patches its layout script with its schematic and rebuilds the layout, because the benches simulate the extraction.
 
