@@ -20,7 +20,7 @@ vsn sn 0 dc 0.9 sin(0.9 -50m {tone})
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn)
 
-tran 0.1n 1u 0 0.1n
+tran 0.5n 1u 0 0.5n
 linearize v(inp) v(inn) v(outp) v(outn)
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)

@@ -27,7 +27,7 @@ save v(vdd) i(vsupply) v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v
 + v(xdut.xladder.n2p) v(xdut.xladder.n2n) v(xdut.node3p) v(xdut.node3n)
 * uic: no operating point, so every node starts at 0 V with the supply,
 * trim pins and mode pin at 0 V too, and the filter powers up from the ramp
-tran 1n 10u 0 1n uic
+tran 1n 7u 0 1n uic
 let vdd_start = v(vdd)[0]
 let node1_start = v(xdut.xladder.n1p)[0]
 echo "start: uic, vdd $&vdd_start V and node 1 $&node1_start V at time 0"

@@ -29,7 +29,7 @@ while index <= points
   let amplitude = index*drive_step
   alterparam drive = $&amplitude
   reset
-  tran 0.25n 600n 0 0.25n
+  tran 1n 600n 0 1n
   linearize v(inp) v(inn) v(outp) v(outn)
   let vin = v(inp)-v(inn)
   let vout = v(outp)-v(outn)

@@ -23,13 +23,14 @@ from maalowpass import ngspice  # noqa: E402
 from maalowpass.ngspice import SimulationError  # noqa: E402
 from maalowpass.trim import TARGET_HZ, TrimError, trim  # noqa: E402
 
+TRIM_VDD = 1.8
 
 # ------------------------------------------------------------------ decks
 
 def trim_header(header):
     """The corner's header at 27 C and 1.8 V."""
     header, temperatures = re.subn(r"^\.temp .*$", ".temp 27", header, flags=re.MULTILINE)
-    header, supplies = re.subn(r"^\.param vdd=.*$", ".param vdd=1.8", header, flags=re.MULTILINE)
+    header, supplies = re.subn(r"^\.param vdd=.*$", f".param vdd={TRIM_VDD:g}", header, flags=re.MULTILINE)
     if temperatures != 1 or supplies != 1:
         raise SimulationError("header must hold exactly one .temp and one .param vdd line")
     return header
@@ -49,12 +50,13 @@ def deck(title, header, code, mode, control):
 .param ramp = 1u
 vsp sp 0 dc 0.9 ac 0.5
 vsn sn 0 dc 0.9 ac 0.5 180
-.control
-set num_threads=1
-{control}
-.endc
-.end
+{control_section(control)}.end
 """
+
+
+def control_section(control):
+    """The deck's control section, none for a deck held in a session."""
+    return f".control\nset num_threads=1\n{control}\n.endc\n" if control else ""
 
 
 def simulate(folder, text, names):
@@ -63,13 +65,22 @@ def simulate(folder, text, names):
 
 # ------------------------------------------------------------------ trim and measure
 
-READ_CODE = """ac lin 1 1Meg 1Meg
-let reading_low = mag(v(outp)-v(outn))
+# A reading writes the code on the trim pins, as the tester does, and takes
+# both amplitudes from one operating point: a linear sweep of three points
+# has 1 MHz and the target at its ends (ngspice 45 gives one point for lin 2).
+READ_CODE = """ac lin 3 1Meg {target:g}
+let reading_low = mag(v(outp)[0]-v(outn)[0])
 echo "reading_low = $&reading_low"
-ac lin 1 {target:g} {target:g}
-let reading_high = mag(v(outp)-v(outn))
+let reading_high = mag(v(outp)[2]-v(outn)[2])
 echo "reading_high = $&reading_high"
+destroy all
 """
+
+
+def write_code(code):
+    """Set the fixture's trim pin sources to a code at the trim supply; their dc value sets the operating point."""
+    return [f"alter vtrim{bit} dc = {TRIM_VDD * ((code >> bit) & 1):g}" for bit in range(5)]
+
 
 MEASURE = """ac dec 100 1Meg 500Meg
 let gain = db(v(outp)-v(outn))
@@ -99,17 +110,23 @@ def main():
         target = TARGET_HZ / (1 + trim_mode)
         trim_point = trim_header(header)
 
-        # A simulated reading has no noise, so the procedure's check reading of
-        # the chosen code is the search's reading of it, kept here.
+        # The search's circuit is loaded once and every reading writes its
+        # code on the trim pins. A simulated reading has no noise, so the
+        # procedure's check reading of the chosen code is the search's
+        # reading of it, kept here.
+        session = ngspice.Session(folder / "trim_readings", deck("maalowpass trim readings", trim_point, 0,
+                                                                trim_mode, None), timeout=600)
+
         @functools.cache
         def measure(code):
-            values = simulate(folder / f"trim_code_{code:02d}",
-                              deck("maalowpass trim reading", trim_point, code, trim_mode,
-                                   READ_CODE.format(target=target)),
-                              ["reading_low", "reading_high"])
+            output = session.command(write_code(code) + READ_CODE.format(target=target).splitlines())
+            values = ngspice.figures(output, ["reading_low", "reading_high"])
+            print(f"trim: code {code:2d} read {values['reading_low']:.6f} at 1 MHz and "
+                  f"{values['reading_high']:.6f} at {target / 1e6:g} MHz")
             return values["reading_low"], values["reading_high"]
 
-        result = trim(measure, target=target)
+        with session:
+            result = trim(measure, target=target)
         print(f"trim: at {target / 1e6:g} MHz, {result.report()}")
         values = simulate(folder / "measure",
                           deck("maalowpass trimmed response", header, result.code, mode, MEASURE),

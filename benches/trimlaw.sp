@@ -11,6 +11,7 @@ maalowpass cutoff at every trim code
 .param supply_start = 1
 .param ramp = 1u
 .csparam mode = {mode}
+.csparam vdd_pins = {vdd}
 
 vsp sp 0 dc 0.9 ac 0.5
 vsn sn 0 dc 0.9 ac 0.5 180
@@ -20,11 +21,17 @@ set num_threads=1
 * The sweep starts a fifth of the nominal cutoff below it in either mode,
 * because the drop is taken from its first point.
 let start = 10e6/(1 + mode)
+set pin_high = $&vdd_pins
 set start = $&start
 let index = 0
 while index < 32
-  alterparam code = $&index
-  reset
+  * write the code on the trim pins; their dc value sets the operating point
+  let bit = 0
+  while bit < 5
+    let level = $pin_high*(floor(index/2^bit) - 2*floor(index/2^(bit+1)))
+    alter vtrim$&bit dc = $&level
+    let bit = bit + 1
+  end
   ac dec 200 $start 150Meg
   let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
   let drop = gain - gain[0]

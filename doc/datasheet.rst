@@ -73,132 +73,13 @@ The sign-off corners are tt (27 C, 1.8 V, typical passives), ss_cold (slow devic
 4. Electrical characteristics
 =============================
 
-The table below gives the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone. In the transistor rows the three integrators are the extracted layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same netlists at each corner.
+The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit CI_COMMIT. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches the three integrators are the extracted layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same netlists at each corner. Stretch rows are printed and gate nothing.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 14 12 20 24
+..
+   The two tables are generated: scripts/results_table.py, from that run's
+   build/signoff/maalowpass/spec/values.csv.
 
-   * - Row
-     - Limit
-     - Worst value
-     - Corner
-     - Source (testbench)
-   * - -3 dB frequency, trimmed, 1.7 to 1.9 V
-     - 48 to 52 MHz
-     - 49.21 MHz
-     - ss_cold, 27 C, 1.7 V
-     - extracted integrator (trim)
-   * - -3 dB frequency, 0 to 85 C, 27 C code
-     - 45 to 55 MHz
-     - 47.54 MHz
-     - ss_cold, 85 C
-     - extracted integrator (trim)
-   * - attenuation at 200 MHz, trimmed code
-     - at least 30 dB
-     - 37.46 dB
-     - tt
-     - extracted integrator (trim)
-   * - differential output noise, 100 kHz to 100 MHz
-     - at most 450 uV
-     - 238.6 uV
-     - ff_hot
-     - extracted integrator (trim, .noise)
-   * - cutoff step between adjacent codes
-     - 0 to 2.5 %
-     - 2.384 %
-     - ss_cold
-     - extracted integrator (trimlaw)
-   * - cutoff at code 0
-     - at least 62.5 MHz
-     - 63.23 MHz
-     - tt
-     - extracted integrator (trimlaw)
-   * - cutoff at code 31
-     - at most 37.5 MHz
-     - 37.17 MHz
-     - tt
-     - extracted integrator (trimlaw)
-   * - passband gain at 1 MHz, 5 and 10 kohm
-     - -1 to 1 dB
-     - -0.310 dB
-     - ff_hot, 5 kohm
-     - extracted integrator (ac)
-   * - input P1dB at 10 MHz, both loads
-     - at least 250 mV
-     - 524.2 mV
-     - ss_cold, 5 kohm
-     - extracted integrator (p1db, 11 points)
-   * - HD3 at 200 mVppd, 5 MHz (stretch)
-     - at most -45 dBc
-     - -59.28 dBc
-     - ss_cold, 5 kohm
-     - extracted integrator (hd3)
-   * - output offset, 3 sigma of 30 samples (stretch)
-     - -15 to 15 mV
-     - -6.00 mV
-     - tt
-     - extracted integrator (offset)
-   * - supply current
-     - at most 5 mA
-     - 4.249 mA
-     - tt
-     - extracted integrator (function)
-   * - selectivity after power-up, 10 over 200 MHz, typical
-     - at least 30 dB
-     - 37.38 dB
-     - tt
-     - extracted integrator (function)
-   * - selectivity after power-up, untrimmed
-     - at least 20 dB
-     - 32.70 dB
-     - ff_hot
-     - extracted integrator (function)
-   * - common-mode loop phase margin, codes 0 and 31
-     - at least 45 deg
-     - 66.0 deg
-     - ff_hot
-     - extracted integrator (stability)
-   * - bias start-up from a 1 us supply ramp
-     - at most 5 us
-     - 1.156 us
-     - ss_cold
-     - schematic bias (startup)
-   * - model against transistors, -3 dB frequency at codes 0, 12 and 31
-     - at most 3 %
-     - 0.568 %
-     - ff_hot
-     - model and extracted integrator (model)
-   * - model cutoff at code 0 (project row)
-     - at least 62.5 MHz
-     - 63.05 MHz
-     - tt
-     - model (model)
-   * - model cutoff at code 31 (project row)
-     - at most 37.5 MHz
-     - 37.31 MHz
-     - tt
-     - model (model)
-   * - integrator input P1dB at 10 MHz (project row)
-     - at least 325 mV
-     - 527.3 mV
-     - ss_cold
-     - extracted integrator (integrator)
-   * - node common-mode error after power-up (project row)
-     - -25 to 25 mV
-     - 9.31 mV
-     - ss_cold
-     - extracted integrator (function)
-   * - node common-mode error, 30 mismatch samples (project row)
-     - -25 to 25 mV
-     - 21.23 mV
-     - tt, sample 28
-     - extracted integrator (cm_mismatch)
-   * - transconductor Gm.Rout (project row)
-     - at least 150
-     - 51.37, missed
-     - ff_hot
-     - schematic transconductor (transconductor)
+RESULTS_TABLES
 
 The Gm.Rout row of the unit transconductor is not met at any corner. Three attempts on the pair and loads reached 84.7 at best, and their records are kept in ``records/transconductor_gain/``. The row stands in ``signoff/pending`` with its attempts listed as out of reach, and the stronger input transconductors keep the passband gain within -0.10 to -0.31 dB instead.
 
@@ -211,7 +92,7 @@ The integrator's own configuration, ``signoff run signoff/integrator.toml``, jud
 
 The code is written once per part, at 27 C and 1.8 V, on the tester, in the 50 MHz mode. The tester drives a 1 MHz and a 50 MHz tone at the input in turn and reads the differential output amplitude at each. The cutoff falls monotonically with code, so the procedure binary-searches the code at which the 50 MHz reading lies 3.01 dB below the 1 MHz reading, then takes whichever of the two neighbouring codes has its cutoff nearer 50 MHz, estimated from the readings of both. Where no code crosses, the end code is written only if its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and nothing is written, as it is where the readings do not fall with code. Once the code is chosen, the tester writes it and reads it once more. When the cutoff estimated from this check reading lies more than 3 % from the target, the part is rejected and nothing is written, so a part whose search was misled by a noisy reading is caught before it is programmed. The code written in the 50 MHz mode also serves the 25 MHz mode (section 6). A part used only in the 25 MHz mode can be trimmed in that mode, with 25 MHz in place of 50 MHz.
 
-The procedure is ``maalowpass.trim.trim`` in ``python/maalowpass/trim.py``. It takes a function that sets a code and returns the two readings, and the target cutoff, so the same code runs on the tester and in the trim testbench. The trim testbench trims every part of the sign-off run at 27 C and 1.8 V with the corner's process and passives, then measures the cutoff at the corner's supply and temperature, in the mode of the row. A simulated reading carries no noise, so the trim testbench's check reading is the search's own reading of that code. CODES_PLACEHOLDER
+The procedure is ``maalowpass.trim.trim`` in ``python/maalowpass/trim.py``. It takes a function that sets a code and returns the two readings, and the target cutoff, so the same code runs on the tester and in the trim testbench. The trim testbench trims every part of the sign-off run at 27 C and 1.8 V with the corner's process and passives, then measures the cutoff at the corner's supply and temperature, in the mode of the row. A simulated reading carries no noise, so the trim testbench's check reading is the search's own reading of that code. In the CI run of section 4 the procedure wrote code 12 at tt, 3 at ss_cold and 26 at ff_hot in the 50 MHz mode, from cutoff estimates of 49.98, 50.14 and 49.86 MHz, and the same three codes when it trimmed in the 25 MHz mode, from 24.88, 24.90 and 24.88 MHz (trim testbench, extracted integrators).
 
 On a tester the readings carry noise. ``tests/test_trim.py`` trims a seeded fleet of 2000 synthetic parts, whose code-0 cutoff lies uniformly between 1.1 and 1.6 times the target and whose code-31 cutoff is 0.582 of it as in the drawn filter, with independent Gaussian noise on each amplitude reading, and judges the written code by the part's true cutoff. It prints the counts below (pytest run of ``make test``, synthetic parts, no simulation), with the check reading and, for comparison, with its tolerance lifted in the test. They are figures, not bars. The check reading turns most of the parts that a noisy search would write outside 4 % into rejects, and at 0.1 dB it rejects 74 parts that would have been written inside 4 %. The 25 MHz target gives the same counts, because the synthetic response scales with its cutoff.
 
@@ -237,6 +118,11 @@ On a tester the readings carry noise. ``tests/test_trim.py`` trims a seeded flee
 
 6. The 25 MHz mode
 ==================
+
+Every row of the 25 MHz mode is in section 4.2 with its worst value over the three corners.
+
+6.1 Circuit
+-----------
 
 The cutoff is Gm/C, so the 25 MHz mode halves every transconductor's Gm and leaves every capacitor in place. The R.C tracking and the trim law then hold in both modes. Each transconductor is two matched halves, A and B. A half is one lvt pair device a side with its own two source nodes, two degeneration strings between them, seven 10 um tail fingers a side and six 11 um fixed-load fingers a side. The loads on cmc are shared. In the 25 MHz mode the bias turns half B off through its gate lines, vbn_b and vbp_b.
 
@@ -266,7 +152,19 @@ The bias drives vbn_b and vbp_b through a transmission gate from vbn and vbp, an
 
 Half B's gates see floating sources once it is off, so each cell's input capacitance falls, by 10.1 fF a side in a block run of one unit cell at tt (56.8 to 46.7 fF, schematic, outputs held at vcm). A scratch run of the extracted filter at tt with the mode units held off gave 32.54 MHz at code 0 and 18.90 MHz at code 31 in the 25 MHz mode, 2.8 % and 2.2 % above half of the 50 MHz mode's cutoffs, so code 31 missed its 18.75 MHz row. One unit of the trim array a side in every bank, switched in by the mode pin, restores the halving within 0.2 % at both ends of the range, and node 2, with its two banks, gets two. In the 50 MHz mode the off mode unit adds its series bottom-plate load, about 3.5 fF a side, which the trim window takes in (the design note on the trim window after the mode unit).
 
-The mode testbench powers the filter up in one mode with a 1 MHz tone of 100 mV peak differential at the input, and changes the mode pin through 1 kohm at 3 us. Its post finds the edge on the pin and reads when the node common modes stay within 5 mV of their final values and the output within 1 % of the tone's amplitude from the steady tone of the last microsecond. MODE_PLACEHOLDER
+6.2 Trim in each mode
+---------------------
+
+The code is written in the 50 MHz mode and serves both modes, because the mode halves Gm and leaves the capacitor array and its law alone. In the CI run of section 4 the 25 MHz mode with the code written at 50 MHz holds 24.67 to 25.11 MHz from 1.7 to 1.9 V at every corner, and 23.81 to 25.55 MHz from 0 to 85 C. A part trimmed in the 25 MHz mode itself is written the same code at every corner and holds the same span. The trim range keeps both modes' margins: code 0 gives 63.88 MHz and code 31 37.17 MHz at tt in the 50 MHz mode, 2.2 % and 0.9 % inside their rows, and 31.70 and 18.55 MHz in the 25 MHz mode, 1.4 % and 1.1 % inside. The largest step is 2.446 % at ss_cold in the 50 MHz mode and 2.413 % in the 25 MHz mode (trimlaw testbench, extracted integrators). The trim law of both modes at the three corners is plotted in section 4.
+
+The response of the filter at codes 0, 12 and 31 at tt in both modes is plotted below, from the response testbench (extracted integrators, other blocks schematic; the runs are named in ``doc/plots/runs.txt``).
+
+.. image:: plots/response_modes.png
+
+6.3 Mode change
+---------------
+
+The mode testbench powers the filter up in one mode with a 1 MHz tone of 100 mV peak differential at the input, and changes the mode pin through 1 kohm at 3 us. Its post finds the edge on the pin and reads when the node common modes stay within 5 mV of their final values and the output within 1 % of the tone's amplitude from the steady tone of the last microsecond. In the CI run of section 4 (extracted integrators, other blocks schematic) the change from the 50 MHz to the 25 MHz mode settled in 0.062 us at tt, 0.071 us at ss_cold and 0.056 us at ff_hot, and the change from the 25 MHz to the 50 MHz mode in 0.359, 0.419 and 0.366 us, against 5 us. In both directions node 2 is the last to settle; turning half B back on is the slower direction, with the tone settled in 0.29 to 0.30 us and the node common modes in up to 0.42 us. Both runs start from an all-zero state: the filter powers up from a 1 us supply ramp with uic before the edge.
 
 7. Drawn integrator
 ===================
@@ -281,13 +179,13 @@ The figures below come from ``signoff extract signoff/integrator.toml integrator
    * - Figure
      - Value
    * - size
-     - 106.2 um by 128.7 um, 13673 um2
+     - 106.0 um by 133.4 um, 14138 um2
    * - wiring capacitance, all nets
-     - 1447 fF
+     - 1604 fF
    * - outp or outn, besides the MIM units and plates
-     - 245 and 248 fF
-   * - bottom plate of each trim unit, besides the MIM
-     - 3.92 to 3.94 fF, alike for every bit and side
+     - 247 and 249 fF, of which 71 fF to vss and 64 fF to the other output
+   * - bottom plate of each trim or mode unit, besides the MIM
+     - 3.92 to 3.95 fF, alike for every bit, the mode unit and both sides
 
 The layout passes the kit's DRC (KLayout and Magic) and matches its schematic in LVS in the integrator's own sign-off run.
 
@@ -324,7 +222,7 @@ The model testbench takes the parameters at each corner from the block runs belo
    * - buffer gain, output resistance, capacitances
      - two-port AC of the buffer with its wires, by currents injected at each port
 
-The parameters at tt from the CI run's model testbench are listed below, a side.
+The parameters at tt from the CI run's model testbench are listed below, a side (commit of section 4, extracted integrator, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -333,25 +231,25 @@ The parameters at tt from the CI run's model testbench are listed below, a side.
      - Unit cell
      - Input cell
    * - Gm
-     - 314.3 uS
-     - 343.2 uS
+     - 314.8 uS
+     - 343.8 uS
    * - Imax
-     - 229.6 uA
-     - 224.9 uA
+     - 231.2 uA
+     - 226.3 uA
    * - lag time constant
-     - 11.6 ps
-     - 10.6 ps
+     - 6.8 ps
+     - 5.8 ps
    * - Go
-     - 10.8 uS
+     - 10.9 uS
      - 11.0 uS
    * - Cin, Cout, Cfb
      - 118, 139, 11.7 fF
      - 128, 139, 11.3 fF
    * - white noise, 1/f corner
-     - 5.8 pA/rtHz, 449 kHz
-     - 5.7 pA/rtHz, 386 kHz
+     - 5.8 pA/rtHz, 452 kHz
+     - 5.7 pA/rtHz, 389 kHz
 
-The integrator's bank has C0 = 1140 fF with bit weights of 35.3, 70.2, 140.1, 280.5 and 561.5 fF, and the node-2 bank C0 = 1148 fF with 33.7 to 538.3 fF. The buffer has a gain of 0.981, 78.5 ohm of output resistance and 520 fF between input and output.
+The integrator's bank has C0 = 1119 fF with bit weights of 35.6, 71.3, 142.5, 285.2 and 570.3 fF, and the node-2 bank C0 = 1129 fF with 34.2 to 546.6 fF. The buffer has a gain of 0.981, 78.5 ohm of output resistance and 520 fF between input and output.
 
 8.3 Agreement
 -------------
@@ -368,49 +266,49 @@ The model testbench runs the model and the transistor filter at codes 0, 12 and 
      - Error
    * - tt
      - 0
-     - 63.195 MHz
-     - 63.054 MHz
-     - 0.22 %
+     - 63.862 MHz
+     - 63.785 MHz
+     - 0.12 %
    * - tt
      - 12
-     - 49.749 MHz
-     - 49.764 MHz
-     - 0.03 %
+     - 49.986 MHz
+     - 50.044 MHz
+     - 0.12 %
    * - tt
      - 31
-     - 37.133 MHz
-     - 37.314 MHz
-     - 0.49 %
+     - 37.130 MHz
+     - 37.340 MHz
+     - 0.57 %
    * - ss_cold
      - 0
-     - 53.645 MHz
-     - 53.472 MHz
-     - 0.32 %
+     - 54.240 MHz
+     - 54.201 MHz
+     - 0.07 %
    * - ss_cold
      - 12
-     - 41.516 MHz
-     - 41.500 MHz
-     - 0.04 %
+     - 41.715 MHz
+     - 41.794 MHz
+     - 0.19 %
    * - ss_cold
      - 31
-     - 30.527 MHz
-     - 30.646 MHz
-     - 0.39 %
+     - 30.523 MHz
+     - 30.693 MHz
+     - 0.56 %
    * - ff_hot
      - 0
-     - 74.351 MHz
-     - 74.291 MHz
-     - 0.08 %
-   * - ff_hot
-     - 12
-     - 59.609 MHz
-     - 59.683 MHz
+     - 75.197 MHz
+     - 75.108 MHz
      - 0.12 %
    * - ff_hot
+     - 12
+     - 59.906 MHz
+     - 60.001 MHz
+     - 0.16 %
+   * - ff_hot
      - 31
-     - 45.247 MHz
-     - 45.505 MHz
-     - 0.57 %
+     - 45.234 MHz
+     - 45.530 MHz
+     - 0.65 %
 
 8.4 Noise and compression against transistors
 ---------------------------------------------
@@ -431,13 +329,13 @@ The input compression of model and transistors is compared in the swept-drive re
    * - 10 MHz, 51 points
      - 590.8, 591.1
      - 778.8, 778.9
-     - ``records/sweep51.txt``
+     - ``records/sweep51.txt``, made before the split cell
    * - 40 MHz, 11 points
-     - 372.4, 372.8
-     - 373.2, 373.7
-     - ``records/compression40.txt``
+     - 376.0, 376.4
+     - 378.5, 379.0
+     - ``records/compression40.txt``, split cell
 
-At 40 MHz, where node 1 peaks, model and transistors agree within 0.3 %. At 10 MHz the model is 32 % optimistic, so its compression figures there must not be read as the filter's. The model's cells compress only through the tanh, which bends early and gently, while the degenerated pair stays nearly linear until its tail current is steered and then clips (the transistor curves below fall by only 0.18 dB up to 400 mV and reach the 1 dB point 191 mV further on). The model has no limit on output swing either. Scratch runs of the 11-point swept drive at 10 MHz, tt and 10 kohm, made while the model was built and not kept as records, placed part of the difference in the input cells: with all cells as transistors the filter's P1dB was 589 mV, with the two input cells replaced by their model 663 mV, and with the three feed cells replaced 592 mV. The binding P1dB row is judged on transistors only.
+At 40 MHz, where node 1 peaks, model and transistors agree within 0.7 % on the split cell (commit 1da579e, before the cmfb diode was widened to 8.1 um, which moves only the node common modes). The 51-point record at 10 MHz was made on the single-half cell of commit c4e7166 and has not been run again on the split cell, whose transistor runs need about an hour and a half a load; there the model was 32 % optimistic, so its compression figures at 10 MHz must not be read as the filter's. The model's cells compress only through the tanh, which bends early and gently, while the degenerated pair stays nearly linear until its tail current is steered and then clips (the transistor curves below fall by only 0.18 dB up to 400 mV and reach the 1 dB point 191 mV further on). The model has no limit on output swing either. Scratch runs of the 11-point swept drive at 10 MHz, tt and 10 kohm, made while the model was built and not kept as records, placed part of the difference in the input cells: with all cells as transistors the filter's P1dB was 589 mV, with the two input cells replaced by their model 663 mV, and with the three feed cells replaced 592 mV. The binding P1dB row is judged on transistors only.
 
 9. Records
 ==========
@@ -451,22 +349,22 @@ The runs below are too long for CI. Each is a make target whose result is commit
      - Runs
      - Result
    * - ``make crossings``
-     - each block's shortest testbench at ss 0 C 1.7 V, ff 85 C 1.7 V, ss with low passives 85 C 1.7 V and ff with high passives 0 C 1.9 V, extracted integrator
-     - every row met except Gm.Rout, largest trim step 2.49 %, integrator P1dB 521 mV at worst
+     - each block's shortest testbench at ss 0 C 1.7 V, ff 85 C 1.7 V, ss with low passives 85 C 1.7 V and ff with high passives 0 C 1.9 V, in both modes where the block has them, extracted integrator (commit b47f68c)
+     - every row met except Gm.Rout and the trim step at ff with high passives, 2.595 % in the 50 MHz mode and 2.503 % in the 25 MHz mode against 2.5 % (listed in ``signoff/pending``); integrator P1dB 526.6 mV at worst
    * - ``make ramps``
-     - bias start-up with 10 ns, 1 us and 1 ms supply ramps at tt, ss_cold and ff_hot
+     - bias start-up with 10 ns, 1 us and 1 ms supply ramps at tt, ss_cold and ff_hot, in both modes (commit b47f68c)
      - started in every run
    * - ``make sweep51``
-     - 51-point swept drive at 10 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot
+     - 51-point swept drive at 10 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot (commit c4e7166, single-half cell, not run again on the split cell)
      - transistors 590.8 and 591.1 mV, model 680.6 to 960.2 mV
    * - ``make compression40``
-     - 11-point swept drive at 40 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot
-     - transistors 372.4 and 372.8 mV, model 275.6 mV at ss_cold to 587.7 mV at ff_hot
+     - 11-point swept drive at 40 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot (commit 1da579e, split cell)
+     - transistors 376.0 and 376.4 mV, model 278.1 mV at ss_cold to 596.1 mV at ff_hot
    * - Gm.Rout attempts
      - the transconductor testbench at tt with three changes of pair and loads (``records/transconductor_gain/``)
      - 84.7 at best against 150
 
-Every figure of the records is measured with the integrator extracted, and the model records take their parameters from block runs on the same netlists at each corner.
+Every figure of the records is measured with the integrator extracted, and the model records take their parameters from block runs on the same netlists at each corner. The crossings, ramps and 40 MHz records were made on the split cell before the cmfb diode fingers were widened from 8.0 to 8.1 um (the design note on the node common mode over corners), a change that moves the node common modes by a few millivolts and was not recorded again.
 
 .. image:: plots/gain_vs_drive.png
 

@@ -170,7 +170,7 @@ Findings 10, 13 and 14 are covered by runs of the drawn integrator. The sign-off
 5. Model review runs
 ====================
 
-Findings 11 and 12 are covered by the model testbench of the sign-off run. Each model transconductor carries the input, output and gate-drain capacitance of its block run, and each model node takes its bank's C(code) from the extracted integrator's node less its own transconductor's output, so every node adds the capacitance of every cell that drives or reads it. In the CI run the model's -3 dB frequency agrees with the transistor filter's within 0.57 % at codes 0, 12 and 31 at every corner (0.49 % at worst at tt). The node capacitance alone did not reach that: until the follower's gate-source capacitance and each pair's gate-drain capacitance were kept between their ports, the model read 2.2 % low at code 0 (the design note on model parasitic coupling).
+Findings 11 and 12 are covered by the model testbench of the sign-off run. Each model transconductor carries the input, output and gate-drain capacitance of its block run, and each model node takes its bank's C(code) from the extracted integrator's node less its own transconductor's output, so every node adds the capacitance of every cell that drives or reads it. In the CI run of the commit named in section 4 of the datasheet, the model's -3 dB frequency agrees with the transistor filter's within 0.65 % at codes 0, 12 and 31 at every corner (0.57 % at worst at tt). The node capacitance alone did not reach that: until the follower's gate-source capacitance and each pair's gate-drain capacitance were kept between their ports, the model read 2.2 % low at code 0 (the design note on model parasitic coupling).
 
 The unit_degeneration fault gives the unit transconductor's degeneration segments 3.0 um in place of 2.5 um in its schematic cell. A run of the model testbench at tt in a patched copy of the project took the model's cutoff at code 0 from 63.05 to 57.77 MHz, below the 62.5 MHz of the model_range_high row, while the model still agreed with the transistors within 0.9 %. The faults check of the sign-off run plants the same patch.
 

@@ -94,13 +94,14 @@ def number(text, where):
     return value
 
 
-def read_columns(path, names):
-    """The named columns of a whitespace-separated file with a '#' header line."""
+def read_columns(path, names, marked=True):
+    """The named columns of a whitespace-separated file with a header line,
+    marked by '#' unless marked is false (ngspice's wrdata with wr_vecnames)."""
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"no file {path}")
     lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith("#"):
+    if not lines or (marked and not lines[0].startswith("#")):
         raise PlotError(f"{path}: the first line must be a '#' header naming the columns")
     header = lines[0].lstrip("#").split()
     if missing := [name for name in names if name not in header]:
@@ -169,6 +170,40 @@ def response():
     save(fig, "response.png", f"{command} (transistors: {source}; dashed: Verilog-A model)")
     return [command, f"read {relative(folder / 'response_transistor.data')}",
             f"read {relative(folder / 'response_model.data')}"]
+
+
+# ------------------------------------------------------------------ response in both modes
+
+def response_modes():
+    try:
+        records.write_model_config()
+    except records.SignoffError as error:
+        raise PlotError(str(error)) from error
+    fig, panels = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI, sharey=True)
+    lines, sources = [], set()
+    for axes, mode in zip(panels, (0, 1)):
+        try:
+            run = records.simulate(MODEL_CONFIG, "response", "tt", {"mode": mode}, False)
+        except records.SignoffError as error:
+            raise PlotError(str(error)) from error
+        if run["failure"]:
+            raise PlotError(f"{run['command']} failed: {run['failure']}")
+        sources.add(netlists(run["netlists"]))
+        lines.append(run["command"])
+        folder = SIGNOFF / f"model.sim.response/spec/response/tt_mode_{mode}"
+        for index, code in enumerate(CODES):
+            data = folder / f"response_code{code}"
+            table = read_columns(data, ["frequency", "gain_db"], marked=False)
+            frequency, gain = table["frequency"], table["gain_db"]
+            axes.semilogx(frequency, gain, color=f"C{index}", label=f"code {code}")
+            lines.append(f"read {relative(data)}")
+        axes.axhline(-3.0103 + gain[0], color="grey", linestyle=":", linewidth=1)
+        axes.set_xlim(1e6, 200e6)
+        axes.set_ylim(-40, 3)
+        finish(axes, "Frequency (Hz)", "Gain (dB)", f"{TARGET_MHZ / (1 + mode):g} MHz mode, tt")
+    save(fig, "response_modes.png", f"signoff sim {MODEL_CONFIG} response --corner tt --at mode=M, "
+         f"for M in 0, 1 (transistors: {', '.join(sorted(sources))})")
+    return lines
 
 
 # ------------------------------------------------------------------ trim law
@@ -362,6 +397,7 @@ def layout():
 
 PLOTS = {
     "response":      response,
+    "response_modes": response_modes,
     "trim_law":      trim_law,
     "noise":         noise,
     "gain_vs_drive": gain_vs_drive,

@@ -142,7 +142,7 @@ def write_crossings_config():
 
 
 def write_model_config():
-    """The sign-off configuration at the locked corners, with the benches of the model records."""
+    """The sign-off configuration at the locked corners, with the benches of the model records and plots."""
     source = load_toml(CONFIG)
     limits = load_toml(source["include"])
     benches = {bench["name"]: bench for bench in source.get("bench", [])}
@@ -159,6 +159,8 @@ def write_model_config():
         records.append({**benches["p1db"], "name": f"p1db_{name}", "minutes": 120,
                         "post": f"{post} {sweep['points']} {spice_number(sweep['frequency']):g}"})
     records.append({**model, "name": "model_noise", "command": f"{model['command']} --noise"})
+    # the datasheet's response at codes 0, 12 and 31 in either mode, for make plots
+    records.append({"name": "response", "deck": "benches/response.sp"})
     write_config(MODEL_CONFIG, [corner for corner in limits["corner"] if corner["name"] in MODEL_CORNERS], records)
 
 

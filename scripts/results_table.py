@@ -26,6 +26,19 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/maalowpass.toml"
 VALUES = ROOT / "build/signoff/maalowpass/spec/values.csv"
 
+# What each testbench simulates: the integrator is the one drawn block, and
+# signoff's netlist column names only whether any block is still schematic.
+WHOLE_FILTER = "filter: extracted integrators, other blocks schematic"
+SOURCE = {
+    "trim": WHOLE_FILTER, "trimlaw": WHOLE_FILTER, "ac": WHOLE_FILTER, "p1db": WHOLE_FILTER,
+    "function": WHOLE_FILTER, "mode": WHOLE_FILTER, "stability": WHOLE_FILTER, "hd3": WHOLE_FILTER,
+    "offset": WHOLE_FILTER, "cm_mismatch": WHOLE_FILTER,
+    "model": "Verilog-A model against the filter",
+    "integrator": "extracted integrator",
+    "transconductor": "schematic transconductor and bias",
+    "startup": "schematic bias",
+}
+
 
 def load_rows():
     config = tomllib.loads(CONFIG.read_text())
@@ -93,6 +106,15 @@ def value_text(entry):
     return text
 
 
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench not in SOURCE:
+        sys.exit(f"results_table: no source is known for the testbench {bench} of row {row['name']}")
+    if row["name"].startswith("model_range"):
+        return "Verilog-A model, parameters from block runs of the filter's netlists"
+    return SOURCE[bench]
+
+
 def label(row):
     text = row.get("about", row["name"])
     text = text.removeprefix("25 MHz mode: ")
@@ -103,18 +125,18 @@ def label(row):
 
 def rst_table(entries):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 14 12 16 18", "",
-             "   * - Row", "     - Limit", "     - Worst value", "     - Where", "     - Netlist"]
+             "   * - Row", "     - Limit", "     - Worst value", "     - Where", "     - Simulated"]
     for entry in entries:
         lines += [f"   * - {label(entry['row'])}", f"     - {limit_text(entry['row'])}",
-                  f"     - {value_text(entry)}", f"     - {entry['where']}", f"     - {entry['netlist']}"]
+                  f"     - {value_text(entry)}", f"     - {entry['where']}", f"     - {source(entry['row'])}"]
     return "\n".join(lines)
 
 
 def markdown_table(entries):
-    lines = ["| Mode | Row | Limit | Worst value | Where | Netlist |", "|---|---|---|---|---|---|"]
+    lines = ["| Mode | Row | Limit | Worst value | Where | Simulated |", "|---|---|---|---|---|---|"]
     for mode, entry in entries:
         lines.append(f"| {mode} | {label(entry['row'])} | {limit_text(entry['row'])} | {value_text(entry)} "
-                     f"| {entry['where']} | {entry['netlist']} |")
+                     f"| {entry['where']} | {source(entry['row'])} |")
     return "\n".join(lines)
 
 

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------ #
-# ngspice.py: batch runs of decks built by the command benches       #
+# ngspice.py: runs of decks built by the command benches             #
 # ------------------------------------------------------------------ #
 import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -38,6 +39,75 @@ def run(folder, deck, timeout=900):
     if status != 0 or re.search(r"^\s*Error", output, re.MULTILINE | re.IGNORECASE):
         raise SimulationError(f"ngspice failed in {folder}, see run.log there")
     return output
+
+
+class Session:
+    """One circuit held loaded by ngspice in pipe mode, for commands given one batch at a time.
+
+    Parsing the kit's models and the filter takes most of a run, so a bench
+    that reads the same circuit many times with a source changed (the trim
+    readings) loads it once. The deck has no .control section. Every batch
+    and its output go to run.log in the folder; an error line, an ngspice
+    that stops, or a batch past its time-out fails the session.
+    """
+
+    MARK = "@@ batch done @@"
+
+    def __init__(self, folder, deck, timeout=600):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+        (self.folder / "run.sp").write_text(deck)
+        self.timeout = timeout
+        self.log = open(self.folder / "run.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        try:
+            self.command([])
+        except SimulationError:
+            self.close()
+            raise
+
+    def command(self, lines):
+        """Run the lines and return their output; any error fails."""
+        timer = threading.Timer(self.timeout, self.process.kill)
+        timer.start()
+        try:
+            for line in [*lines, f"echo {self.MARK}"]:
+                self.process.stdin.write(line + "\n")
+            self.process.stdin.flush()
+            output = []
+            for line in self.process.stdout:
+                self.log.write(line)
+                if line.strip() == self.MARK:
+                    break
+                output.append(line)
+            else:
+                raise SimulationError(f"ngspice stopped or timed out in {self.folder}, see run.log there")
+        except (BrokenPipeError, OSError) as error:
+            raise SimulationError(f"ngspice stopped in {self.folder}, see run.log there") from error
+        finally:
+            timer.cancel()
+            self.log.flush()
+        text = "".join(output)
+        if re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
+            raise SimulationError(f"ngspice failed in {self.folder}, see run.log there")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def figures(output, names):

@@ -17,7 +17,17 @@ Every transconductor is built as two matched halves, A and B, each with its own 
        mode switches -> vbn_b, vbp_b (half B of every cell: vbn and vbp at mode 0, vss and vdd at mode 1)
 ```
 
-## 2 Pins
+## 2 Results
+
+The table below holds the binding rows, the five of least margin to their limit in each mode, from `signoff run signoff/maalowpass.toml` in the CI run of a clean clone (section 6). It is written by `scripts/results_table.py --readme 5` from that run's `spec/values.csv`. The datasheet, `doc/datasheet.rst`, gives every row in its section 4. In every transistor row the three integrators are extracted from the layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads.
+
+README_TABLE
+
+Every locked row is met in the 50 MHz mode, and every row of the 25 MHz mode is met, with the code written in the 50 MHz mode where the row says so. The one row missed is the project row on the unit transconductor's Gm.Rout (GMROUT at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach. The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction, and ends in SIGNOFF PASS.
+
+A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
+
+## 3 Pins
 
 The pins of the top cell `maalowpass` are listed below.
 
@@ -29,14 +39,6 @@ The pins of the top cell `maalowpass` are listed below.
 | mode           | input     | static cutoff mode at 1.8 V levels: low for 50 MHz, high for 25 MHz |
 | vdd            | supply    | 1.7 to 1.9 V |
 | vss            | supply    | ground and substrate |
-
-## 3 Results
-
-The results table of every row, with its limit, worst value, corner and source, is section 4 of the datasheet, `doc/datasheet.rst`. It is taken from the `signoff run signoff/maalowpass.toml` of the CI run in a clean clone (section 6). Every transistor row is judged with the three integrators extracted from the layout, and the five further transconductors, the node-2 bank, the bias and the buffer schematic with estimated wire loads. Every row is met except the project row on the unit transconductor's Gm.Rout (51.4 at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach.
-
-The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction.
-
-A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
 
 ## 4 Drawn integrator
 
