@@ -78,8 +78,14 @@ destroy all
 
 
 def write_code(code):
-    """Set the fixture's trim pin sources to a code at the trim supply; their dc value sets the operating point."""
-    return [f"alter vtrim{bit} dc = {TRIM_VDD * ((code >> bit) & 1):g}" for bit in range(5)]
+    """Set the fixture's trim pin sources to a code at the trim supply, their dc
+    value and their ramp alike, so that every path to the operating point sees
+    it (a transient operating point, where gmin and source stepping fail, takes the ramp's)."""
+    lines = []
+    for bit in range(5):
+        level = TRIM_VDD * ((code >> bit) & 1)
+        lines += [f"alter vtrim{bit} dc = {level:g}", f"alter @vtrim{bit}[pwl] = [ 0 {level:g} 1e-6 {level:g} ]"]
+    return lines
 
 
 MEASURE = """ac dec 100 1Meg 500Meg

@@ -25,13 +25,24 @@ set pin_high = $&vdd_pins
 set start = $&start
 let index = 0
 while index < 32
-  * write the code on the trim pins; their dc value sets the operating point
-  let bit = 0
-  while bit < 5
-    let level = $pin_high*(floor(index/2^bit) - 2*floor(index/2^(bit+1)))
-    alter vtrim$&bit dc = $&level
-    let bit = bit + 1
-  end
+  * write the code on the trim pin sources, their dc value and their ramp
+  * alike, so that every path to the operating point sees it (a transient
+  * operating point, where gmin and source stepping fail, takes the ramp's)
+  let level0 = $pin_high*(index - 2*floor(index/2))
+  let level1 = $pin_high*(floor(index/2) - 2*floor(index/4))
+  let level2 = $pin_high*(floor(index/4) - 2*floor(index/8))
+  let level3 = $pin_high*(floor(index/8) - 2*floor(index/16))
+  let level4 = $pin_high*floor(index/16)
+  alter vtrim0 dc = $&level0
+  alter vtrim1 dc = $&level1
+  alter vtrim2 dc = $&level2
+  alter vtrim3 dc = $&level3
+  alter vtrim4 dc = $&level4
+  alter @vtrim0[pwl] = [ 0 $&level0 1e-6 $&level0 ]
+  alter @vtrim1[pwl] = [ 0 $&level1 1e-6 $&level1 ]
+  alter @vtrim2[pwl] = [ 0 $&level2 1e-6 $&level2 ]
+  alter @vtrim3[pwl] = [ 0 $&level3 1e-6 $&level3 ]
+  alter @vtrim4[pwl] = [ 0 $&level4 1e-6 $&level4 ]
   ac dec 200 $start 150Meg
   let gain = db((v(outp)-v(outn))/(v(inp)-v(inn)))
   let drop = gain - gain[0]

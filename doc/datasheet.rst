@@ -73,17 +73,253 @@ The sign-off corners are tt (27 C, 1.8 V, typical passives), ss_cold (slow devic
 4. Electrical characteristics
 =============================
 
-The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit CI_COMMIT. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches the three integrators are the extracted layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same netlists at each corner. Stretch rows are printed and gate nothing.
+The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit e98b804. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches the three integrators are the extracted layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same netlists at each corner. Stretch rows are printed and gate nothing.
 
 ..
    The two tables are generated: scripts/results_table.py, from that run's
    build/signoff/maalowpass/spec/values.csv.
 
-RESULTS_TABLES
+4.1 The 50 MHz mode
+-------------------
 
-The Gm.Rout row of the unit transconductor is not met at any corner. Three attempts on the pair and loads reached 84.7 at best, and their records are kept in ``records/transconductor_gain/``. The row stands in ``signoff/pending`` with its attempts listed as out of reach, and the stronger input transconductors keep the passband gain within -0.10 to -0.31 dB instead.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 16 18
 
-The integrator's own configuration, ``signoff run signoff/integrator.toml``, judges the integrator's input P1dB on the extracted layout with its DRC, LVS and extraction. Its limit is 250 mV, and the same 527.3 mV at ss_cold is its worst value.
+   * - Row
+     - Limit
+     - Worst value
+     - Where
+     - Simulated
+   * - -3 dB frequency, trimmed at 27 C and 1.8 V, held across supply [fc_trimmed]
+     - 48 to 52 MHz
+     - 50.58
+     - ss_cold temp=27 vdd=1.9
+     - filter: extracted integrators, other blocks schematic
+   * - -3 dB frequency from 0 to 85 C with the 27 C code held [fc_temperature]
+     - 45 to 55 MHz
+     - 47.95
+     - ss_cold temp=85
+     - filter: extracted integrators, other blocks schematic
+   * - attenuation at 200 MHz relative to the passband, trimmed code [attenuation_200mhz]
+     - at least 30 dB
+     - 37.22
+     - ss_cold
+     - filter: extracted integrators, other blocks schematic
+   * - differential output noise, 100 kHz to 100 MHz, from .noise, trimmed code [noise]
+     - at most 450 uV
+     - 238.7
+     - ff_hot
+     - filter: extracted integrators, other blocks schematic
+   * - cutoff step between adjacent trim codes, every step [trim_step]
+     - 0 to 2.5 %
+     - 2.446
+     - ss_cold
+     - filter: extracted integrators, other blocks schematic
+   * - cutoff at code 0, at least 25 % above the nominal 50 MHz [trim_range_high]
+     - at least 62.5 MHz
+     - 63.88
+     - tt
+     - filter: extracted integrators, other blocks schematic
+   * - cutoff at code 31, at least 25 % below the nominal 50 MHz [trim_range_low]
+     - at most 37.5 MHz
+     - 37.17
+     - tt
+     - filter: extracted integrators, other blocks schematic
+   * - passband gain at 1 MHz across the load range [passband_gain]
+     - -1 to 1 dB
+     - -0.3023
+     - ff_hot rload=5k
+     - filter: extracted integrators, other blocks schematic
+   * - input 1 dB compression at 10 MHz, 11-point swept drive, both load ends [p1db]
+     - at least 250 mV
+     - 525.5
+     - ss_cold rload=5k
+     - filter: extracted integrators, other blocks schematic
+   * - HD3 at 200 mVppd and 5 MHz, both load ends (stretch) [hd3]
+     - at most -45 dBc
+     - -59.44
+     - ss_cold rload=5k
+     - filter: extracted integrators, other blocks schematic
+   * - untrimmed differential output offset, three sigma (stretch) [offset]
+     - -15 to 15 mV
+     - -8.892
+     - tt, 3sigma of 30 samples
+     - filter: extracted integrators, other blocks schematic
+   * - supply current at typical, 1.8 V and 27 C [supply_current]
+     - at most 5 mA
+     - 4.321
+     - tt
+     - filter: extracted integrators, other blocks schematic
+   * - whole filter after power-up: 10 MHz gain over 200 MHz gain, typical [function_tt]
+     - at least 30 dB
+     - 37.18
+     - tt
+     - filter: extracted integrators, other blocks schematic
+   * - whole filter after power-up: 10 MHz gain over 200 MHz gain, untrimmed [function]
+     - at least 20 dB
+     - 32.53
+     - ff_hot
+     - filter: extracted integrators, other blocks schematic
+   * - phase margin of each integrator's common-mode loop in the filter, at codes 0 and 31 [cmfb_phase_margin]
+     - at least 45 deg
+     - 79.06
+     - ff_hot
+     - filter: extracted integrators, other blocks schematic
+   * - constant-gm bias: from the start of a 1 us supply ramp to 90 % of a tail current's forced-start value [bias_startup]
+     - at most 5 us
+     - 1.155
+     - ss_cold
+     - schematic bias
+   * - Verilog-A model against transistors on the -3 dB frequency [model_agreement]
+     - at most 3 %
+     - 0.654
+     - ff_hot
+     - Verilog-A model against the filter
+   * - one integrator loaded as node 1, input 1 dB compression at 10 MHz, 11-point swept drive [integrator_p1db]
+     - at least 325 mV
+     - 529
+     - ss_cold
+     - extracted integrator
+   * - Gm.Rout of the unit transconductor, biased by the constant-gm bias [transconductor_gain]
+     - at least 150
+     - 51.31, missed
+     - ff_hot
+     - schematic transconductor and bias
+   * - common-mode error of each ladder node after power-up [cm_error]
+     - -25 to 25 mV
+     - -9.952
+     - ff_hot
+     - filter: extracted integrators, other blocks schematic
+   * - common-mode error of each ladder node under mismatch, 30 fixed-seed samples [cm_mismatch]
+     - -25 to 25 mV
+     - -20.52
+     - tt sample 21
+     - filter: extracted integrators, other blocks schematic
+   * - cutoff of the Verilog-A model at code 0, held to the range row [model_range_high]
+     - at least 62.5 MHz
+     - 63.78
+     - tt
+     - Verilog-A model, parameters from block runs of the filter's netlists
+   * - cutoff of the Verilog-A model at code 31, held to the range row [model_range_low]
+     - at most 37.5 MHz
+     - 37.34
+     - tt
+     - Verilog-A model, parameters from block runs of the filter's netlists
+   * - mode edge after power-up, either way: node common modes within 5 mV and a 1 MHz tone within 1 % of their final values [mode_change]
+     - at most 5 us
+     - 0.419
+     - ss_cold mode=1
+     - filter: extracted integrators, other blocks schematic
+
+4.2 The 25 MHz mode
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 12 16 18
+
+   * - Row
+     - Limit
+     - Worst value
+     - Where
+     - Simulated
+   * - -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz]
+     - 24 to 26 MHz
+     - 24.67
+     - tt mode=1 temp=27 vdd=1.7
+     - filter: extracted integrators, other blocks schematic
+   * - -3 dB frequency from 0 to 85 C with the code written in the 50 MHz mode at 27 C [fc_temperature_25mhz]
+     - 22.5 to 27.5 MHz
+     - 23.81
+     - ss_cold mode=1 temp=85
+     - filter: extracted integrators, other blocks schematic
+   * - -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz]
+     - 24 to 26 MHz
+     - 24.67
+     - tt mode=1 temp=27 trim_mode=1 vdd=1.7
+     - filter: extracted integrators, other blocks schematic
+   * - attenuation at 100 MHz relative to the passband, trimmed code [attenuation_100mhz_25mhz]
+     - at least 30 dB
+     - 37.11
+     - ss_cold mode=1
+     - filter: extracted integrators, other blocks schematic
+   * - differential output noise, 100 kHz to 100 MHz, from .noise, trimmed code [noise_25mhz]
+     - at most 450 uV
+     - 260.2
+     - ff_hot mode=1
+     - filter: extracted integrators, other blocks schematic
+   * - cutoff step between adjacent trim codes, every step [trim_step_25mhz]
+     - 0 to 2.5 %
+     - 2.413
+     - ss_cold mode=1
+     - filter: extracted integrators, other blocks schematic
+   * - cutoff at code 0, at least 25 % above the nominal 25 MHz [trim_range_high_25mhz]
+     - at least 31.25 MHz
+     - 31.7
+     - tt mode=1
+     - filter: extracted integrators, other blocks schematic
+   * - cutoff at code 31, at least 25 % below the nominal 25 MHz [trim_range_low_25mhz]
+     - at most 18.75 MHz
+     - 18.55
+     - tt mode=1
+     - filter: extracted integrators, other blocks schematic
+   * - passband gain at 1 MHz across the load range [passband_gain_25mhz]
+     - -1 to 1 dB
+     - -0.2979
+     - ff_hot mode=1 rload=5k
+     - filter: extracted integrators, other blocks schematic
+   * - input 1 dB compression at 5 MHz, 11-point swept drive, both load ends [p1db_25mhz]
+     - at least 250 mV
+     - 522.2
+     - ss_cold frequency=5Meg mode=1 rload=5k
+     - filter: extracted integrators, other blocks schematic
+   * - supply current at typical, 1.8 V and 27 C, after power-up in the 25 MHz mode [supply_current_25mhz]
+     - at most 3.5 mA
+     - 3.063
+     - tt mode=1
+     - filter: extracted integrators, other blocks schematic
+   * - common-mode error of each ladder node after power-up in the 25 MHz mode [cm_error_25mhz]
+     - -25 to 25 mV
+     - 6.562
+     - ss_cold mode=1
+     - filter: extracted integrators, other blocks schematic
+   * - common-mode error of each ladder node under mismatch, 30 fixed-seed samples [cm_mismatch_25mhz]
+     - -25 to 25 mV
+     - 17.98
+     - tt mode=1 sample 14
+     - filter: extracted integrators, other blocks schematic
+   * - phase margin of each integrator's common-mode loop in the filter, at codes 0 and 31 [cmfb_phase_margin_25mhz]
+     - at least 45 deg
+     - 65.57
+     - ff_hot mode=1
+     - filter: extracted integrators, other blocks schematic
+   * - bias start-up from a 1 us supply ramp to 90 % of a tail current's forced-start value [bias_startup_25mhz]
+     - at most 5 us
+     - 1.111
+     - ss_cold mode=1
+     - schematic bias
+   * - mode edge after power-up, either way: node common modes within 5 mV and a 1 MHz tone within 1 % of their final values [mode_change]
+     - at most 5 us
+     - 0.419
+     - ss_cold mode=1
+     - filter: extracted integrators, other blocks schematic
+   * - HD3 at 200 mVppd and 2.5 MHz, both load ends (stretch) [hd3_25mhz]
+     - at most -45 dBc
+     - -59.51
+     - ss_cold mode=1 rload=5k tone=2.5Meg
+     - filter: extracted integrators, other blocks schematic
+   * - untrimmed differential output offset, three sigma (stretch) [offset_25mhz]
+     - -15 to 15 mV
+     - 11.13
+     - tt mode=1, 3sigma of 30 samples
+     - filter: extracted integrators, other blocks schematic
+
+The Gm.Rout row of the unit transconductor is not met at any corner. Three attempts on the pair and loads reached 84.7 at best, and their records are kept in ``records/transconductor_gain/``. The row stands in ``signoff/pending`` with its attempts listed as out of reach, and the stronger input transconductors keep the passband gain within -0.10 to -0.31 dB instead, in both modes.
+
+The integrator's own configuration, ``signoff run signoff/integrator.toml``, judges the integrator's input P1dB on the extracted layout with its DRC, LVS and extraction. Its limit is 250 mV, and the same 529.0 mV at ss_cold is its worst value.
+
+The trim law of both modes at the three corners, from the trimlaw testbench (extracted integrators), is plotted below.
 
 .. image:: plots/trim_law.png
 
@@ -155,7 +391,7 @@ Half B's gates see floating sources once it is off, so each cell's input capacit
 6.2 Trim in each mode
 ---------------------
 
-The code is written in the 50 MHz mode and serves both modes, because the mode halves Gm and leaves the capacitor array and its law alone. In the CI run of section 4 the 25 MHz mode with the code written at 50 MHz holds 24.67 to 25.11 MHz from 1.7 to 1.9 V at every corner, and 23.81 to 25.55 MHz from 0 to 85 C. A part trimmed in the 25 MHz mode itself is written the same code at every corner and holds the same span. The trim range keeps both modes' margins: code 0 gives 63.88 MHz and code 31 37.17 MHz at tt in the 50 MHz mode, 2.2 % and 0.9 % inside their rows, and 31.70 and 18.55 MHz in the 25 MHz mode, 1.4 % and 1.1 % inside. The largest step is 2.446 % at ss_cold in the 50 MHz mode and 2.413 % in the 25 MHz mode (trimlaw testbench, extracted integrators). The trim law of both modes at the three corners is plotted in section 4.
+The code is written in the 50 MHz mode and serves both modes, because the mode halves Gm and leaves the capacitor array and its law alone. In the CI run of section 4 the 25 MHz mode with the code written at 50 MHz holds 24.67 to 25.11 MHz from 1.7 to 1.9 V at every corner, and 23.81 to 25.55 MHz from 0 to 85 C. A part trimmed in the 25 MHz mode itself is written the same code at every corner and holds the same span. The trim range keeps both modes' margins: code 0 gives 63.88 MHz and code 31 37.17 MHz at tt in the 50 MHz mode, 2.2 % and 0.9 % inside their rows, and 31.70 and 18.55 MHz in the 25 MHz mode, 1.4 % and 1.1 % inside. The largest step is 2.446 % at ss_cold in the 50 MHz mode and 2.413 % in the 25 MHz mode (trimlaw testbench, extracted integrators). The trim law of both modes at the three corners is plotted at the end of section 4.
 
 The response of the filter at codes 0, 12 and 31 at tt in both modes is plotted below, from the response testbench (extracted integrators, other blocks schematic; the runs are named in ``doc/plots/runs.txt``).
 

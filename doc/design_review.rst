@@ -165,14 +165,14 @@ At the slow crossing the input tails keep 75 mV of margin at rest, so they leave
 4. Layout review runs
 =====================
 
-Findings 10, 13 and 14 are covered by runs of the drawn integrator. The sign-off run of the filter lists every cell that it simulates from a schematic, and the integrator is not among them in any testbench, the trim and stability commands included. The extraction of the integrator gives each trim unit's bottom plate 3.92 to 3.94 fF besides the MIM for every bit and side, and the filter's largest step at ss_cold is 2.38 %, with 2.03 % from code 7 to 8 and 1.76 % from code 15 to 16 (trimlaw testbench, extracted integrator). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.
+Findings 10, 13 and 14 are covered by runs of the drawn integrator. The sign-off run of the filter lists every cell that it simulates from a schematic, and the integrator is not among them in any testbench, the trim and stability commands included. The extraction of the redrawn integrator gives each trim or mode unit's bottom plate 3.92 to 3.95 fF besides the MIM for every bit and side, and in the CI run of the commit named in section 4 of the datasheet the filter's largest step at ss_cold is 2.446 % from code 0 to 1, with 2.082 % from code 7 to 8 and 1.781 % from code 15 to 16, and 2.413, 2.055 and 1.774 % in the 25 MHz mode (trimlaw testbench, extracted integrators). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.
 
 5. Model review runs
 ====================
 
 Findings 11 and 12 are covered by the model testbench of the sign-off run. Each model transconductor carries the input, output and gate-drain capacitance of its block run, and each model node takes its bank's C(code) from the extracted integrator's node less its own transconductor's output, so every node adds the capacitance of every cell that drives or reads it. In the CI run of the commit named in section 4 of the datasheet, the model's -3 dB frequency agrees with the transistor filter's within 0.65 % at codes 0, 12 and 31 at every corner (0.57 % at worst at tt). The node capacitance alone did not reach that: until the follower's gate-source capacitance and each pair's gate-drain capacitance were kept between their ports, the model read 2.2 % low at code 0 (the design note on model parasitic coupling).
 
-The unit_degeneration fault gives the unit transconductor's degeneration segments 3.0 um in place of 2.5 um in its schematic cell. A run of the model testbench at tt in a patched copy of the project took the model's cutoff at code 0 from 63.05 to 57.77 MHz, below the 62.5 MHz of the model_range_high row, while the model still agreed with the transistors within 0.9 %. The faults check of the sign-off run plants the same patch.
+The unit_degeneration fault gives the unit transconductor's degeneration segments 3.0 um in place of 2.5 um, in its schematic cell and in the drawn integrator alike, and the sign-off rebuilds the layout. A run of the model testbench at tt in a patched copy of the project, before the split, took the model's cutoff at code 0 from 63.05 to 57.77 MHz, below the 62.5 MHz of the model_range_high row, while the model still agreed with the transistors within 0.9 %. In the faults check of the CI run named in section 4 of the datasheet it took the model's cutoff at code 0 to 58.60 MHz.
 
 
 6. Mode review runs

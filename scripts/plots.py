@@ -190,7 +190,11 @@ def response_modes():
             raise PlotError(f"{run['command']} failed: {run['failure']}")
         sources.add(netlists(run["netlists"]))
         lines.append(run["command"])
-        folder = SIGNOFF / f"model.sim.response/spec/response/tt_mode_{mode}"
+        # every run empties the bench folder, so it holds this run's folder alone
+        runs = [path for path in (SIGNOFF / "model.sim.response/spec/response").iterdir() if path.is_dir()]
+        if len(runs) != 1:
+            raise PlotError(f"expected one run folder of the response testbench, found {len(runs)}")
+        folder = runs[0]
         for index, code in enumerate(CODES):
             data = folder / f"response_code{code}"
             table = read_columns(data, ["frequency", "gain_db"], marked=False)

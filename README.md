@@ -21,9 +21,20 @@ Every transconductor is built as two matched halves, A and B, each with its own 
 
 The table below holds the binding rows, the five of least margin to their limit in each mode, from `signoff run signoff/maalowpass.toml` in the CI run of a clean clone (section 6). It is written by `scripts/results_table.py --readme 5` from that run's `spec/values.csv`. The datasheet, `doc/datasheet.rst`, gives every row in its section 4. In every transistor row the three integrators are extracted from the layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads.
 
-README_TABLE
+| Mode | Row | Limit | Worst value | Where | Simulated |
+|---|---|---|---|---|---|
+| 50 MHz | Gm.Rout of the unit transconductor, biased by the constant-gm bias [transconductor_gain] | at least 150 | 51.31, missed | ff_hot | schematic transconductor and bias |
+| 50 MHz | cutoff of the Verilog-A model at code 31, held to the range row [model_range_low] | at most 37.5 MHz | 37.34 | tt | Verilog-A model, parameters from block runs of the filter's netlists |
+| 50 MHz | cutoff at code 31, at least 25 % below the nominal 50 MHz [trim_range_low] | at most 37.5 MHz | 37.17 | tt | filter: extracted integrators, other blocks schematic |
+| 50 MHz | cutoff of the Verilog-A model at code 0, held to the range row [model_range_high] | at least 62.5 MHz | 63.78 | tt | Verilog-A model, parameters from block runs of the filter's netlists |
+| 50 MHz | cutoff step between adjacent trim codes, every step [trim_step] | 0 to 2.5 % | 2.446 | ss_cold | filter: extracted integrators, other blocks schematic |
+| 25 MHz | cutoff at code 31, at least 25 % below the nominal 25 MHz [trim_range_low_25mhz] | at most 18.75 MHz | 18.55 | tt mode=1 | filter: extracted integrators, other blocks schematic |
+| 25 MHz | cutoff at code 0, at least 25 % above the nominal 25 MHz [trim_range_high_25mhz] | at least 31.25 MHz | 31.7 | tt mode=1 | filter: extracted integrators, other blocks schematic |
+| 25 MHz | -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz] | 24 to 26 MHz | 24.67 | tt mode=1 temp=27 vdd=1.7 | filter: extracted integrators, other blocks schematic |
+| 25 MHz | -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz] | 24 to 26 MHz | 24.67 | tt mode=1 temp=27 trim_mode=1 vdd=1.7 | filter: extracted integrators, other blocks schematic |
+| 25 MHz | cutoff step between adjacent trim codes, every step [trim_step_25mhz] | 0 to 2.5 % | 2.413 | ss_cold mode=1 | filter: extracted integrators, other blocks schematic |
 
-Every locked row is met in the 50 MHz mode, and every row of the 25 MHz mode is met, with the code written in the 50 MHz mode where the row says so. The one row missed is the project row on the unit transconductor's Gm.Rout (GMROUT at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach. The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction, and ends in SIGNOFF PASS.
+Every locked row is met in the 50 MHz mode, and every row of the 25 MHz mode is met, with the code written in the 50 MHz mode where the row says so. The one row missed is the project row on the unit transconductor's Gm.Rout (51.3 at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach. The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction, and ends in SIGNOFF PASS.
 
 A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
 
