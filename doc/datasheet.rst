@@ -73,7 +73,7 @@ The sign-off corners are tt (27 C, 1.8 V, typical passives), ss_cold (slow devic
 4. Electrical characteristics
 =============================
 
-The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit e98b804. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches the three integrators are the extracted layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same netlists at each corner. Stretch rows are printed and gate nothing.
+The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit 104c217. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches the three integrators are the extracted layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same netlists at each corner. Stretch rows are printed and gate nothing.
 
 ..
    The two tables are generated: scripts/results_table.py, from that run's
@@ -549,7 +549,7 @@ The model testbench runs the model and the transistor filter at codes 0, 12 and 
 8.4 Noise and compression against transistors
 ---------------------------------------------
 
-The output noise density of model and transistors at tt and code 12 is plotted below, from ``signoff sim build/records/model.toml model_noise --corner tt`` (``make plots``). The totals from 100 kHz to 100 MHz are 227.2 uV for the model and 225.4 uV for the transistors, 0.8 % apart. The densities agree within 0.2 % at 10 MHz and 1.7 % at the 40 MHz peak, and the model is 3 % lower at 1 MHz and 4 % higher at 100 kHz, where a single 1/f term stands for the flicker noise of the whole cell. The model has no noise source in its buffer and none on the bias lines, so the noise of the followers, the sinks and the bias is left out of its figure.
+The output noise density of model and transistors at tt and code 12 is plotted below, from ``signoff sim build/records/model.toml model_noise --corner tt`` (``make plots``). The totals from 100 kHz to 100 MHz are 227.8 uV for the model and 225.8 uV for the transistors, 0.9 % apart (run of commit e98b804, extracted integrator). The densities agree within 0.1 % at 10 MHz and 1.7 % at the 40 MHz peak, and the model is 3 % lower at 1 MHz and 4 % higher at 100 kHz, where a single 1/f term stands for the flicker noise of the whole cell. The model has no noise source in its buffer and none on the bias lines, so the noise of the followers, the sinks and the bias is left out of its figure.
 
 .. image:: plots/noise.png
 
@@ -607,7 +607,7 @@ Every figure of the records is measured with the integrator extracted, and the m
 10. Faults
 ==========
 
-Four faults are planted by the sign-off runs, each as a patch in ``tests/faults/`` applied to a copy of the project. A fault in the drawn integrator patches its layout script with the schematic and rebuilds the layout, because every testbench simulates the extraction.
+Four faults are planted by the sign-off runs, each as a patch in ``tests/faults/`` applied to a copy of the project. A fault in the drawn integrator patches its layout script with the schematic and rebuilds the layout, because every testbench simulates the extraction. The figures below come from the faults check of the CI run of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -620,10 +620,10 @@ Four faults are planted by the sign-off runs, each as a patch in ``tests/faults/
      - bias_startup row
    * - unit_degeneration
      - the unit transconductor's degeneration segments 3.0 um in place of 2.5 um, in its schematic and in the drawn integrator
-     - model_range_high row: UNITDEG_PLACEHOLDER
+     - model_range_high row: the model's cutoff at code 0 falls to 58.60 MHz at tt against at least 62.5 MHz
    * - mode_ignored
      - half B's tail and load gates on vbn and vbp, in the schematic and in the drawn integrator, so that the mode pin does nothing
-     - trim_range_low_25mhz row: MODEIGN_PLACEHOLDER
+     - trim_range_low_25mhz row: code 31 stays at 36.20 MHz at tt in the 25 MHz mode against at most 18.75 MHz
    * - plate_swap
      - trim bit 2's MIM units drawn with their bottom plates on the node
      - LVS of the integrator

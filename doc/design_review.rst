@@ -178,4 +178,4 @@ The unit_degeneration fault gives the unit transconductor's degeneration segment
 6. Mode review runs
 ===================
 
-Findings 17, 19 and 20 are covered by runs of the split cell. A block run of one unit cell at tt (schematic, outputs held at vcm) halved its Gm from 316.5 to 158.3 uS and its output conductance from 4.98 to 2.48 uS when half B was turned off, and cut its input capacitance from 56.8 to 46.7 fF a side. A scratch run of the trimlaw deck on the extracted filter at tt in the 25 MHz mode, with the mode units held off, gave 32.54 MHz at code 0 and 18.90 MHz at code 31, past the 18.75 MHz row, as finding 17 predicted. With one mode unit a side in every bank the trimlaw testbench gives 31.71 and 18.55 MHz there, against 63.88 and 37.18 MHz in the 50 MHz mode. The figures of every 25 MHz row come from the CI run and are given in section 4.2 of the datasheet. The mode_ignored fault, run by hand at tt in a patched copy before it entered the sign-off configuration, left code 31 of the 25 MHz mode at 36.00 MHz, and the patched layout still passed LVS.
+Findings 17, 19 and 20 are covered by runs of the split cell. A block run of one unit cell at tt (schematic, outputs held at vcm) halved its Gm from 316.5 to 158.3 uS and its output conductance from 4.98 to 2.48 uS when half B was turned off, and cut its input capacitance from 56.8 to 46.7 fF a side. A scratch run of the trimlaw deck on the extracted filter at tt in the 25 MHz mode, with the mode units held off, gave 32.54 MHz at code 0 and 18.90 MHz at code 31, past the 18.75 MHz row, as finding 17 predicted. With one mode unit a side in every bank the trimlaw testbench gives 31.71 and 18.55 MHz there, against 63.88 and 37.18 MHz in the 50 MHz mode. The figures of every 25 MHz row come from the CI run and are given in section 4.2 of the datasheet. The mode_ignored fault, run by hand at tt in a patched copy before it entered the sign-off configuration, left code 31 of the 25 MHz mode at 36.00 MHz, and the patched layout still passed LVS. In the faults check of the CI run named in section 4 of the datasheet it left code 31 at 36.20 MHz against 18.75 MHz. In that patched filter the operating point of the trimlaw testbench falls back to a transient operating point at every code, which is why the testbench writes each code on the pins' ramps as well as their dc values (the design note on CI time).

@@ -81,7 +81,7 @@ One block is one hand-written SPICE subcircuit under `cells/`. Estimated wire lo
 | ladder | three integrators with cmc_out and cmc joined, five more transconductors and a second bank on node 2 |
 | maalowpass | bias, ladder and buffer |
 
-The testbenches are plain ngspice decks in `benches/`, with Python posts for the FFT figures. The trim and stability testbenches are Python commands that build their own decks from the corner's models and netlist, with the integrator taken from the sign-off netlist. The stability testbench breaks each node's common-mode loop in a copy of the ladder, between the integrator's cmc_out and cmc ports. The trim command runs the production trim procedure at 27 C and 1.8 V, then measures at the corner's temperature and supply. Every filter testbench drives the mode pin from the deck parameter mode (0 unless a row sets 1) through 1 kohm, and the command testbenches read it from their environment. The 25 MHz rows run the same testbenches with mode = 1, and a testbench whose tone follows the cutoff takes the tone as a parameter (frequency for p1db, tone for hd3). The trim command writes the code in the mode that trim_mode names, the 50 MHz mode unless set, and measures in the mode that mode names, so one row holds the 25 MHz mode with the code written at 50 MHz and another with a code written at 25 MHz. The mode testbench powers the filter up in one mode and changes to the other 3 us later, and its post reads how long the node common modes and a 1 MHz tone take to settle. The compression testbenches use a linear sweep of drive amplitude, one transient a point, with the fundamental taken by FFT, after the power-amplifier design tutorial on IHP SG13G2 (section Non-Linear Simulation).
+The testbenches are plain ngspice decks in `benches/`, with Python posts for the FFT figures. The trim and stability testbenches are Python commands that build their own decks from the corner's models and netlist, with the integrator taken from the sign-off netlist. The stability testbench breaks each node's common-mode loop in a copy of the ladder, between the integrator's cmc_out and cmc ports. The trim command runs the production trim procedure at 27 C and 1.8 V on a circuit that one ngspice session holds loaded, writing each code on the trim pin sources as a tester writes the pins, then measures at the corner's temperature and supply. The trimlaw testbench writes its 32 codes on the same sources. Every filter testbench drives the mode pin from the deck parameter mode (0 unless a row sets 1) through 1 kohm, and the command testbenches read it from their environment. The 25 MHz rows run the same testbenches with mode = 1, and a testbench whose tone follows the cutoff takes the tone as a parameter (frequency for p1db, tone for hd3). The trim command writes the code in the mode that trim_mode names, the 50 MHz mode unless set, and measures in the mode that mode names, so one row holds the 25 MHz mode with the code written at 50 MHz and another with a code written at 25 MHz. The mode testbench powers the filter up in one mode and changes to the other 3 us later, and its post reads how long the node common modes and a 1 MHz tone take to settle. The compression testbenches use a linear sweep of drive amplitude, one transient a point, with the fundamental taken by FFT, after the power-amplifier design tutorial on IHP SG13G2 (section Non-Linear Simulation).
 
 The model testbench is a Python command too. It takes the parameters of the Verilog-A model in `model/` from block runs at the corner, on the same netlists, then compares the model's -3 dB frequency with the transistor filter's at codes 0, 12 and 31. The model is built from a tanh transconductor, a bank with the binary trim law and a follower, compiled by OpenVAF, and wired as the same ladder (datasheet, section 8).
 
@@ -103,11 +103,11 @@ The commands below do all the set-up, including the Python packages, which insta
 | `make ramps` | bias start-up with 10 ns, 1 us and 1 ms supply ramps at the three corners, written to `records/ramps.txt` |
 | `make sweep51` | the 51-point swept drive at 10 MHz on transistors at tt at both loads and on the model at the three corners, written to `records/sweep51.txt` |
 | `make compression40` | compression at 40 MHz on transistors at tt at both loads and on the model at the three corners, written to `records/compression40.txt` |
-| `make plots` | the datasheet's plots in `doc/plots/`, from the runs that `doc/plots/runs.txt` names |
+| `make plots` | the datasheet's plots in `doc/plots/`, the response at codes 0, 12 and 31 in both modes among them, from the runs that `doc/plots/runs.txt` names |
 
 The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-In a clean clone with an empty home folder, `.ci/run` passed in about 12 minutes on 8 cores, of which `make check` took 693 s. The specification check of the whole filter took 539 s of that and the integrator's 111 s, inside the 30 minutes that CI aims at.
+In a clean clone of commit 104c217 with an empty home folder, `.ci/run` passed with `make check` taking 2108 s on the 8 cores of the design machine and 192 CPU minutes, which it prints from the shell's children times. The specification check of the whole filter took 1297 s of that, its faults check 603 s and the integrator's configuration 198 s. On the two cores of a CI machine the same CPU time needs at least 96 minutes, inside CI's two hours and above the 30 minutes that CI aims at; it is also above the 130 CPU minutes expected of it, because every row of the 25 MHz mode doubles a testbench of the 50 MHz mode and loading the kit's models takes about 20 s of every ngspice process (the design note on CI time).
 
 ## 7 Documents
 

@@ -4,6 +4,6 @@
 
 **Cause.** Loading the kit's models and the filter takes about 20 s of every ngspice process on this machine, and the trim testbench started a fresh process for every reading of its search, about eight a run over 45 runs, each repeating the search at 27 C and 1.8 V. The trimlaw testbench re-loaded the circuit with alterparam and reset at each of its 32 codes. The swept drive and HD3 decks held a time step of 0.25 ns and 0.1 ns on 10 MHz and 5 MHz tones, and the mode record ran 10 us where 7 us hold the edge at 3 us and a settled last microsecond.
 
-**Fix.** The trim testbench holds the circuit in one ngspice session in pipe mode and writes each code on the trim pin sources, their dc value and their ramp alike, as a tester writes the pins; the trimlaw testbench writes its codes the same way. The swept-drive step is 1 ns and the HD3 step 0.5 ns, and the mode record 7 us. At one corner each change gave the same figures: the trim and trimlaw rows at tt and ss_cold to the last printed digit, P1dB 525.5 against 525.8 mV at ss_cold and 5 kohm, HD3 -59.44 and -59.51 dBc unchanged, and the mode change 0.071 and 0.419 us unchanged (schematic blocks, extracted integrators). `make check` then took 2275 s and 200 CPU minutes (commit e98b804).
+**Fix.** The trim testbench holds the circuit in one ngspice session in pipe mode and writes each code on the trim pin sources, their dc value and their ramp alike, as a tester writes the pins; the trimlaw testbench writes its codes the same way. The swept-drive step is 1 ns and the HD3 step 0.5 ns, and the mode record 7 us. At one corner each change gave the same figures: the trim and trimlaw rows at tt and ss_cold to the last printed digit, P1dB 525.5 against 525.8 mV at ss_cold and 5 kohm, HD3 -59.44 and -59.51 dBc unchanged, and the mode change 0.071 and 0.419 us unchanged (schematic blocks, extracted integrators). `make check` then took 2275 s and 200 CPU minutes (commit e98b804), and 2108 s and 192 CPU minutes once the trim pins' ramps were written too (commit 104c217).
 
 **Seen next.** A mode_ignored fault run read code 31 at 61.67 MHz in the 25 MHz mode, with every trim step near zero: in the patched filter the operating point failed gmin and source stepping and fell back to a transient operating point, which takes the sources' ramp values, while only the dc value of the trim pins had been altered. Every code then read as code 0. The pins' ramps are now altered with their dc value. No run of the unpatched filter fell back in that CI run.
