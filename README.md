@@ -107,7 +107,7 @@ The commands below do all the set-up, including the Python packages, which insta
 
 The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-In a clean clone of commit 104c217 with an empty home folder, `.ci/run` passed with `make check` taking 2108 s on the 8 cores of the design machine and 192 CPU minutes, which it prints from the shell's children times. The specification check of the whole filter took 1297 s of that, its faults check 603 s and the integrator's configuration 198 s. On the two cores of a CI machine the same CPU time needs at least 96 minutes, inside CI's two hours and above the 30 minutes that CI aims at; it is also above the 130 CPU minutes expected of it, because every row of the 25 MHz mode doubles a testbench of the 50 MHz mode and loading the kit's models takes about 20 s of every ngspice process (the design note on CI time).
+In a clean clone of commit 104c217 with an empty home folder, `.ci/run` passed with `make check` taking 2108 s on the 8 cores of the design machine and 192 CPU minutes, which it prints from the shell's children times. The specification check of the whole filter took 1297 s of that, its faults check 603 s and the integrator's configuration 198 s. The run of commit 3f2dde1, which changed only documents, took 2323 s and 210 CPU minutes, so the figures vary by about 10 % from run to run. On the two cores of a CI machine that CPU time needs at least 96 to 105 minutes, inside CI's two hours and above the 30 minutes that CI aims at; it is also above the 130 CPU minutes expected of it, because every row of the 25 MHz mode doubles a testbench of the 50 MHz mode and loading the kit's models takes about 20 s of every ngspice process (the design note on CI time).
 
 ## 7 Documents
 
