@@ -23,12 +23,18 @@ class SimulationError(Exception):
     pass
 
 
-def run(folder, deck, timeout=900):
-    """Run one deck in its own folder and return the log text; any ngspice error fails."""
+def prepare(folder, deck):
+    """The run's folder with its .spiceinit and deck written."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     (folder / "run.sp").write_text(deck)
+    return folder
+
+
+def run(folder, deck, timeout=900):
+    """Run one deck in its own folder and return the log text; any ngspice error fails."""
+    folder = prepare(folder, deck)
     try:
         with open(folder / "run.log", "w") as log:
             status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -54,10 +60,7 @@ class Session:
     MARK = "@@ batch done @@"
 
     def __init__(self, folder, deck, timeout=600):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
-        (self.folder / "run.sp").write_text(deck)
+        self.folder = prepare(folder, deck)
         self.timeout = timeout
         self.log = open(self.folder / "run.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
