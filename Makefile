@@ -6,7 +6,8 @@ VENV    := build/venv
 CONFIG  := signoff/maalowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT  := build/layout/integrator.gds
+DRAWN   := transconductor transconductor_input capacitor_bank integrator bias buffer
+LAYOUT  := $(patsubst %,build/layout/%.gds,$(DRAWN))
 MODEL   := build/model/maalowpass.osdi
 
 .PHONY: all main check test layout model signoff crossings ramps sweep51 compression40 plots clean
@@ -23,11 +24,14 @@ $(VENV)/bin/python: requirements.txt
 # Magic runs in the build folder, so its own files stay out of the sources.
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/integrator.tcl layout/transconductor.tcl layout/capacitor_bank.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
-	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/integrator.tcl > magic.log 2>&1 < /dev/null
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	test -s $@
+
+build/layout/integrator.gds: layout/transconductor.tcl layout/capacitor_bank.tcl
+build/layout/transconductor_input.gds: layout/transconductor.tcl
 
 # ------------------------------------------------------------------ model
 model: $(MODEL)

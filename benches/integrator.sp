@@ -4,11 +4,13 @@ maalowpass node-1 integrator swept-drive compression
 * ------------------------------------------------------------------ *
 * Node 1 carries its integrator, the two input cells and the -V2 cell.
 * The -V2 cell reads the node itself, crossed, which stands in for V2 = V1
-* in the passband. The node-2 integrator reads the node as its load.
+* in the passband. The node-2 integrator reads the node as its load. The
+* neighbouring cells are extracted where the configuration lists them
+* drawn, and schematic, without wiring, where it lists the integrator alone.
 .include cells/integrator.spice
+.include cells/transconductor_input.spice
 .include cells/bias.spice
 .include cells/wires/bias.spice
-.include cells/wires/transconductor.spice
 
 .param points = 11
 .param drive_step = 90m
@@ -36,14 +38,11 @@ rtrim0 trim0 0 1k
 * 50 MHz mode
 rmode mode 0 1k
 
-* node 1, its input cells at the ladder's lseg
+* node 1 and its input cells
 xnode1   n1n n1p n1p n1n cmc1 cmc1 vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd 0  integrator
-xinput1  inp inn n1p n1n cmc1 vbn vbp vbn_b vbp_b vdd 0  transconductor lseg=2.0
-xinput2  inp inn n1p n1n cmc1 vbn vbp vbn_b vbp_b vdd 0  transconductor lseg=2.0
+xinput1  inp inn n1p n1n cmc1 vbn vbp vbn_b vbp_b vdd 0  transconductor_input
+xinput2  inp inn n1p n1n cmc1 vbn vbp vbn_b vbp_b vdd 0  transconductor_input
 xfeed    n1n n1p n1p n1n cmc1 vbn vbp vbn_b vbp_b vdd 0  transconductor
-xinput1_wires  inp inn n1p n1n cmc1 0  transconductor_wires
-xinput2_wires  inp inn n1p n1n cmc1 0  transconductor_wires
-xfeed_wires    n1n n1p n1p n1n cmc1 0  transconductor_wires
 
 * node-2 integrator as the load, terminated on itself
 xnode2   n1p n1n n2p n2n cmc2 cmc2 vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd 0  integrator

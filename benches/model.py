@@ -2,8 +2,10 @@
 # ------------------------------------------------------------------ #
 # model.py: Verilog-A filter against the transistors                 #
 # ------------------------------------------------------------------ #
-"""Take the model's parameters from block runs at the corner, then compare
-its -3 dB frequency with the transistor filter's at codes 0, 12 and 31.
+"""Take the model's parameters from block runs at the corner, in both modes,
+then compare its -3 dB frequency with the transistor filter's at codes 0,
+12 and 31 in each mode. At the typical corner the 11-point swept drive at
+10 MHz is run on both, and the model's P1dB is compared.
 
 --sweep and --noise run the records instead: the model's swept drive at
 both load ends, or the output noise density of model and transistors."""
@@ -26,31 +28,51 @@ from maalowpass.spectrum import MeasurementError  # noqa: E402
 CODES = (0, 12, 31)
 TYPICAL_CODE = 12
 LOADS = ("5k", "10k")
+MODES = {0: "", 1: "_25mhz"}
+
+# the p1db testbench's swept drive
+P1DB_POINTS = 11
+P1DB_STEP = 0.09
+P1DB_FREQUENCY = 10e6
+P1DB_LOAD = "10k"
 
 
 # ------------------------------------------------------------------ cutoff against transistors
 
-def compare(folder, circuits):
+def compare(folder, circuits, mode):
+    suffix = MODES[mode]
     cutoffs = {}
     for kind, circuit in circuits.items():
         gains = []
         for code in CODES:
-            frequency, gain = model.response(folder / f"{kind}_code_{code:02d}", circuit, code,
-                                             model=kind == "model")
+            frequency, gain = model.response(folder / f"{kind}_mode{mode}_code_{code:02d}", circuit, code,
+                                             model=kind == "model", mode=mode)
             cutoffs[kind, code] = model.cutoff(frequency, gain)
             gains.append(gain)
         columns = " ".join(f"gain_db_code{code}" for code in CODES)
-        np.savetxt(folder / f"response_{kind}.data", np.column_stack([frequency, *gains]), fmt="%.6e",
+        np.savetxt(folder / f"response_{kind}{suffix}.data", np.column_stack([frequency, *gains]), fmt="%.6e",
                    header=f"frequency_hz {columns}")
 
     for code in CODES:
-        print(f"model: code {code:2d} transistors {cutoffs['transistor', code] / 1e6:.3f} MHz, "
+        print(f"model: mode {mode} code {code:2d} transistors {cutoffs['transistor', code] / 1e6:.3f} MHz, "
               f"model {cutoffs['model', code] / 1e6:.3f} MHz")
     for code in CODES:
         error = 100 * abs(cutoffs["model", code] / cutoffs["transistor", code] - 1)
-        print(f"fc_error_pct = {error:.3f}")
-    print(f"model_fc_code0_mhz = {cutoffs['model', 0] / 1e6:.4f}")
-    print(f"model_fc_code31_mhz = {cutoffs['model', 31] / 1e6:.4f}")
+        print(f"fc_error{suffix}_pct = {error:.3f}")
+    if mode == 0:
+        print(f"model_fc_code0_mhz = {cutoffs['model', 0] / 1e6:.4f}")
+        print(f"model_fc_code31_mhz = {cutoffs['model', 31] / 1e6:.4f}")
+
+
+def compression(folder, circuits):
+    drives = {}
+    for kind, circuit in circuits.items():
+        points = model.swept_drive(folder / f"{kind}_p1db", circuit, P1DB_POINTS, P1DB_STEP, P1DB_FREQUENCY,
+                                   P1DB_LOAD, code=TYPICAL_CODE, model=kind == "model")
+        drives[kind] = input_p1db(points)
+        print(f"model: {kind} P1dB at {P1DB_FREQUENCY / 1e6:g} MHz {drives[kind] * 1e3:.1f} mV")
+    error = 100 * abs(drives["model"] / drives["transistor"] - 1)
+    print(f"p1db_error_pct = {error:.2f}")
 
 
 # ------------------------------------------------------------------ records
@@ -89,8 +111,6 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     try:
-        if ngspice.mode_setting() != 0:
-            raise SimulationError("the model has the 50 MHz mode only")
         parameters = model.characterise(folder, header, netlist)
         for line in parameters.report():
             print(line)
@@ -102,7 +122,10 @@ def main():
         elif arguments.noise:
             noise(folder, circuits)
         else:
-            compare(folder, circuits)
+            for mode in MODES:
+                compare(folder, circuits, mode)
+            if os.environ["SIGNOFF_CORNER"] == "tt":
+                compression(folder, circuits)
     except (SimulationError, MeasurementError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -27,8 +27,10 @@ vmode mode_source 0 pwl(0 0 {tramp} {mode*vdd})
 rmode mode_source mode 1k
 
 * A bench current pulse starts the core in the forced run only, so a start-up
-* circuit that does nothing cannot set its own reference.
-ikick 0 vbn pulse(0 {kick} 0 1n 1n 1u 100u)
+* circuit that does nothing cannot set its own reference. It pulls vbp down,
+* which turns on the core's pfet mirror whatever the kick device does; vbn
+* feeds no device of the core loop, so a pulse there starts nothing.
+ikick vbp 0 pulse(0 {kick} 0 1n 1n 1u 100u)
 
 * ------------------------------------------------------------------ drain levels
 vtail tail 0 0.3

@@ -42,6 +42,14 @@ xr1b  source vss vss sky130_fd_pr__res_high_po_0p35 l=1.78   $ 20 uA a unit pair
 xr1c  source vss vss sky130_fd_pr__res_high_po_0p35 l=1.78   $ 20 uA a unit pair; same res_high_po as the degeneration
 xr1d  source vss vss sky130_fd_pr__res_high_po_0p35 l=1.78   $ 20 uA a unit pair; same res_high_po as the degeneration
 
+* Drawn in one row as A B8 A A B8 A, where A is a diode unit and B a unit of
+* the 16-unit side. An off dummy separates each change of source, with both
+* its strips owned by the units beside it.
+xdcore0 source vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=0 as=0 pd=0 ps=0   $ off dummy between a diode unit and a 16-unit side unit
+xdcore1 source vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=0 as=0 pd=0 ps=0   $ off dummy between a diode unit and a 16-unit side unit
+xdcore2 source vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=0 as=0 pd=0 ps=0   $ off dummy between a diode unit and a 16-unit side unit
+xdcore3 source vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=0 as=0 pd=0 ps=0   $ off dummy between a diode unit and a 16-unit side unit
+
 * ------------------------------------------------------------------ tail reference
 * Many fingers on each side of this mirror, because a mismatch between the
 * vbn diode and the vbp feed moves the tails against the loads of every
@@ -84,6 +92,7 @@ xp10_31 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19
 xp10_32 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
 xp10_33 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
 xp10_34 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
+xdvbn   vbn vdd vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=0 as=3.19 pd=0 ps=22.58   $ off end dummy of the row of 17 feed fingers, whose last strip is vbn
 xn11_0  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
 xn11_1  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
 xn11_2  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
@@ -123,6 +132,7 @@ xp5b vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24
 xp5c vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ five load units, 50 uA into the vbs diode
 xp5d vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ five load units, 50 uA into the vbs diode
 xp5e vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ five load units, 50 uA into the vbs diode
+xdvbs vbs vdd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=0 as=3.48 pd=0 ps=24.58   $ off end dummy of the vbp mirror row, beyond the odd vbs finger
 xn6  vbs vbs vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16   $ vbs reference, the same unit as a 50 uA buffer sink
 
 * ------------------------------------------------------------------ start-up

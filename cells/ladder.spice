@@ -1,39 +1,32 @@
 * ------------------------------------------------------------------ *
 * ladder.spice: leapfrog third-order Butterworth core                *
 * ------------------------------------------------------------------ *
-.include cells/wires/transconductor.spice
-.include cells/wires/capacitor_bank.spice
 .include cells/wires/ladder.spice
 
 * Node 1 integrates 2 Vin - V1 - V2 on C, node 2 V1 - V3 on 2C and
 * node 3 V2 - V3 on C, and node 3 is the output. A minus sign is a crossed input pair.
 * Each integrator's cmc_out and cmc ports are joined on the node's cmc net.
-* The integrator subcircuit itself comes from the deck, as schematic or extracted.
+* Every block comes from the deck, as schematic or extracted; the drawn
+* blocks carry their own wiring, and only the routes between them are estimated.
 
 .subckt ladder inp inn outp outn vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd vss
 
 * ------------------------------------------------------------------ node 1
 xnode1    n1n  n1p  n1p  n1n  cmc1 cmc1 vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd vss  integrator
-xinput1   inp  inn  n1p  n1n  cmc1 vbn vbp vbn_b vbp_b vdd vss  transconductor lseg=2.0 wtail=10.25
-xinput2   inp  inn  n1p  n1n  cmc1 vbn vbp vbn_b vbp_b vdd vss  transconductor lseg=2.0 wtail=10.25
+xinput1   inp  inn  n1p  n1n  cmc1 vbn vbp vbn_b vbp_b vdd vss  transconductor_input
+xinput2   inp  inn  n1p  n1n  cmc1 vbn vbp vbn_b vbp_b vdd vss  transconductor_input
 xfeed21   n2n  n2p  n1p  n1n  cmc1 vbn vbp vbn_b vbp_b vdd vss  transconductor
-xinput1_wires  inp  inn  n1p  n1n  cmc1 vss  transconductor_wires
-xinput2_wires  inp  inn  n1p  n1n  cmc1 vss  transconductor_wires
-xfeed21_wires  n2n  n2p  n1p  n1n  cmc1 vss  transconductor_wires
 
 * ------------------------------------------------------------------ node 2, 2C
 xnode2    n1p  n1n  n2p  n2n  cmc2 cmc2 vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd vss  integrator
 xfeed32   outn  outp  n2p  n2n  cmc2 vbn vbp vbn_b vbp_b vdd vss  transconductor
 xbank2    n2p  n2n  trim4 trim3 trim2 trim1 trim0 mode vss  capacitor_bank
-xfeed32_wires  outn  outp  n2p  n2n  cmc2 vss  transconductor_wires
-xbank2_wires   n2p  n2n  vss  capacitor_bank_wires
 
 * ------------------------------------------------------------------ node 3
 xnode3    outn  outp  outp  outn  cmc3 cmc3 vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd vss  integrator
 xfeed23   n2p  n2n  outp  outn  cmc3 vbn vbp vbn_b vbp_b vdd vss  transconductor
-xfeed23_wires  n2p  n2n  outp  outn  cmc3 vss  transconductor_wires
 
 * ------------------------------------------------------------------ routing between nodes
-xroutes   n1p n1n n2p n2n outp outn cmc1 cmc2 cmc3 vbn vbp vbn_b vbp_b vcm vss  ladder_wires
+xroutes   n1p n1n n2p n2n outp outn cmc1 cmc2 cmc3 vss  ladder_wires
 
 .ends ladder

@@ -110,7 +110,7 @@ The table below lists every finding that held for the plan.
      - Once the transconductor is drawn, the input cells' instance parameters (lseg 2.0 um and wider tails) cannot reach an extraction, so they become unit cells and the passband gain at ff_hot and 5 kohm falls past -1 dB.
      - Fails a row
      - A named cell, transconductor_input, with those parameters fixed in its schematic and its drawing.
-     - Not built yet: the cell is drawn with the leaf cells, and its row and the passband_gain row on every leaf extracted stand in ``signoff/pending`` until then.
+     - The transconductor_input configuration's own row (its Gm over the unit cell's against the schematic's ratio) and the passband_gain row at both loads with every leaf extracted (section 7).
    * - 19
      - In the 25 MHz mode each cell's tails carry 70 uA a side against 55 uA of fixed load, so with the cmfb unchanged its sense pairs must unbalance by about 8 uA, about 130 mV of node common-mode error.
      - Fails rows
@@ -120,12 +120,12 @@ The table below lists every finding that held for the plan.
      - Once a cell is drawn, the benches simulate its extraction, so a fault patched into its schematic alone changes only the LVS reference. The mode fault would then fail LVS rather than its row, and a degeneration slip would pass LVS and never reach the simulated circuit.
      - Voids the faults check
      - A circuit fault in a drawn cell patches its layout script and its schematic alike, and the sign-off rebuilds the layout (build = "make layout").
-     - The mode_ignored and unit_degeneration faults of the sign-off run, each patching the transconductor's schematic and the integrator's drawing. bias_no_kick patches the bias schematic, which is not drawn yet.
+     - The three circuit faults of the sign-off run, each patching a drawn cell's layout script and its schematic and rebuilding the layout: mode_ignored and unit_degeneration the transconductor drawing that the unit cell and the integrator share, bias_no_kick the drawn bias (section 7).
    * - 21
      - The two followers of the buffer in one deep n-well share a p-well whose body ties go to outp and to outn, which shorts the output.
      - Fails LVS
      - Each follower whole in its own p-well inside its own deep n-well, the two mirrored, with only the sinks interdigitated.
-     - Not built yet: the buffer's LVS and its gain row stand in ``signoff/pending`` until the buffer is drawn.
+     - The buffer configuration's LVS and its own gain row into 5 kohm and 1 pF (section 7).
 
 3. Crossing runs
 ================

@@ -2,10 +2,13 @@
 # capacitor_bank.tcl: MIM trim matrix, fixed plates and switches     #
 # ------------------------------------------------------------------ #
 
+set here [file dirname [file normalize [info script]]]
+source [file join $here paint.tcl]
+
 # Both sides must stay on the 0.01 um grid, because the kit draws each
 # device about its centre.
-set capacitor_bank_unit_side   4.23
-set capacitor_bank_plate_side 19.96
+set capacitor_bank_unit_side   4.16
+set capacitor_bank_plate_side 20.32
 
 namespace eval capacitor_bank {
 
@@ -58,25 +61,8 @@ namespace eval capacitor_bank {
 
 # ------------------------------------------------------------------ drawing helpers
 
-proc capacitor_bank::grid {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc capacitor_bank::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {
-        lassign [list $x2 $x1] x1 x2
-    }
-    if {$y1 > $y2} {
-        lassign [list $y2 $y1] y1 y2
-    }
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc capacitor_bank::square {layer x y side} {
-    set half [expr {$side / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
+namespace eval capacitor_bank {
+    namespace import ::paint::rect ::paint::square ::paint::grid
 }
 
 proc capacitor_bank::port {layer x1 y1 x2 y2} {
@@ -325,10 +311,10 @@ proc capacitor_bank_draw {x0 y0} {
             }
             set centre [expr {$px + $side / 2.0}]
             if {[capacitor_bank::strap_side $row] eq [string index $cell 0]} {
-                capacitor_bank::square via4 [expr {$centre - $lead_dx}] \
+                paint::square via4 [expr {$centre - $lead_dx}] \
                     [expr {$py - $band / 2.0}] $pad_side
             } else {
-                capacitor_bank::square via4 [expr {$centre + $lead_dx}] \
+                paint::square via4 [expr {$centre + $lead_dx}] \
                     [expr {$py + $side + $band / 2.0}] $pad_side
             }
         }
@@ -337,12 +323,12 @@ proc capacitor_bank_draw {x0 y0} {
     # vss rails, taps and side straps
     for {set row 0} {$row <= 10} {incr row} {
         set y [expr {$bottom + $row * $pitch_y - $band + $rail_margin}]
-        capacitor_bank::rect m1 $x0 $y $x1 [expr {$y + $rail_width}]
+        paint::rect m1 $x0 $y $x1 [expr {$y + $rail_width}]
         capacitor_bank::tap [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] \
             [expr {$y + $rail_width / 2.0}]
     }
     foreach x [list $x0 [expr {$x1 - $vss_width}]] {
-        capacitor_bank::rect m1 $x $y0 [expr {$x + $vss_width}] [expr {$y + $rail_width}]
+        paint::rect m1 $x $y0 [expr {$x + $vss_width}] [expr {$y + $rail_width}]
     }
     set ports [dict create vss [list [capacitor_bank::port m1 $x0 $y0 \
         $x1 [expr {$y0 + $rail_width}]]]]
@@ -355,15 +341,15 @@ proc capacitor_bank_draw {x0 y0} {
         set xs [list [expr {$left + $offset}] [expr {$right - $offset}]]
         for {set row 0} {$row <= 10} {incr row} {
             set y [expr {$bottom + $row * $pitch_y - $band + $bus_base + $bus * $bus_pitch}]
-            capacitor_bank::rect m1 [expr {[lindex $xs 0] - 0.16}] $y \
+            paint::rect m1 [expr {[lindex $xs 0] - 0.16}] $y \
                 [expr {[lindex $xs 1] + 0.16}] [expr {$y + $bus_width}]
             foreach x $xs {
-                capacitor_bank::square via1 $x [expr {$y + $bus_width / 2.0}] 0.26
+                paint::square via1 $x [expr {$y + $bus_width / 2.0}] 0.26
             }
         }
         set half [expr {$riser_width / 2.0}]
         foreach x $xs {
-            capacitor_bank::rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] \
+            paint::rect m2 [expr {$x - $half}] $y0 [expr {$x + $half}] \
                 [expr {$y + $bus_width + 0.06}]
             dict lappend ports $name [capacitor_bank::port m2 [expr {$x - $half}] $y0 \
                 [expr {$x + $half}] [expr {$y0 + $rail_width}]]
@@ -377,7 +363,7 @@ proc capacitor_bank_draw {x0 y0} {
     foreach x [list [expr {$x0 + $vss_width / 2.0}] [expr {$x1 - $vss_width / 2.0}]] {
         set y [expr {$plate_y - 0.05}]
         capacitor_bank::via_stack $x $y
-        capacitor_bank::rect m3 [expr {$x - 0.205}] [expr {$y - 0.205}] \
+        paint::rect m3 [expr {$x - 0.205}] [expr {$y - 0.205}] \
             [expr {$x + 0.205}] [expr {$plate_y + 0.1}]
     }
 
@@ -387,7 +373,7 @@ proc capacitor_bank_draw {x0 y0} {
     set joiner_n [expr {$x1 - $plate + 0.395 + $half_strap}]
     set first [expr {$bottom - $band / 2.0 + $pitch_y - $half_strap}]
     foreach x [list $joiner_p $joiner_n] net {outp outn} {
-        capacitor_bank::rect m4 [expr {$x - $half_strap}] $first [expr {$x + $half_strap}] $top
+        paint::rect m4 [expr {$x - $half_strap}] $first [expr {$x + $half_strap}] $top
         dict set ports $net [list [capacitor_bank::port m4 [expr {$x - $half_strap}] \
             [expr {$top - $strap_width}] [expr {$x + $half_strap}] $top]]
     }
@@ -404,8 +390,8 @@ proc capacitor_bank_draw {x0 y0} {
             set xb [expr {$joiner_n + $half_strap}]
             set joiner $joiner_n
         }
-        capacitor_bank::rect m5 $xa [expr {$y - $half_strap}] $xb [expr {$y + $half_strap}]
-        capacitor_bank::square via4 $joiner $y $pad_side
+        paint::rect m5 $xa [expr {$y - $half_strap}] $xb [expr {$y + $half_strap}]
+        paint::square via4 $joiner $y $pad_side
     }
 
     # scratch cells
@@ -417,3 +403,17 @@ proc capacitor_bank_draw {x0 y0} {
     }
     return $ports
 }
+
+# ------------------------------------------------------------------ cell
+# Drawn as its own cell, unless a parent block sources this file.
+if {[info exists ::drawn_as_part]} {
+    return
+}
+
+drc off
+load capacitor_bank -silent
+set bank [capacitor_bank_draw 0 0]
+paint::pins $bank {outp outn trim4 trim3 trim2 trim1 trim0 mode vss}
+select top cell
+gds write capacitor_bank.gds
+quit -noprompt

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------ #
 # Run by Magic in batch from build/layout, where integrator.gds is written.
 
+# The parts' scripts draw only their procedures when sourced from here.
+set drawn_as_part 1
 set here [file dirname [file normalize [info script]]]
 source [file join $here transconductor.tcl]
 source [file join $here capacitor_bank.tcl]
@@ -10,33 +12,6 @@ source [file join $here capacitor_bank.tcl]
 namespace eval integrator {
     variable gap    3.0
     variable strap  1.0
-}
-
-# ------------------------------------------------------------------ helpers
-
-# The transconductor's paint helpers serve the wiring between the parts.
-interp alias {} integrator::rect {} transconductor::rect
-interp alias {} integrator::square {} transconductor::square
-
-# via from metal level lower to lower + 1, centred on (x, y)
-proc integrator::via {x y lower} {
-    set cut  [dict get {1 via1 2 via2 3 via3} $lower]
-    set size [dict get {1 0.15 2 0.15 3 0.2} $lower]
-    square m$lower $x $y [expr {$size + 0.09}]
-    square m[expr {$lower + 1}] $x $y [expr {$size + 0.09}]
-    square $cut $x $y $size
-}
-
-proc integrator::centre {rectangle} {
-    lassign $rectangle layer x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-proc integrator::pin {name rectangle} {
-    lassign $rectangle layer x1 y1 x2 y2
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    label $name c $layer
-    port make
 }
 
 # ------------------------------------------------------------------ cell
@@ -58,14 +33,14 @@ set gm [transconductor_draw $gm_x $gm_y]
 # and rises on met2 into the transconductor's pin.
 set jog_y [expr {$bank_top + 1.2}]
 foreach net {outp outn} {
-    lassign [integrator::centre [lindex [dict get $bank $net] 0]] pad_x pad_y
+    lassign [paint::centre [lindex [dict get $bank $net] 0]] pad_x pad_y
     lassign [lindex [dict get $gm $net] 0] layer x1 y1 x2 y2
     set pin_x [expr {($x1 + $x2) / 2.0}]
-    integrator::rect m4 [expr {$pad_x - 1.0}] $pad_y [expr {$pad_x + 1.0}] [expr {$jog_y + 0.3}]
-    integrator::via $pad_x $jog_y 3
-    integrator::rect m3 $pad_x [expr {$jog_y - 0.2}] $pin_x [expr {$jog_y + 0.2}]
-    integrator::via $pin_x $jog_y 2
-    integrator::rect m2 $x1 $jog_y $x2 [expr {$y1 + 0.5}]
+    paint::rect m4 [expr {$pad_x - 1.0}] $pad_y [expr {$pad_x + 1.0}] [expr {$jog_y + 0.3}]
+    paint::via $pad_x $jog_y 3
+    paint::rect m3 $pad_x [expr {$jog_y - 0.2}] $pin_x [expr {$jog_y + 0.2}]
+    paint::via $pin_x $jog_y 2
+    paint::rect m2 $x1 $jog_y $x2 [expr {$y1 + 0.5}]
 }
 
 # ------------------------------------------------------------------ vss straps
@@ -73,20 +48,16 @@ foreach net {outp outn} {
 # transconductor's vss rail.
 lassign [lindex [dict get $gm vss] 0] layer vss_x1 vss_y1 vss_x2 vss_y2
 set strap $integrator::strap
-integrator::rect m1 [expr {-$strap - 0.5}] $bank_y1 0 $bank_y2
-integrator::rect m1 [expr {-$strap - 0.5}] $bank_y1 -0.5 $vss_y2
-integrator::rect m1 [expr {-$strap - 0.5}] $vss_y1 $vss_x1 $vss_y2
-integrator::rect m1 $bank_width $bank_y1 [expr {$bank_width + $strap + 0.5}] $bank_y2
-integrator::rect m1 [expr {$bank_width + 0.5}] $bank_y1 [expr {$bank_width + $strap + 0.5}] $vss_y2
-integrator::rect m1 $vss_x2 $vss_y1 [expr {$bank_width + $strap + 0.5}] $vss_y2
+paint::rect m1 [expr {-$strap - 0.5}] $bank_y1 0 $bank_y2
+paint::rect m1 [expr {-$strap - 0.5}] $bank_y1 -0.5 $vss_y2
+paint::rect m1 [expr {-$strap - 0.5}] $vss_y1 $vss_x1 $vss_y2
+paint::rect m1 $bank_width $bank_y1 [expr {$bank_width + $strap + 0.5}] $bank_y2
+paint::rect m1 [expr {$bank_width + 0.5}] $bank_y1 [expr {$bank_width + $strap + 0.5}] $vss_y2
+paint::rect m1 $vss_x2 $vss_y1 [expr {$bank_width + $strap + 0.5}] $vss_y2
 
 # ------------------------------------------------------------------ ports
-foreach net {inp inn outp outn cmc_out cmc vcm vbn vbp vbn_b vbp_b vdd} {
-    integrator::pin $net [lindex [dict get $gm $net] 0]
-}
-foreach net {trim4 trim3 trim2 trim1 trim0 mode vss} {
-    integrator::pin $net [lindex [dict get $bank $net] 0]
-}
+paint::pins $gm {inp inn outp outn cmc_out cmc vcm vbn vbp vbn_b vbp_b vdd}
+paint::pins $bank {trim4 trim3 trim2 trim1 trim0 mode vss}
 
 # ------------------------------------------------------------------ output
 select top cell

@@ -1,121 +1,16 @@
 # ------------------------------------------------------------------ #
-# transconductor.tcl: transconductor and cmfb of the integrator      #
+# transconductor.tcl: unit transconductor, alone or with its cmfb    #
 # ------------------------------------------------------------------ #
 
-namespace eval transconductor {}
+set here [file dirname [file normalize [info script]]]
+source [file join $here paint.tcl]
 
-# ------------------------------------------------------------------ paint helpers
+namespace eval transconductor {
+    namespace import ::paint::*
 
-proc transconductor::rect {layer x1 y1 x2 y2} {
-    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
-        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc transconductor::square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# via from metal level lower to lower + 1, with pads for the enclosure rules
-proc transconductor::via {x y lower} {
-    if {$lower == 1} {
-        square m1   $x $y 0.16
-        square m2   $x $y 0.16
-        square via1 $x $y 0.13
-    } else {
-        square m2   $x $y 0.19
-        square m3   $x $y 0.19
-        square via2 $x $y 0.14
-    }
-}
-
-proc transconductor::stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $x $y $level
-    }
-}
-
-proc transconductor::hwire {layer x1 x2 y width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc transconductor::vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-# substrate or well tap contacted up to metal1
-proc transconductor::tap {type x1 y1 x2 y2} {
-    lassign [list [expr {min($x1, $x2)}] [expr {max($x1, $x2)}]] x1 x2
-    rect $type $x1 $y1 $x2 $y2
-    set xm [expr {($x1 + $x2) / 2.0}]
-    set ym [expr {($y1 + $y2) / 2.0}]
-    if {$x2 - $x1 >= $y2 - $y1} {
-        lassign [list [expr {$x1 + 0.15}] [expr {$ym - 0.085}] [expr {$x2 - 0.15}] [expr {$ym + 0.085}] 0.08 0] \
-            cx1 cy1 cx2 cy2 gx gy
-    } else {
-        lassign [list [expr {$xm - 0.085}] [expr {$y1 + 0.15}] [expr {$xm + 0.085}] [expr {$y2 - 0.15}] 0 0.08] \
-            cx1 cy1 cx2 cy2 gx gy
-    }
-    rect [dict get {psd psc nsd nsc} $type] $cx1 $cy1 $cx2 $cy2
-    rect li   [expr {$cx1 - 0.08}] [expr {$cy1 - 0.08}] [expr {$cx2 + 0.08}] [expr {$cy2 + 0.08}]
-    rect mcon [expr {$cx1 + $gx}] [expr {$cy1 + $gy}] [expr {$cx2 - $gx}] [expr {$cy2 - $gy}]
-    rect m1   [expr {$cx1 + $gx - 0.06}] [expr {$cy1 + $gy - 0.06}] [expr {$cx2 - $gx + 0.06}] [expr {$cy2 - $gy + 0.06}]
-}
-
-# ------------------------------------------------------------------ devices
-
-# The kit generators always draw about the origin of the edit cell, so each
-# device is drawn in a scratch cell and flattened into place.
-proc transconductor::place {device parameters x y} {
-    set parent [cellname list self]
-    if {[lsearch [cellname list allcells] transconductor_device] >= 0} {
-        cellname delete transconductor_device
-    }
-    load transconductor_device -silent
-    box values 0 0 0 0
-    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
-    load $parent -silent
-    box values 0 0 0 0
-    flatten -doinplace [getcell transconductor_device child 0 0 parent [format %.3fum $x] [format %.3fum $y]]
-    cellname delete transconductor_device
-}
-
-# MOS array with its diffusion centred on (x, y).  A gate contact on one side
-# only moves the generator's bounding box off the diffusion centre.
-proc transconductor::mos {device parameters x y} {
-    set polycont [expr {[string match *pfet* $device] ? 0.32 : 0.275}]
-    set top    [expr {[dict get $parameters topc] ? $polycont + 0.165 : 0.13}]
-    set bottom [expr {[dict get $parameters botc] ? $polycont + 0.165 : 0.13}]
-    set shift  [expr {round(($bottom - $top) / 0.01) * 0.005}]
-    place $device [dict merge {guard 0} $parameters] $x [expr {$y - $shift}]
-}
-
-# source/drain strip centres (nf + 1) and gate centres (nf) of an array
-proc transconductor::strips {x nf pitch} {
-    for {set j 0} {$j <= $nf} {incr j} {
-        lappend result [expr {$x + ($j - $nf / 2.0) * $pitch}]
-    }
-    return $result
-}
-
-proc transconductor::gates {x nf pitch} {
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend result [expr {$x + ($i - ($nf - 1) / 2.0) * $pitch}]
-    }
-    return $result
-}
-
-# Tie a gate contact to the strip on one side of it (sign -1 left, +1 right).
-# The metal keeps 0.145 um from the strip on the other side, whose end sits
-# level with the contact.
-proc transconductor::tie {gate pitch y side sign polycont} {
-    set xa [expr {$gate + $sign * ($pitch / 2.0 + 0.115)}]
-    set xb [expr {$gate - $sign * ($pitch / 2.0 - 0.26)}]
-    if {$side eq "n"} {
-        rect m1 $xa [expr {$y - 0.1}] $xb [expr {$y + $polycont + 0.115}]
-    } else {
-        rect m1 $xa [expr {$y - $polycont - 0.115}] $xb [expr {$y + 0.1}]
-    }
+    # The unit cell's sizes, as in the schematic. cmfb 0 leaves out the cmfb
+    # halves, the cmfb diode and the cmc_out and vcm tracks.
+    variable defaults {lseg 2.5 wtail 10 cmfb 1}
 }
 
 # ------------------------------------------------------------------ cmfb half
@@ -211,16 +106,26 @@ proc transconductor::cmfb_half {xe sign ystrap yrail} {
 
 # ------------------------------------------------------------------ transconductor
 
-proc transconductor_draw {x0 y0} {
-    return [transconductor::draw $x0 $y0]
+proc transconductor_draw {x0 y0 args} {
+    return [transconductor::draw $x0 $y0 {*}$args]
 }
 
-proc transconductor::draw {x0 y0} {
+proc transconductor::draw {x0 y0 {options {}}} {
+    variable defaults
+    foreach key [dict keys $options] {
+        if {![dict exists $defaults $key]} {
+            error "transconductor::draw: unknown option $key"
+        }
+    }
+    set settings [dict merge $defaults $options]
+    dict with settings {}
+
     set width   82.0
     set height  49.6
     set bottom  -5.0
     set top     [expr {$bottom + $height}]
     set xc      [expr {$width / 2.0}]
+    set tail_top 6.4
     set nfet    sky130_fd_pr__nfet_01v8
     set nlvt    sky130_fd_pr__nfet_01v8_lvt
     set pfet    sky130_fd_pr__pfet_01v8
@@ -272,18 +177,20 @@ proc transconductor::draw {x0 y0} {
 
     # ------------------------------------------------------------ tails
     # One array a half, A left on vbn and B right on vbn_b: dummy, 14
-    # fingers of 10 um, dummy. The drain strips run p n p n ... with 1 2 2 2
-    # fingers on p and 2 2 2 1 on n, so each half is centred alone. A dummy
-    # lies between an end drain and the outer strip. Its gate and the outer
-    # strip go to vss, so it is an off device on that drain, which the
-    # schematic carries, and the outer diffusion stays off the source node.
+    # fingers of wtail, dummy. A wider finger grows downwards from tail_top,
+    # so the gate bars and the source tracks keep their places. The drain
+    # strips run p n p n ... with 1 2 2 2 fingers on p and 2 2 2 1 on n, so
+    # each half is centred alone. A dummy lies between an end drain and the
+    # outer strip. Its gate and the outer strip go to vss, so it is an off
+    # device on that drain, which the schematic carries, and the outer
+    # diffusion stays off the source node.
     hwire m2 0 $width $track(vbn) 0.35
     hwire m2 0 $width $track(vbn_b) 0.35
     foreach half {a b} side {-1 1} bias {vbn vbn_b} taps {{1 7 12} {3 8 14}} {
         set p sp$half
         set n sn$half
         set xt [expr {$xc + $side * 10.67}]
-        mos $nfet {w 10 l 1 nf 16 topc 1 botc 0} $xt 1.4
+        mos $nfet [list w $wtail l 1 nf 16 topc 1 botc 0] $xt [expr {$tail_top - $wtail / 2.0}]
         set gate [gates $xt 16 1.29]
         set reach [dict create $p [list $line($p)] $n [list $line($n)]]
         foreach xs [strips $xt 16 1.29] net [list vss $p vss $n vss $p vss $n vss $p vss $n vss $p vss $n vss] {
@@ -297,8 +204,8 @@ proc transconductor::draw {x0 y0} {
         dict for {net xs} $reach {
             hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track($net) 0.4
         }
-        tie [lindex $gate 0]  1.29 6.4 n -1 0.275
-        tie [lindex $gate 15] 1.29 6.4 n  1 0.275
+        tie [lindex $gate 0]  1.29 $tail_top n -1 0.275
+        tie [lindex $gate 15] 1.29 $tail_top n  1 0.275
         hwire m1 [expr {[lindex $gate 1] - 0.48}] [expr {[lindex $gate 14] + 0.48}] $track(vbn) 0.23
         foreach i $taps {
             set xg [lindex $gate $i]
@@ -310,7 +217,7 @@ proc transconductor::draw {x0 y0} {
     # ------------------------------------------------------------ degeneration
     # dummy, strings of half A B B A, dummy; each string is a p segment and
     # an n segment joined at the bottom, sp-mid-sn
-    place sky130_fd_pr__res_high_po_0p35 {l 2.5 nx 10 guard 0} $xc 10.93
+    place sky130_fd_pr__res_high_po_0p35 [list l $lseg nx 10 guard 0] $xc 10.93
     set segment [gates $xc 10 0.83]
     set reach [dict create]
     foreach net {spa sna spb snb} {
@@ -445,18 +352,22 @@ proc transconductor::draw {x0 y0} {
     via $xc $track(cmc) 1
 
     # cmfb diode split into one finger at each end of the row
-    foreach side {-1 1} {
-        set xd [expr {$xc + $side * 38.355}]
-        mos $pfet {w 8.1 l 1 nf 1 topc 0 botc 1} $xd 39.05
-        vwire m1 [expr {$xd + $side * 0.645}] 42.9 43.8 0.23
-        tie $xd 1.29 35.0 s [expr {-$side}] 0.32
-        vwire m1 $xd $track(cmc_out) 34.8 0.3
-        via $xd $track(cmc_out) 1
+    if {$cmfb} {
+        foreach side {-1 1} {
+            set xd [expr {$xc + $side * 38.355}]
+            mos $pfet {w 8.1 l 1 nf 1 topc 0 botc 1} $xd 39.05
+            vwire m1 [expr {$xd + $side * 0.645}] 42.9 43.8 0.23
+            tie $xd 1.29 35.0 s [expr {-$side}] 0.32
+            vwire m1 $xd $track(cmc_out) 34.8 0.3
+            via $xd $track(cmc_out) 1
+        }
     }
 
-    # output straps, output lines down to the bottom edge
-    hwire m2 4.2 [expr {$width - 4.2}] 41.0 0.4
-    hwire m2 4.2 [expr {$width - 4.2}] 39.8 0.4
+    # output straps, out to the cmfb's sense gates or to the outer load
+    # drains; output lines down to the bottom edge
+    set reach [expr {$cmfb ? $xc - 4.2 : 20.79 + 5 * 2.29 + 0.2}]
+    hwire m2 [expr {$xc - $reach}] [expr {$xc + $reach}] 41.0 0.4
+    hwire m2 [expr {$xc - $reach}] [expr {$xc + $reach}] 39.8 0.4
     foreach side {-1 1} ystrap {41.0 39.8} yupper {26.2 24.9} {
         set xo [expr {$xc + $side * $output}]
         vwire m3 $xo [expr {$bottom + 0.45}] 41.2 0.4
@@ -467,11 +378,14 @@ proc transconductor::draw {x0 y0} {
     }
 
     # ------------------------------------------------------------ cmfb
-    foreach net {cmc_out vcm cmc vbp vbp_b} {
+    set tracks [expr {$cmfb ? {cmc_out vcm cmc vbp vbp_b} : {cmc vbp vbp_b}}]
+    foreach net $tracks {
         hwire m2 0 $width $track($net) 0.3
     }
-    cmfb_half 0      -1 41.0 [expr {$bottom + 0.5}]
-    cmfb_half $width  1 39.8 [expr {$bottom + 0.5}]
+    if {$cmfb} {
+        cmfb_half 0      -1 41.0 [expr {$bottom + 0.5}]
+        cmfb_half $width  1 39.8 [expr {$bottom + 0.5}]
+    }
 
     # ------------------------------------------------------------ placement
     load $parent -silent
@@ -488,7 +402,7 @@ proc transconductor::draw {x0 y0} {
         set xi [expr {$xc + $side * $input}]
         dict set pins $net [list [list m2 [expr {$xi - 0.25}] 43.9 [expr {$xi + 0.25}] $top]]
     }
-    foreach net {cmc_out vcm cmc vbp vbp_b vbn vbn_b} {
+    foreach net [list {*}$tracks vbn vbn_b] {
         set half [expr {$net in {vbn vbn_b} ? 0.175 : 0.15}]
         set ya [expr {$track($net) - $half}]
         set yb [expr {$track($net) + $half}]
@@ -497,15 +411,19 @@ proc transconductor::draw {x0 y0} {
     dict set pins vdd [list [list m1 0 43.4 $width 44.4]]
     dict set pins vss [list [list m1 0 $bottom $width [expr {$bottom + 1.0}]]]
 
-    set result {}
-    dict for {net rectangles} $pins {
-        set moved {}
-        foreach r $rectangles {
-            lassign $r layer llx lly urx ury
-            lappend moved [list $layer {*}[lmap v [list [expr {$llx + $x0}] [expr {$lly + $y0 - $bottom}] \
-                [expr {$urx + $x0}] [expr {$ury + $y0 - $bottom}]] {format %.3f $v}]]
-        }
-        dict set result $net $moved
-    }
-    return $result
+    return [moved $pins $x0 [expr {$y0 - $bottom}]]
 }
+
+# ------------------------------------------------------------------ cell
+# Drawn as its own cell, unless a parent block sources this file.
+if {[info exists ::drawn_as_part]} {
+    return
+}
+
+drc off
+load transconductor -silent
+set gm [transconductor::draw 0 0 {cmfb 0}]
+paint::pins $gm {inp inn outp outn cmc vbn vbp vbn_b vbp_b vdd vss}
+select top cell
+gds write transconductor.gds
+quit -noprompt

@@ -3,6 +3,7 @@
 # plots.py: datasheet plots from named runs                          #
 # ------------------------------------------------------------------ #
 import argparse
+import functools
 import math
 import os
 import re
@@ -29,7 +30,7 @@ SIGNOFF = ROOT / "build/signoff"
 CONFIG        = "signoff/maalowpass.toml"
 MODEL_CONFIG  = "build/records/model.toml"
 SWEEP_RECORD  = "records/sweep51.txt"
-GDS           = "build/layout/integrator.gds"
+DRAWN         = ["transconductor", "capacitor_bank", "integrator", "bias", "buffer"]
 RENDER        = "scripts/render_layout.py"
 
 CODES         = [0, 12, 31]
@@ -174,6 +175,31 @@ def response():
 
 # ------------------------------------------------------------------ response in both modes
 
+def response_run(axes, mode, schematic):
+    """One run of the response testbench at tt, drawn at codes 0, 12 and 31; returns its lines and source."""
+    try:
+        run = records.simulate(MODEL_CONFIG, "response", "tt", {"mode": mode}, schematic)
+    except records.SignoffError as error:
+        raise PlotError(str(error)) from error
+    if run["failure"]:
+        raise PlotError(f"{run['command']} failed: {run['failure']}")
+    lines = [run["command"]]
+    # every run empties the bench folder, so it holds this run's folder alone
+    runs = [path for path in (SIGNOFF / "model.sim.response/spec/response").iterdir() if path.is_dir()]
+    if len(runs) != 1:
+        raise PlotError(f"expected one run folder of the response testbench, found {len(runs)}")
+    for index, code in enumerate(CODES):
+        data = runs[0] / f"response_code{code}"
+        table = read_columns(data, ["frequency", "gain_db"], marked=False)
+        frequency, gain = table["frequency"], table["gain_db"]
+        axes.semilogx(frequency, gain, color=f"C{index}", label=f"code {code}")
+        lines.append(f"read {relative(data)}")
+    axes.axhline(-3.0103 + gain[0], color="grey", linestyle=":", linewidth=1)
+    axes.set_xlim(1e6, 200e6)
+    axes.set_ylim(-40, 3)
+    return lines, netlists(run["netlists"])
+
+
 def response_modes():
     try:
         records.write_model_config()
@@ -182,31 +208,28 @@ def response_modes():
     fig, panels = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI, sharey=True)
     lines, sources = [], set()
     for axes, mode in zip(panels, (0, 1)):
-        try:
-            run = records.simulate(MODEL_CONFIG, "response", "tt", {"mode": mode}, False)
-        except records.SignoffError as error:
-            raise PlotError(str(error)) from error
-        if run["failure"]:
-            raise PlotError(f"{run['command']} failed: {run['failure']}")
-        sources.add(netlists(run["netlists"]))
-        lines.append(run["command"])
-        # every run empties the bench folder, so it holds this run's folder alone
-        runs = [path for path in (SIGNOFF / "model.sim.response/spec/response").iterdir() if path.is_dir()]
-        if len(runs) != 1:
-            raise PlotError(f"expected one run folder of the response testbench, found {len(runs)}")
-        folder = runs[0]
-        for index, code in enumerate(CODES):
-            data = folder / f"response_code{code}"
-            table = read_columns(data, ["frequency", "gain_db"], marked=False)
-            frequency, gain = table["frequency"], table["gain_db"]
-            axes.semilogx(frequency, gain, color=f"C{index}", label=f"code {code}")
-            lines.append(f"read {relative(data)}")
-        axes.axhline(-3.0103 + gain[0], color="grey", linestyle=":", linewidth=1)
-        axes.set_xlim(1e6, 200e6)
-        axes.set_ylim(-40, 3)
+        run_lines, source = response_run(axes, mode, False)
+        lines += run_lines
+        sources.add(source)
         finish(axes, "Frequency (Hz)", "Gain (dB)", f"{TARGET_MHZ / (1 + mode):g} MHz mode, tt")
     save(fig, "response_modes.png", f"signoff sim {MODEL_CONFIG} response --corner tt --at mode=M, "
          f"for M in 0, 1 (transistors: {', '.join(sorted(sources))})")
+    return lines
+
+
+def response_extracted():
+    try:
+        records.write_model_config()
+    except records.SignoffError as error:
+        raise PlotError(str(error)) from error
+    fig, panels = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI, sharey=True)
+    lines = []
+    for axes, schematic in zip(panels, (True, False)):
+        run_lines, source = response_run(axes, 0, schematic)
+        lines += run_lines
+        finish(axes, "Frequency (Hz)", "Gain (dB)", f"{'schematic' if schematic else 'extracted'}, 50 MHz mode, tt")
+    save(fig, "response_extracted.png", f"signoff sim {MODEL_CONFIG} response --corner tt --at mode=0, "
+         "with --schematic (left) and without (right, every leaf block extracted)")
     return lines
 
 
@@ -363,16 +386,17 @@ def gain_vs_drive():
 
 # ------------------------------------------------------------------ layout
 
-def layout():
+def layout(cell):
     python = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    if not (ROOT / GDS).is_file():
-        raise PlotError(f"no file {GDS}; run make layout")
+    gds = f"build/layout/{cell}.gds"
+    if not (ROOT / gds).is_file():
+        raise PlotError(f"no file {gds}; run make layout")
 
     width, height = int(FIGURE_SIZE[0] * DPI), int(FIGURE_SIZE[1] * DPI) - FOOTER_PX
     with tempfile.TemporaryDirectory() as folder:
         image = Path(folder) / "layout.png"
-        command = [python, RENDER, GDS, str(image), "--width", str(width), "--height", str(height)]
-        text = " ".join([python, RENDER, GDS, "PNG", "--width", str(width), "--height", str(height)])
+        command = [python, RENDER, gds, str(image), "--width", str(width), "--height", str(height)]
+        text = " ".join([python, RENDER, gds, "PNG", "--width", str(width), "--height", str(height)])
         print(f"== {text}", flush=True)
         try:
             result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -392,7 +416,7 @@ def layout():
     # figimage places the render pixel for pixel, above the footer
     fig = plt.figure(figsize=FIGURE_SIZE, dpi=DPI)
     fig.figimage(pixels, xo=0, yo=FOOTER_PX)
-    save(fig, "layout.png", f"{RENDER} {GDS}, KLayout {facts['klayout']}, {colours} "
+    save(fig, f"layout_{cell}.png", f"{RENDER} {gds}, KLayout {facts['klayout']}, {colours} "
          f"(drawn layout, cell {facts['cell']} {size})")
     return [text, f"cell {facts['cell']}, {size}, {colours}"]
 
@@ -402,10 +426,11 @@ def layout():
 PLOTS = {
     "response":      response,
     "response_modes": response_modes,
+    "response_extracted": response_extracted,
     "trim_law":      trim_law,
     "noise":         noise,
     "gain_vs_drive": gain_vs_drive,
-    "layout":        layout,
+    **{f"layout_{cell}": functools.partial(layout, cell) for cell in DRAWN},
 }
 
 HEADER = "Written by scripts/plots.py (make plots). Each plot in doc/plots with the runs or record it came from."

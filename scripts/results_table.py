@@ -26,17 +26,17 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/maalowpass.toml"
 VALUES = ROOT / "build/signoff/maalowpass/spec/values.csv"
 
-# What each testbench simulates: the integrator is the one drawn block, and
-# signoff's netlist column names only whether any block is still schematic.
-WHOLE_FILTER = "filter: extracted integrators, other blocks schematic"
+# What each testbench simulates. Every leaf block of the filter is drawn,
+# and signoff's netlist column names only whether any block is still schematic.
+WHOLE_FILTER = "filter: every leaf block extracted, routes estimated"
 SOURCE = {
     "trim": WHOLE_FILTER, "trimlaw": WHOLE_FILTER, "ac": WHOLE_FILTER, "p1db": WHOLE_FILTER,
     "function": WHOLE_FILTER, "mode": WHOLE_FILTER, "stability": WHOLE_FILTER, "hd3": WHOLE_FILTER,
     "offset": WHOLE_FILTER, "cm_mismatch": WHOLE_FILTER,
-    "model": "Verilog-A model against the filter",
-    "integrator": "extracted integrator",
-    "transconductor": "schematic transconductor and bias",
-    "startup": "schematic bias",
+    "model": "Verilog-A model against the filter, its parameters from extracted blocks",
+    "integrator": "extracted integrator and neighbouring cells, extracted bias",
+    "transconductor": "extracted transconductor and bias",
+    "startup": "extracted bias",
 }
 
 

@@ -5,10 +5,8 @@ import math
 
 import numpy as np
 import pytest
-from scipy.integrate import quad
-from scipy.optimize import brentq
 
-from maalowpass.model import Parameters, compression_drive, cutoff, fit_limit, fit_noise, read_columns, trim_law
+from maalowpass.model import Parameters, clip, cutoff, fit_clip, fit_noise, read_columns, trim_law
 from maalowpass.ngspice import SimulationError, spice_number
 from maalowpass.spectrum import MeasurementError
 
@@ -78,47 +76,48 @@ def test_noise_that_rises_with_frequency_fails(tmp_path):
         fit_noise(path)
 
 
-# ------------------------------------------------------------------ current limit
+# ------------------------------------------------------------------ clipping
 
-def test_limit_of_a_tanh_cell_is_its_own(tmp_path):
+def test_clipping_cell_gives_its_own_limit_and_knee(tmp_path):
     voltage = np.linspace(-1.2, 1.2, 241)
-    gm, limit = 314e-6, 140e-6
-    path = write(tmp_path / "transfer.data", voltage, limit * np.tanh(gm * voltage / limit))
-    fitted, peak = fit_limit(path, gm)
-    assert fitted == pytest.approx(limit, rel=0.01)
-    assert peak == pytest.approx(limit * math.tanh(gm * 1.2 / limit), rel=1e-6)
+    gm, limit, knee = 314e-6, 148e-6, 5.5
+    path = write(tmp_path / "transfer.data", voltage, clip(voltage, gm, limit, knee))
+    fitted, fitted_knee, misfit = fit_clip(path, gm)
+    assert fitted == pytest.approx(limit, rel=1e-2)
+    assert fitted_knee == pytest.approx(knee, rel=1e-2)
+    assert misfit < 1e-3
 
 
 def test_limit_follows_a_doubled_current(tmp_path):
     voltage = np.linspace(-1.2, 1.2, 241)
     gm, limit = 314e-6, 140e-6
-    path = write(tmp_path / "transfer.data", voltage, 2 * limit * np.tanh(gm * voltage / limit))
-    fitted, _ = fit_limit(path, 2 * gm)
-    assert fitted == pytest.approx(2 * limit, rel=0.01)
+    path = write(tmp_path / "transfer.data", voltage, 2 * clip(voltage, gm, limit, 5.0))
+    fitted, _, _ = fit_clip(path, 2 * gm)
+    assert fitted == pytest.approx(2 * limit, rel=1e-2)
 
 
-def test_limit_of_a_sign_swapped_cell_is_the_same(tmp_path):
+def test_tanh_cell_fits_a_soft_knee(tmp_path):
     voltage = np.linspace(-1.2, 1.2, 241)
     gm, limit = 314e-6, 140e-6
-    path = write(tmp_path / "transfer.data", voltage, -limit * np.tanh(gm * voltage / limit))
-    fitted, _ = fit_limit(path, gm)
-    assert fitted == pytest.approx(limit, rel=0.01)
+    path = write(tmp_path / "transfer.data", voltage, limit * np.tanh(gm * voltage / limit))
+    fitted, knee, misfit = fit_clip(path, gm)
+    assert knee < 3.0
+    assert misfit < 0.05
 
 
 def test_linear_cell_has_no_limit(tmp_path):
     voltage = np.linspace(-1.2, 1.2, 241)
     path = write(tmp_path / "transfer.data", voltage, 314e-6 * voltage)
-    with pytest.raises(MeasurementError):
-        fit_limit(path, 314e-6)
+    with pytest.raises(SimulationError):
+        fit_clip(path, 314e-6)
 
 
-def test_tanh_compression_drive_agrees_with_quadrature():
-    def gain(amplitude):
-        value, _ = quad(lambda theta: math.tanh(amplitude * math.sin(theta)) * math.sin(theta), 0, 2 * math.pi)
-        return value / (math.pi * amplitude)
-
-    exact = brentq(lambda amplitude: gain(amplitude) - 10 ** (-1 / 20), 0.05, 4.0)
-    assert compression_drive(np.tanh, 4.0) == pytest.approx(exact, rel=2e-3)
+def test_offset_of_the_transfer_is_removed(tmp_path):
+    voltage = np.linspace(-1.2, 1.2, 241)
+    gm, limit = 314e-6, 148e-6
+    path = write(tmp_path / "transfer.data", voltage, clip(voltage, gm, limit, 5.0) + 3e-6)
+    fitted, _, _ = fit_clip(path, gm)
+    assert fitted == pytest.approx(limit, rel=1e-2)
 
 
 # ------------------------------------------------------------------ files and numbers

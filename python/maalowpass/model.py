@@ -15,10 +15,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from . import ngspice
 from .ngspice import SimulationError
-from .compression import SweepPoint, input_p1db, sweep_from_files
+from .compression import input_p1db, sweep_from_files
 from .spectrum import MeasurementError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -64,7 +65,7 @@ class Parameters:
         return f".model {name} {module} {text}"
 
     def report(self):
-        """Lines naming each parameter, for the bench's log."""
+        """Lines naming each parameter, for the bench's log; a _25 suffix marks the 25 MHz mode."""
         lines = []
         for name in ("unit", "input", "bank_node", "bank_extra", "buffer"):
             values = getattr(self, name)
@@ -76,17 +77,8 @@ class Parameters:
 
 # ------------------------------------------------------------------ deck parts
 
-def ladder_instance(name):
-    """Parameters that the ladder gives one transconductor instance, e.g. 'lseg=2.0 wtail=20.5'."""
-    text = (ROOT / "cells" / "ladder.spice").read_text()
-    match = re.search(rf"^{name}\s.*?\btransconductor\b(.*)$", text, re.MULTILINE)
-    if not match:
-        raise SimulationError(f"cells/ladder.spice has no transconductor instance {name}")
-    return match.group(1).strip()
-
-
-def environment(title, header, netlist, includes):
-    """Header, netlist, supply and bias shared by the block runs."""
+def environment(title, header, netlist, includes, mode=0):
+    """Header, netlist, supply, mode pin and bias shared by the block runs."""
     files = "\n".join(f".include {ROOT}/cells/wires/{name}.spice" for name in ["bias", *includes])
     return f"""{title}
 {header}
@@ -94,7 +86,8 @@ def environment(title, header, netlist, includes):
 {files}
 
 vsupply vdd 0 {{vdd}}
-xbias        vbn vbp vbn_b vbp_b vbs vcm 0 vdd 0  bias
+vmode   mode 0 {{{mode}*vdd}}
+xbias        vbn vbp vbn_b vbp_b vbs vcm mode vdd 0  bias
 xbias_wires  vbn vbp vbn_b vbp_b vbs vcm 0      bias_wires
 
 * vcm copied, so the held nodes load no bias line
@@ -102,7 +95,7 @@ ecommon cm 0 vcm 0 1
 """
 
 
-def held_cell(prefix, instance, common):
+def held_cell(prefix, cell, common):
     """A transconductor with its input difference from one source and both outputs held at vcm."""
     return f"""
 e{prefix}_inp   {prefix}_inp_drive  {common}  {prefix}_diff 0  0.5
@@ -110,8 +103,7 @@ e{prefix}_inn   {prefix}_inn_drive  {common}  {prefix}_diff 0  -0.5
 v{prefix}_diff  {prefix}_diff 0 dc 0 ac 0
 v{prefix}_inp   {prefix}_inp_drive  {prefix}_inp  0
 v{prefix}_inn   {prefix}_inn_drive  {prefix}_inn  0
-x{prefix}       {prefix}_inp {prefix}_inn {prefix}_outp {prefix}_outn cmc vbn vbp vbn_b vbp_b vdd 0  transconductor {instance}
-x{prefix}_wires {prefix}_inp {prefix}_inn {prefix}_outp {prefix}_outn cmc 0  transconductor_wires
+x{prefix}       {prefix}_inp {prefix}_inn {prefix}_outp {prefix}_outn cmc vbn vbp vbn_b vbp_b vdd 0  {cell}
 v{prefix}_outp  {prefix}_outp cm dc 0 ac 0
 v{prefix}_outn  {prefix}_outn cm dc 0 ac 0 180
 h{prefix}_a     {prefix}_noise_half 0 v{prefix}_outp 0.5
@@ -149,8 +141,7 @@ set num_threads=1
 
 # ------------------------------------------------------------------ block run: transconductors
 
-def cells_deck(header, netlist):
-    input_instance = ladder_instance("xinput1")
+def cells_deck(header, netlist, mode):
     measures = []
     for prefix in ("unit", "input"):
         measures.append(f"""
@@ -196,15 +187,15 @@ let current = (i(v{prefix}_outp)-i(v{prefix}_outn))/2
 wrdata {prefix}_transfer.data current
 destroy all
 """)
-    return (environment("maalowpass model block run: transconductors", header, netlist, ["transconductor"])
+    return (environment("maalowpass model block run: transconductors", header, netlist, [], mode)
             + f"""
 * replica integrator, whose cmfb sets the cmc of both cells as a node's cmfb does in the ladder
-xreplica cm cm replica_outp replica_outn cmc cmc vcm vbn vbp vbn_b vbp_b 0 0 0 0 0 0 vdd 0 integrator
+xreplica cm cm replica_outp replica_outn cmc cmc vcm vbn vbp vbn_b vbp_b 0 0 0 0 0 mode vdd 0 integrator
 
 * input cells sit on the source's 0.9 V
 vinput_common input_cm 0 0.9
-{held_cell("unit", "", "cm")}
-{held_cell("input", input_instance, "input_cm")}
+{held_cell("unit", "transconductor", "cm")}
+{held_cell("input", "transconductor_input", "input_cm")}
 """ + control("op\n" + "".join(measures)))
 
 
@@ -222,28 +213,40 @@ def fit_noise(path):
     return white, flicker, error
 
 
-def compression_drive(transfer, limit):
-    """Peak drive at which the fundamental of transfer(A sin) falls 1 dB below its small-signal gain."""
-    angle = np.linspace(0, 2 * np.pi, 512, endpoint=False)
-    points = [SweepPoint(amplitude, 2 * abs(np.mean(transfer(amplitude * np.sin(angle)) * np.sin(angle))))
-              for amplitude in np.linspace(0.005, limit, 400)]
-    return input_p1db(points)
+def clip(voltage, gm, imax, knee):
+    """Static transfer of the model's cell: linear at gm, clipping at imax with a knee of given sharpness."""
+    x = gm * voltage / imax
+    return imax * x / (1 + np.abs(x) ** knee) ** (1 / knee)
 
 
-def fit_limit(path, gm):
-    """Imax of i = Imax tanh(Gm v / Imax), set so that a sine compresses by 1 dB at the same
-    drive through the tanh as through the cell's static transfer, taken with the output held."""
+def sine_gain(transfer, amplitudes):
+    """Fundamental of transfer(A sin) over A, for each amplitude A: the describing function."""
+    angle = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+    return np.array([2 * np.mean(transfer(amplitude * np.sin(angle)) * np.sin(angle)) / amplitude
+                     for amplitude in amplitudes])
+
+
+def fit_clip(path, gm):
+    """Imax and knee of the clipping transfer, fitted so that a sine through it compresses as through
+    the cell's static transfer, taken with the output held, at every drive up to the end of the sweep.
+    The sine's compression is what the filter's swept drive sees, and it weighs the early bend of the
+    transfer that a fit of the current point by point leaves to the clip."""
     voltage, current = read_columns(path)
     current = current - np.interp(0.0, voltage, current)
     peak = np.max(np.abs(current))
+    reach = min(-voltage[0], voltage[-1])
     if not peak > 0:
         raise SimulationError(f"{path}: no current in the static transfer")
-
-    reach = min(-voltage[0], voltage[-1])
-    drive = compression_drive(lambda v: np.interp(v, voltage, current), reach)
-
-    # tanh is scale-free, so its 1 dB drive is a fixed multiple of Imax/Gm
-    return gm * drive / compression_drive(np.tanh, 4.0), peak
+    if peak > 0.8 * gm * reach:
+        raise SimulationError(f"{path}: the static transfer does not clip up to {reach:g} V")
+    amplitudes = np.linspace(0.05, reach, 47)
+    measured = sine_gain(lambda v: np.interp(v, voltage, current), amplitudes)
+    fit = least_squares(lambda guess: (sine_gain(lambda v: clip(v, gm, *guess), amplitudes) - measured) / gm,
+                        [peak, 5.0], bounds=([0.5 * peak, 1.0], [2.0 * peak, 20.0]))
+    if not fit.success:
+        raise SimulationError(f"{path}: clipping fit failed: {fit.message}")
+    imax, knee = fit.x
+    return imax, knee, np.max(np.abs(fit.fun))
 
 
 def read_columns(path):
@@ -252,15 +255,15 @@ def read_columns(path):
     return scale, values
 
 
-def cells_run(folder, header, netlist):
+def cells_run(folder, header, netlist, mode):
     names = [f"{prefix}_{name}" for prefix in ("unit", "input")
              for name in ("gm", "gm_high_real", "gm_high_imag", "cin", "go", "cout", "cfb")]
-    values = simulate(folder, cells_deck(header, netlist), names)
+    values = simulate(folder, cells_deck(header, netlist, mode), names)
     cards = {}
     for prefix in ("unit", "input"):
         gm = values[f"{prefix}_gm"]
         white, flicker, error = fit_noise(folder / f"{prefix}_noise.data")
-        limit, peak = fit_limit(folder / f"{prefix}_transfer.data", gm)
+        limit, knee, misfit = fit_clip(folder / f"{prefix}_transfer.data", gm)
         # Each port's capacitance was taken with the other port held, so both hold the feedback part.
         feedback = values[f"{prefix}_cfb"]
         if not 0 <= feedback < min(values[f"{prefix}_cin"], values[f"{prefix}_cout"]):
@@ -273,39 +276,37 @@ def cells_run(folder, header, netlist):
         phase = math.atan2(forward.imag, forward.real)
         if not abs(phase) < 0.1:
             raise SimulationError(f"{prefix} cell: excess phase {math.degrees(phase):.3g} deg out of range")
-        cards[prefix] = {"gm": gm, "imax": limit, "tau": max(0.0, math.tan(-phase)) / (2 * math.pi * HIGH),
+        cards[prefix] = {"gm": gm, "imax": limit, "knee": knee, "tau": max(0.0, math.tan(-phase)) / (2 * math.pi * HIGH),
                          "go": values[f"{prefix}_go"],
                          "cin": values[f"{prefix}_cin"] - feedback, "cout": values[f"{prefix}_cout"] - feedback,
                          "cfb": feedback, "noise_white": white, "noise_flicker": flicker}
-        print(f"model: {prefix} cell excess phase at {HIGH / 1e6:g} MHz {math.degrees(-phase):.2f} deg, "
-              f"largest static current {peak * 1e6:.1f} uA, noise fit within {100 * error:.1f} %")
+        print(f"model: mode {mode} {prefix} cell excess phase at {HIGH / 1e6:g} MHz {math.degrees(-phase):.2f} deg, "
+              f"sine gain of the clipping fit within {100 * misfit:.1f} % of gm, noise fit within {100 * error:.1f} %")
     return cards
 
 
 # ------------------------------------------------------------------ block run: nodes
 
-def nodes_deck(header, netlist):
+def nodes_deck(header, netlist, mode):
     loop = " ".join(str(code) for code in BIT_CODES)
-    return (environment("maalowpass model block run: node capacitance", header, netlist,
-                        ["capacitor_bank", "ladder"])
+    return (environment("maalowpass model block run: node capacitance", header, netlist, ["ladder"], mode)
             + f"""
 .param code = 0
 {TRIM_PINS}
 * drawn integrator, both ports held at vcm, its node driven in antiphase
 vnode_inp node_inp cm 0
 vnode_inn node_inn cm 0
-xnode node_inp node_inn node_outp node_outn node_cmc node_cmc vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 0 vdd 0 integrator
+xnode node_inp node_inn node_outp node_outn node_cmc node_cmc vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd 0 integrator
 vnode_outp node_outp cm dc 0 ac 0.5
 vnode_outn node_outn cm dc 0 ac 0.5 180
 
-* second bank of node 2, with its wires
-xextra       extra_outp extra_outn trim4 trim3 trim2 trim1 trim0 0 0 capacitor_bank
-xextra_wires extra_outp extra_outn 0 capacitor_bank_wires
+* second bank of node 2
+xextra       extra_outp extra_outn trim4 trim3 trim2 trim1 trim0 mode 0 capacitor_bank
 vextra_outp  extra_outp cm dc 0 ac 0.5
 vextra_outn  extra_outn cm dc 0 ac 0.5 180
 
 * routes between the integrators
-xroutes route1p route1n route2p route2n route3p route3n 0 0 0 0 0 0 0 0 0 ladder_wires
+xroutes route1p route1n route2p route2n route3p route3n 0 0 0 0 ladder_wires
 vroute1p route1p 0 dc 0 ac 0.5
 vroute1n route1n 0 dc 0 ac 0.5 180
 vroute2p route2p 0 dc 0 ac 0.5
@@ -346,10 +347,10 @@ def trim_law(values, prefix, less=0.0):
     return card
 
 
-def nodes_run(folder, header, netlist, unit):
+def nodes_run(folder, header, netlist, unit, mode):
     names = ([f"{prefix}_c_code{code}" for prefix in ("node", "extra") for code in BIT_CODES]
              + [f"route{node}_c" for node in (1, 2, 3)])
-    values = simulate(folder, nodes_deck(header, netlist), names)
+    values = simulate(folder, nodes_deck(header, netlist, mode), names)
     # The model's integrator is the unit cell plus this bank, so the node loses the unit's own output,
     # taken with its input held as the node was.
     bank_node = trim_law(values, "node", less=unit["cout"] + unit["cfb"])
@@ -422,12 +423,22 @@ def buffer_run(folder, header, netlist):
 # ------------------------------------------------------------------ parameters from block runs
 
 def characterise(folder, header, netlist):
+    """Cards of both modes: the block runs are made with the mode pin low and high, and the
+    25 MHz values join each card under a _25 suffix."""
     folder = Path(folder)
-    cells = cells_run(folder / "block_cells", header, netlist)
-    bank_node, bank_extra, wires = nodes_run(folder / "block_nodes", header, netlist, cells["unit"])
+    cards = {}
+    for mode in (0, 1):
+        cells = cells_run(folder / f"block_cells_mode{mode}", header, netlist, mode)
+        bank_node, bank_extra, wires = nodes_run(folder / f"block_nodes_mode{mode}", header, netlist,
+                                                 cells["unit"], mode)
+        suffix = "_25" if mode else ""
+        for name, card in {**cells, "bank_node": bank_node, "bank_extra": bank_extra}.items():
+            cards.setdefault(name, {}).update({key + suffix: value for key, value in card.items()})
+        if mode == 0:
+            routes = wires
     buffer = buffer_run(folder / "block_buffer", header, netlist)
-    return Parameters(unit=cells["unit"], input=cells["input"], bank_node=bank_node,
-                      bank_extra=bank_extra, wires=wires, buffer=buffer)
+    return Parameters(unit=cards["unit"], input=cards["input"], bank_node=cards["bank_node"],
+                      bank_extra=cards["bank_extra"], wires=routes, buffer=buffer)
 
 
 def simulate(folder, text, names):
@@ -444,25 +455,23 @@ def transistor_filter(header, netlist):
 
 
 def model_filter(parameters, vdd):
-    """The model in place of the maalowpass cell, so the same fixture serves both.
-
-    The model has the 50 MHz mode only, so the mode pin is left unconnected inside.
-    """
+    """The model in place of the maalowpass cell, so the same fixture serves both."""
     return f""".param vdd = {vdd}
 {parameters.cards()}
 .include {NETLIST}
 .subckt maalowpass inp inn outp outn trim4 trim3 trim2 trim1 trim0 mode vdd vss
-xmodel inp inn outp outn trim4 trim3 trim2 trim1 trim0 vdd vss maalowpass_model
+xmodel inp inn outp outn trim4 trim3 trim2 trim1 trim0 mode vdd vss maalowpass_model
 .ends maalowpass
 """
 
 
-def fixture_deck(title, circuit, code, rload, sources, body, model):
+def fixture_deck(title, circuit, code, rload, sources, body, model, mode=0):
     load = f"pre_osdi {LIBRARY}\n" if model else ""
     return f"""{title}
 {circuit}
 .include {ROOT}/benches/fixture.spice
 .param code = {code}
+.param mode = {mode}
 .param rload = {rload}
 .param supply_start = 1
 .param ramp = 1u
@@ -486,10 +495,10 @@ wrdata response.data gain
 """
 
 
-def response(folder, circuit, code, model, rload="10k"):
+def response(folder, circuit, code, model, rload="10k", mode=0):
     """Frequency and gain in dB of output over the input pins."""
     folder = Path(folder)
-    ngspice.run(folder, fixture_deck("maalowpass response", circuit, code, rload, AC_SOURCES, RESPONSE, model))
+    ngspice.run(folder, fixture_deck("maalowpass response", circuit, code, rload, AC_SOURCES, RESPONSE, model, mode))
     frequency, gain = read_columns(folder / "response.data")
     return frequency, gain
 
@@ -517,7 +526,7 @@ while index <= {points}
   let amplitude = index*{step}
   alterparam drive = $&amplitude
   reset
-  tran 0.25n 600n 0 0.25n
+  tran {tstep} 600n 0 {tstep}
   linearize v(inp) v(inn) v(outp) v(outn)
   let vin = v(inp)-v(inn)
   let vout = v(outp)-v(outn)
@@ -535,7 +544,8 @@ def swept_drive(folder, circuit, points, step, frequency, rload, code=12, model=
 vsp sp 0 dc 0.9 sin(0.9 {{drive/2}} {frequency})
 vsn sn 0 dc 0.9 sin(0.9 {{-drive/2}} {frequency})
 """
-    body = SWEEP.format(points=points, step=step)
+    # a hundred time steps a period, as the p1db testbench takes at 10 MHz
+    body = SWEEP.format(points=points, step=step, tstep=f"{0.01 / frequency:.4g}")
     ngspice.run(folder, fixture_deck("maalowpass swept drive", circuit, code, rload, sources, body, model),
                 timeout=3600)
     return sweep_from_files([folder / f"sweep_point_{index}" for index in range(1, points + 1)],

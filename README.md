@@ -51,43 +51,44 @@ The pins of the top cell `maalowpass` are listed below.
 | vdd            | supply    | 1.7 to 1.9 V |
 | vss            | supply    | ground and substrate |
 
-## 4 Drawn integrator
+## 4 Drawn blocks
 
-The integrator (one transconductor, its cmfb and its capacitor bank) is drawn flat in one Magic cell by `layout/integrator.tcl`, which places the kit's device generators from `layout/transconductor.tcl` and `layout/capacitor_bank.tcl` and paints the wires between them. The transconductor and cmfb sit above the MIM matrix with both centre lines on one vertical, so outp and outn are mirror images from the drains to the top plates. The input pair is a cross-quad with dummy fingers, whose upper row is half A and lower row half B, so the whole cell is common-centroid and each half alone cancels the gradient across the rows. The degeneration segments form one row with a dummy at each end, with the strings of the halves in the order A B B A. Each half's tails are one array of 10 um fingers with its p and n drains interdigitated, half A left on vbn and half B right on vbn_b, and the fixed loads of half A and half B are the left and right load rows. Every MIM unit, the mode units included, is one identical tile with its own switch, placed in a checkerboard common-centroid matrix inside a ring of dummy units, with the two fixed plates one each side. The two mode units fill the two places above the centre. `make layout` writes `build/layout/integrator.gds`, which is not committed.
+Every leaf block that the filter instantiates is drawn, one Magic Tcl script a block in `layout/`, from the kit's device generators with painted wires and no router. The scripts share the paint helpers of `layout/paint.tcl` (rect, square, via, pin and a few more), and `make layout` builds every cell into `build/layout/`, which is not committed. Each drawn cell has its own configuration `signoff/<cell>.toml` of kind analog, which includes the locked corners of `signoff/analog.limits.toml`, runs DRC (KLayout and Magic), LVS and the capacitance extraction, and judges one project row on that block alone. In the filter's configuration every whole-filter testbench simulates the extractions, and only the routes between the blocks are estimated (`cells/wires/`).
 
-The figures below come from `signoff extract signoff/integrator.toml integrator` of the committed layout (capacitance only).
+| Cell | Drawn as | Its own row |
+|---|---|---|
+| transconductor | a cross-quad lvt pair with dummies, one row of degeneration segments A B B A, each half's tails and loads interdigitated; the three further unit transconductors | Gm in the 25 MHz mode over Gm in the 50 MHz mode, 0.5 within 1 % |
+| transconductor_input | the same drawing with 2.0 um segments and 10.25 um tail fingers, as its own named cell, because an extraction takes no instance parameters; the two input transconductors | its Gm over the unit cell's, within 1 % of the schematic's ratio |
+| capacitor_bank | the MIM matrix with its switches and dummy ring; the node-2 bank | largest step of its capacitance between adjacent codes, at most 3.25 % |
+| integrator | the transconductor drawing with its cmfb above the bank, outp and outn mirrored | integrator_p1db (locked), in `signoff/integrator.toml` |
+| bias | core, tail reference and mirrors as common-centroid rows with dummies, the divider's segments in one row with dummies, start-up and mode switches beside them | bias start-up from a 1 us ramp, at most 5 us |
+| buffer | each follower whole in its own p-well in its own deep n-well with its body on its source, the two mirrored; the 24 sink units interdigitated in common centroid | gain at 1 MHz into 5 kohm and 1 pF, at most 0.5 dB of loss |
 
-| Figure | Value |
-|---|---|
-| area | 14138 um2 |
-| wiring capacitance, all nets | 1604 fF |
-| outp or outn, besides the MIM units and plates | 247 and 249 fF, of which 64 fF to the other output |
-| bottom plate of each trim or mode unit, besides the MIM | 3.92 to 3.95 fF, alike for every bit, the mode unit and both sides |
-
-Most of the bottom-plate load is the plate itself, because the tab from the plate to its switch drain is about 0.4 um long. The estimates of the cells that stay schematic were taken from the extraction of the first drawn integrator: a transconductor's outputs carry 39 fF to vss and 6 fF between them, its inputs 14 fF, and the node-2 bank's outputs 70 fF to vss and 58 fF between them, while its switch drains stand for 2.1 fF of bottom-plate wiring. The redrawn integrator's outputs differ from that extraction by less than 2 fF. With these loads the unit is 4.23 um and the fixed plate 19.96 um square, in schematic and layout (the design note on the trim window after the mode unit).
+The area and extracted wiring of each block, and its render, are in section 7 of the datasheet. The route estimates between the blocks come from a floorplan of three node columns and 0.1 fF/um of metal, and the extracted pins of the drawn blocks replaced the block wire estimates of before (`scripts/pin_capacitance.py` lists them). The old estimates of a transconductor's own wiring were close, 39 fF to vss and 6 fF between its outputs against 40.7 fF on each output and 13.6 fF on each input extracted (14 fF estimated), but its cmc net carries 17.1 fF against the 10 fF estimated. The node routes were 15 fF a side and are now 31, 48 and 40 fF, the bias lines were 240 fF each and are now 64 fF of route, because the drawn bias carries 178 fF on vbn and 249 fF on vbp itself, and the buffer's well junction, estimated at 100 fF a side, is 43.6 fF in the extraction, which carries the p-well's area term only, so the remaining 71 fF of the kit's diode model stays an estimate. The shifts moved the trim window by about 1.6 %, and the unit and plate became 4.16 and 20.32 um square to re-centre it, which also lowered the first trim step.
 
 ## 5 Cells and testbenches
 
-One block is one hand-written SPICE subcircuit under `cells/`. Estimated wire loads are plain capacitors in `cells/wires/`, one subcircuit per block, instantiated by the level that uses the block. The drawn integrator carries none, because its extraction holds its wiring.
+One block is one hand-written SPICE subcircuit under `cells/`. The estimated routes between the blocks are plain capacitors in `cells/wires/`, instantiated by the level that joins the blocks. The drawn blocks carry none, because their extractions hold their wiring.
 
 | Cell | Contents |
 |---|---|
 | transconductor | two halves, each an nfet_01v8_lvt pair with res_high_po degeneration, split tails (vbn, vbn_b) and fixed PMOS loads (vbp, vbp_b), and PMOS loads on cmc shared by both |
+| transconductor_input | the transconductor with 2.0 um segments and 10.25 um tail fingers, for the two input cells |
 | cmfb | two degenerated pairs comparing each output with vcm, summed into a diode that drives cmc_out, with half of each tail on vbn_b |
 | capacitor_bank | one fixed MIM plate, a 5-bit binary array of MIM units and one mode unit a side, each unit switched to vss by its own nfet_01v8 |
 | integrator | one transconductor, one cmfb and one capacitor_bank on a node, with cmc_out and cmc on separate ports (drawn) |
 | bias | beta multiplier on res_high_po with start-up, a four-unit pfet diode on vbp, a tail reference of 35 load fingers into 32 tail fingers on vbn, a vbs diode, res_high_po divider for vcm, and the mode switches that drive vbn_b and vbp_b |
 | buffer | nfet_01v8_lvt source followers with body tied to source, long-L sinks on vbs |
-| ladder | three integrators with cmc_out and cmc joined, five more transconductors and a second bank on node 2 |
+| ladder | three integrators with cmc_out and cmc joined, two input transconductors, three more unit transconductors and a second bank on node 2 |
 | maalowpass | bias, ladder and buffer |
 
 The testbenches are plain ngspice decks in `benches/`, with Python posts for the FFT figures. The trim and stability testbenches are Python commands that build their own decks from the corner's models and netlist, with the integrator taken from the sign-off netlist. The stability testbench breaks each node's common-mode loop in a copy of the ladder, between the integrator's cmc_out and cmc ports. The trim command runs the production trim procedure at 27 C and 1.8 V on a circuit that one ngspice session holds loaded, writing each code on the trim pin sources as a tester writes the pins, then measures at the corner's temperature and supply. The trimlaw testbench writes its 32 codes on the same sources. Every filter testbench drives the mode pin from the deck parameter mode (0 unless a row sets 1) through 1 kohm, and the command testbenches read it from their environment. The 25 MHz rows run the same testbenches with mode = 1, and a testbench whose tone follows the cutoff takes the tone as a parameter (frequency for p1db, tone for hd3). The trim command writes the code in the mode that trim_mode names, the 50 MHz mode unless set, and measures in the mode that mode names, so one row holds the 25 MHz mode with the code written at 50 MHz and another with a code written at 25 MHz. The mode testbench powers the filter up in one mode and changes to the other 3 us later, and its post reads how long the node common modes and a 1 MHz tone take to settle. The compression testbenches use a linear sweep of drive amplitude, one transient a point, with the fundamental taken by FFT, after the power-amplifier design tutorial on IHP SG13G2 (section Non-Linear Simulation).
 
-The model testbench is a Python command too. It takes the parameters of the Verilog-A model in `model/` from block runs at the corner, on the same netlists, then compares the model's -3 dB frequency with the transistor filter's at codes 0, 12 and 31. The model is built from a tanh transconductor, a bank with the binary trim law and a follower, compiled by OpenVAF, and wired as the same ladder (datasheet, section 8).
+The model testbench is a Python command too. It takes the parameters of the Verilog-A model in `model/` from block runs at the corner in both modes, on the same netlists, then compares the model's -3 dB frequency with the transistor filter's at codes 0, 12 and 31 in each mode. At tt it also runs the 11-point swept drive at 10 MHz on model and transistors and compares their P1dB. The model is built from a clipping transconductor, a bank with the binary trim law and a follower, each with its 25 MHz values selected by the mode pin, compiled by OpenVAF and wired as the same ladder (datasheet, section 8).
 
 The Python package in `python/maalowpass/` holds the measurements, the model's block runs and fits, and the production trim procedure, with tests in `tests/`. The trim procedure binary-searches the code at which the output at the target cutoff (50 MHz, or 25 MHz for a part used in the 25 MHz mode only) falls 3.01 dB below that at 1 MHz, then writes whichever neighbouring code has its cutoff nearer the target. Where no code crosses, it writes the end code only if that code's cutoff lies within 3 % of the target, and otherwise rejects the part and writes nothing. Before writing, it reads the chosen code once more and rejects the part, writing nothing, when the cutoff estimated from that check reading lies more than 3 % from the target. A test trims a seeded fleet of 2000 synthetic parts whose readings carry 0.1, 0.2 or 0.3 dB rms of noise each and prints how many are rejected and how many are written outside 4 % (datasheet, section 5); it reports those counts and sets no bar on them.
 
-Four faults are planted by the sign-off runs from `tests/faults/`. One leaves out the kick device of the bias and must fail the bias_startup row. One lengthens the unit transconductor's degeneration segments from 2.5 to 3.0 um, in its schematic and in the drawn integrator alike, and must take the model's cutoff at code 0 out of its row. One ties half B's tail and load gates to vbn and vbp, in the schematic and the drawing alike, so that the mode pin does nothing, and must fail the 25 MHz mode's code-31 range row. The fourth draws the units of trim bit 2 with their plates swapped, so that their bottom plates reach the node, and must fail LVS. A fault in a drawn cell patches its layout script with its schematic and rebuilds the layout, because the benches simulate the extraction.
+Four faults are planted by the sign-off runs from `tests/faults/`. One leaves out the kick device of the bias, in its schematic and its drawing alike, and must fail the bias_startup row. One lengthens the unit transconductor's degeneration segments from 2.5 to 3.0 um, in its schematic and in the drawing that the unit cell and the integrator share, and must take the model's cutoff at code 0 out of its row. One ties half B's tail and load gates to vbn and vbp, in the schematic and the drawing alike, so that the mode pin does nothing, and must fail the 25 MHz mode's code-31 range row. The fourth draws the units of trim bit 2 with their plates swapped, so that their bottom plates reach the node, and must fail LVS. A fault in a drawn cell patches its layout script with its schematic and rebuilds the layout, because the benches simulate the extraction.
 
 ## 6 Use
 
@@ -96,14 +97,14 @@ The commands below do all the set-up, including the Python packages, which insta
 | Command | Effect |
 |---|---|
 | `make` | the whole filter at the typical corner: power-up and selectivity, passband gain and the trim with cutoff, attenuation and noise |
-| `make layout` | the drawn integrator, `build/layout/integrator.gds` |
+| `make layout` | every drawn block, `build/layout/<cell>.gds` |
 | `make model` | the Verilog-A model, compiled by OpenVAF into `build/model/maalowpass.osdi` |
 | `make check` | the Python tests, the layout and the model, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | each block's shortest testbench at the four crossings of the ranges, in both modes where the block has them, written to `records/crossings.txt` |
 | `make ramps` | bias start-up with 10 ns, 1 us and 1 ms supply ramps at the three corners, written to `records/ramps.txt` |
 | `make sweep51` | the 51-point swept drive at 10 MHz on transistors at tt at both loads and on the model at the three corners, written to `records/sweep51.txt` |
 | `make compression40` | compression at 40 MHz on transistors at tt at both loads and on the model at the three corners, written to `records/compression40.txt` |
-| `make plots` | the datasheet's plots in `doc/plots/`, the response at codes 0, 12 and 31 in both modes among them, from the runs that `doc/plots/runs.txt` names |
+| `make plots` | the datasheet's plots in `doc/plots/`, among them the response at codes 0, 12 and 31 in both modes and on the schematic against the extracted filter, and a render of each drawn block, from the runs that `doc/plots/runs.txt` names |
 
 The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
@@ -111,4 +112,4 @@ In a clean clone of commit 104c217 with an empty home folder, `.ci/run` passed w
 
 ## 7 Documents
 
-`doc/datasheet.rst` is the datasheet, with the results of every row, the trim procedure, the drawn integrator, the model and the records. `doc/design_review.rst` keeps the findings of the design review, each with the testbench or run that covers it, and the crossing runs. `doc/notes/` holds a short note on each design failure met, with its cause and fix. `records/` holds the recorded runs that are too long for CI, each with the command that made it.
+`doc/datasheet.rst` is the datasheet, with the results of every row, the trim procedure, the drawn blocks, the model and the records. `doc/design_review.rst` keeps the findings of the design review, each with the testbench or run that covers it, and the crossing runs. `doc/notes/` holds a short note on each design failure met, with its cause and fix. `records/` holds the recorded runs that are too long for CI, each with the command that made it.
