@@ -73,7 +73,7 @@ The sign-off corners are tt (27 C, 1.8 V, typical passives), ss_cold (slow devic
 4. Electrical characteristics
 =============================
 
-The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit 104c217. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches the three integrators are the extracted layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same netlists at each corner. Stretch rows are printed and gate nothing.
+The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit 76382f7. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches every leaf block (three integrators, two input and three unit transconductors, the node-2 bank, the bias and the buffer) is its extracted layout (capacitance only), and only the routes between the blocks are estimated. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same extracted blocks at each corner. Stretch rows are printed and gate nothing.
 
 ..
    The two tables are generated: scripts/results_table.py, from that run's
@@ -93,124 +93,134 @@ The tables below give the worst value of each row over the three sign-off corner
      - Simulated
    * - -3 dB frequency, trimmed at 27 C and 1.8 V, held across supply [fc_trimmed]
      - 48 to 52 MHz
-     - 50.58
-     - ss_cold temp=27 vdd=1.9
-     - filter: extracted integrators, other blocks schematic
+     - 49.24
+     - ff_hot temp=27 vdd=1.7
+     - filter: every leaf block extracted, routes estimated
    * - -3 dB frequency from 0 to 85 C with the 27 C code held [fc_temperature]
      - 45 to 55 MHz
-     - 47.95
+     - 47.73
      - ss_cold temp=85
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - attenuation at 200 MHz relative to the passband, trimmed code [attenuation_200mhz]
      - at least 30 dB
-     - 37.22
-     - ss_cold
-     - filter: extracted integrators, other blocks schematic
+     - 37.12
+     - tt
+     - filter: every leaf block extracted, routes estimated
    * - differential output noise, 100 kHz to 100 MHz, from .noise, trimmed code [noise]
      - at most 450 uV
-     - 238.7
+     - 237.8
      - ff_hot
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - cutoff step between adjacent trim codes, every step [trim_step]
      - 0 to 2.5 %
-     - 2.446
+     - 2.378
      - ss_cold
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - cutoff at code 0, at least 25 % above the nominal 50 MHz [trim_range_high]
      - at least 62.5 MHz
-     - 63.88
+     - 63.09
      - tt
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - cutoff at code 31, at least 25 % below the nominal 50 MHz [trim_range_low]
      - at most 37.5 MHz
      - 37.17
      - tt
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - passband gain at 1 MHz across the load range [passband_gain]
      - -1 to 1 dB
-     - -0.3023
+     - -0.3089
      - ff_hot rload=5k
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - input 1 dB compression at 10 MHz, 11-point swept drive, both load ends [p1db]
      - at least 250 mV
-     - 525.5
+     - 527.9
      - ss_cold rload=5k
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - HD3 at 200 mVppd and 5 MHz, both load ends (stretch) [hd3]
      - at most -45 dBc
-     - -59.44
+     - -59.51
      - ss_cold rload=5k
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - untrimmed differential output offset, three sigma (stretch) [offset]
      - -15 to 15 mV
-     - -8.892
+     - 8.889
      - tt, 3sigma of 30 samples
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - supply current at typical, 1.8 V and 27 C [supply_current]
      - at most 5 mA
      - 4.321
      - tt
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - whole filter after power-up: 10 MHz gain over 200 MHz gain, typical [function_tt]
      - at least 30 dB
-     - 37.18
+     - 37.06
      - tt
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - whole filter after power-up: 10 MHz gain over 200 MHz gain, untrimmed [function]
      - at least 20 dB
-     - 32.53
+     - 32.46
      - ff_hot
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - phase margin of each integrator's common-mode loop in the filter, at codes 0 and 31 [cmfb_phase_margin]
      - at least 45 deg
-     - 79.06
+     - 78.81
      - ff_hot
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - constant-gm bias: from the start of a 1 us supply ramp to 90 % of a tail current's forced-start value [bias_startup]
      - at most 5 us
-     - 1.155
+     - 1.28
      - ss_cold
-     - schematic bias
+     - extracted bias
    * - Verilog-A model against transistors on the -3 dB frequency [model_agreement]
      - at most 3 %
-     - 0.654
-     - ff_hot
-     - Verilog-A model against the filter
+     - 0.889
+     - ss_cold
+     - Verilog-A model against the filter, its parameters from extracted blocks
    * - one integrator loaded as node 1, input 1 dB compression at 10 MHz, 11-point swept drive [integrator_p1db]
      - at least 325 mV
-     - 529
+     - 579
      - ss_cold
-     - extracted integrator
+     - extracted integrator and neighbouring cells, extracted bias
    * - Gm.Rout of the unit transconductor, biased by the constant-gm bias [transconductor_gain]
      - at least 150
-     - 51.31, missed
+     - 51.33, missed
      - ff_hot
-     - schematic transconductor and bias
+     - extracted transconductor and bias
    * - common-mode error of each ladder node after power-up [cm_error]
      - -25 to 25 mV
-     - -9.952
+     - -7.181
      - ff_hot
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - common-mode error of each ladder node under mismatch, 30 fixed-seed samples [cm_mismatch]
      - -25 to 25 mV
-     - -20.52
-     - tt sample 21
-     - filter: extracted integrators, other blocks schematic
+     - -17.19
+     - tt sample 8
+     - filter: every leaf block extracted, routes estimated
+   * - Verilog-A model against transistors on the -3 dB frequency at codes 0, 12 and 31 [model_agreement_25mhz]
+     - at most 3 %
+     - 0.592
+     - ff_hot
+     - Verilog-A model against the filter, its parameters from extracted blocks
+   * - error of the Verilog-A model's input P1dB against the transistors', 11-point swept drive at 10 MHz, code 12, 10 kohm [model_p1db]
+     - at most 10 %
+     - 9.39
+     - tt
+     - Verilog-A model against the filter, its parameters from extracted blocks
    * - cutoff of the Verilog-A model at code 0, held to the range row [model_range_high]
      - at least 62.5 MHz
-     - 63.78
+     - 63
      - tt
-     - Verilog-A model, parameters from block runs of the filter's netlists
+     - Verilog-A model, parameters from block runs of the extracted blocks
    * - cutoff of the Verilog-A model at code 31, held to the range row [model_range_low]
      - at most 37.5 MHz
-     - 37.34
+     - 37.39
      - tt
-     - Verilog-A model, parameters from block runs of the filter's netlists
+     - Verilog-A model, parameters from block runs of the extracted blocks
    * - mode edge after power-up, either way: node common modes within 5 mV and a 1 MHz tone within 1 % of their final values [mode_change]
      - at most 5 us
-     - 0.419
+     - 0.67
      - ss_cold mode=1
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
 
 4.2 The 25 MHz mode
 -------------------
@@ -226,100 +236,100 @@ The tables below give the worst value of each row over the three sign-off corner
      - Simulated
    * - -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz]
      - 24 to 26 MHz
-     - 24.67
-     - tt mode=1 temp=27 vdd=1.7
-     - filter: extracted integrators, other blocks schematic
+     - 24.54
+     - ss_cold mode=1 temp=27 vdd=1.7
+     - filter: every leaf block extracted, routes estimated
    * - -3 dB frequency from 0 to 85 C with the code written in the 50 MHz mode at 27 C [fc_temperature_25mhz]
      - 22.5 to 27.5 MHz
-     - 23.81
+     - 23.71
      - ss_cold mode=1 temp=85
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz]
      - 24 to 26 MHz
-     - 24.67
-     - tt mode=1 temp=27 trim_mode=1 vdd=1.7
-     - filter: extracted integrators, other blocks schematic
+     - 24.54
+     - ss_cold mode=1 temp=27 trim_mode=1 vdd=1.7
+     - filter: every leaf block extracted, routes estimated
    * - attenuation at 100 MHz relative to the passband, trimmed code [attenuation_100mhz_25mhz]
      - at least 30 dB
-     - 37.11
-     - ss_cold mode=1
-     - filter: extracted integrators, other blocks schematic
+     - 36.98
+     - tt mode=1
+     - filter: every leaf block extracted, routes estimated
    * - differential output noise, 100 kHz to 100 MHz, from .noise, trimmed code [noise_25mhz]
      - at most 450 uV
-     - 260.2
+     - 259.4
      - ff_hot mode=1
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - cutoff step between adjacent trim codes, every step [trim_step_25mhz]
      - 0 to 2.5 %
-     - 2.413
+     - 2.349
      - ss_cold mode=1
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - cutoff at code 0, at least 25 % above the nominal 25 MHz [trim_range_high_25mhz]
      - at least 31.25 MHz
-     - 31.7
+     - 31.38
      - tt mode=1
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - cutoff at code 31, at least 25 % below the nominal 25 MHz [trim_range_low_25mhz]
      - at most 18.75 MHz
-     - 18.55
+     - 18.56
      - tt mode=1
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - passband gain at 1 MHz across the load range [passband_gain_25mhz]
      - -1 to 1 dB
-     - -0.2979
+     - -0.3037
      - ff_hot mode=1 rload=5k
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - input 1 dB compression at 5 MHz, 11-point swept drive, both load ends [p1db_25mhz]
      - at least 250 mV
-     - 522.2
+     - 524.2
      - ss_cold frequency=5Meg mode=1 rload=5k
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - supply current at typical, 1.8 V and 27 C, after power-up in the 25 MHz mode [supply_current_25mhz]
      - at most 3.5 mA
      - 3.063
      - tt mode=1
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - common-mode error of each ladder node after power-up in the 25 MHz mode [cm_error_25mhz]
      - -25 to 25 mV
-     - 6.562
+     - 5.841
      - ss_cold mode=1
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - common-mode error of each ladder node under mismatch, 30 fixed-seed samples [cm_mismatch_25mhz]
      - -25 to 25 mV
-     - 17.98
-     - tt mode=1 sample 14
-     - filter: extracted integrators, other blocks schematic
+     - -16.57
+     - tt mode=1 sample 18
+     - filter: every leaf block extracted, routes estimated
    * - phase margin of each integrator's common-mode loop in the filter, at codes 0 and 31 [cmfb_phase_margin_25mhz]
      - at least 45 deg
-     - 65.57
+     - 64.39
      - ff_hot mode=1
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - bias start-up from a 1 us supply ramp to 90 % of a tail current's forced-start value [bias_startup_25mhz]
      - at most 5 us
-     - 1.111
+     - 1.234
      - ss_cold mode=1
-     - schematic bias
+     - extracted bias
    * - mode edge after power-up, either way: node common modes within 5 mV and a 1 MHz tone within 1 % of their final values [mode_change]
      - at most 5 us
-     - 0.419
+     - 0.67
      - ss_cold mode=1
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - HD3 at 200 mVppd and 2.5 MHz, both load ends (stretch) [hd3_25mhz]
      - at most -45 dBc
-     - -59.51
+     - -59.57
      - ss_cold mode=1 rload=5k tone=2.5Meg
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
    * - untrimmed differential output offset, three sigma (stretch) [offset_25mhz]
      - -15 to 15 mV
-     - 11.13
+     - 10.5
      - tt mode=1, 3sigma of 30 samples
-     - filter: extracted integrators, other blocks schematic
+     - filter: every leaf block extracted, routes estimated
 
 The Gm.Rout row of the unit transconductor is not met at any corner. Three attempts on the pair and loads reached 84.7 at best, and their records are kept in ``records/transconductor_gain/``. The row stands in ``signoff/pending`` with its attempts listed as out of reach, and the stronger input transconductors keep the passband gain within -0.10 to -0.31 dB instead, in both modes.
 
-The integrator's own configuration, ``signoff run signoff/integrator.toml``, judges the integrator's input P1dB on the extracted layout with its DRC, LVS and extraction. Its limit is 250 mV, and the same 529.0 mV at ss_cold is its worst value.
+The integrator's own configuration, ``signoff run signoff/integrator.toml``, judges the integrator's input P1dB on the extracted layout with its DRC, LVS and extraction, with the neighbouring cells of its testbench schematic. Its limit is 250 mV, and its worst value is 576.6 mV at ss_cold, against 579.0 mV in the filter's configuration, where the neighbouring cells are extracted too.
 
-The trim law of both modes at the three corners, from the trimlaw testbench (extracted integrators), is plotted below.
+The trim law of both modes at the three corners, from the trimlaw testbench (every leaf extracted), is plotted below.
 
 .. image:: plots/trim_law.png
 
@@ -328,7 +338,7 @@ The trim law of both modes at the three corners, from the trimlaw testbench (ext
 
 The code is written once per part, at 27 C and 1.8 V, on the tester, in the 50 MHz mode. The tester drives a 1 MHz and a 50 MHz tone at the input in turn and reads the differential output amplitude at each. The cutoff falls monotonically with code, so the procedure binary-searches the code at which the 50 MHz reading lies 3.01 dB below the 1 MHz reading, then takes whichever of the two neighbouring codes has its cutoff nearer 50 MHz, estimated from the readings of both. Where no code crosses, the end code is written only if its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and nothing is written, as it is where the readings do not fall with code. Once the code is chosen, the tester writes it and reads it once more. When the cutoff estimated from this check reading lies more than 3 % from the target, the part is rejected and nothing is written, so a part whose search was misled by a noisy reading is caught before it is programmed. The code written in the 50 MHz mode also serves the 25 MHz mode (section 6). A part used only in the 25 MHz mode can be trimmed in that mode, with 25 MHz in place of 50 MHz.
 
-The procedure is ``maalowpass.trim.trim`` in ``python/maalowpass/trim.py``. It takes a function that sets a code and returns the two readings, and the target cutoff, so the same code runs on the tester and in the trim testbench. The trim testbench trims every part of the sign-off run at 27 C and 1.8 V with the corner's process and passives, then measures the cutoff at the corner's supply and temperature, in the mode of the row. A simulated reading carries no noise, so the trim testbench's check reading is the search's own reading of that code. In the CI run of section 4 the procedure wrote code 12 at tt, 3 at ss_cold and 26 at ff_hot in the 50 MHz mode, from cutoff estimates of 49.98, 50.14 and 49.86 MHz, and the same three codes when it trimmed in the 25 MHz mode, from 24.88, 24.90 and 24.88 MHz (trim testbench, extracted integrators).
+The procedure is ``maalowpass.trim.trim`` in ``python/maalowpass/trim.py``. It takes a function that sets a code and returns the two readings, and the target cutoff, so the same code runs on the tester and in the trim testbench. The trim testbench trims every part of the sign-off run at 27 C and 1.8 V with the corner's process and passives, then measures the cutoff at the corner's supply and temperature, in the mode of the row. A simulated reading carries no noise, so the trim testbench's check reading is the search's own reading of that code. In the CI run of section 4 the procedure wrote code 12 at tt, 3 at ss_cold and 26 at ff_hot in the 50 MHz mode, from cutoff estimates of 49.70, 49.82 and 49.67 MHz, and codes 12, 3 and 25 when it trimmed in the 25 MHz mode, from 24.78, 24.73 and 25.15 MHz (trim testbench, every leaf extracted).
 
 On a tester the readings carry noise. ``tests/test_trim.py`` trims a seeded fleet of 2000 synthetic parts, whose code-0 cutoff lies uniformly between 1.1 and 1.6 times the target and whose code-31 cutoff is 0.582 of it as in the drawn filter, with independent Gaussian noise on each amplitude reading, and judges the written code by the part's true cutoff. It prints the counts below (pytest run of ``make test``, synthetic parts, no simulation), with the check reading and, for comparison, with its tolerance lifted in the test. They are figures, not bars. The check reading turns most of the parts that a noisy search would write outside 4 % into rejects, and at 0.1 dB it rejects 74 parts that would have been written inside 4 %. The 25 MHz target gives the same counts, because the synthetic response scales with its cutoff.
 
@@ -391,41 +401,112 @@ Half B's gates see floating sources once it is off, so each cell's input capacit
 6.2 Trim in each mode
 ---------------------
 
-The code is written in the 50 MHz mode and serves both modes, because the mode halves Gm and leaves the capacitor array and its law alone. In the CI run of section 4 the 25 MHz mode with the code written at 50 MHz holds 24.67 to 25.11 MHz from 1.7 to 1.9 V at every corner, and 23.81 to 25.55 MHz from 0 to 85 C. A part trimmed in the 25 MHz mode itself is written the same code at every corner and holds the same span. The trim range keeps both modes' margins: code 0 gives 63.88 MHz and code 31 37.17 MHz at tt in the 50 MHz mode, 2.2 % and 0.9 % inside their rows, and 31.70 and 18.55 MHz in the 25 MHz mode, 1.4 % and 1.1 % inside. The largest step is 2.446 % at ss_cold in the 50 MHz mode and 2.413 % in the 25 MHz mode (trimlaw testbench, extracted integrators). The trim law of both modes at the three corners is plotted at the end of section 4.
+The code is written in the 50 MHz mode and serves both modes, because the mode halves Gm and leaves the capacitor array and its law alone. In the CI run of section 4 the 25 MHz mode with the code written at 50 MHz holds 24.54 to 25.00 MHz from 1.7 to 1.9 V at every corner, and 23.71 to 25.46 MHz from 0 to 85 C. A part trimmed in the 25 MHz mode itself is written the same code at tt and ss_cold and one code lower at ff_hot, and holds 24.54 to 25.35 MHz. The trim window is centred in the 50 MHz mode: code 0 gives 63.09 MHz and code 31 37.17 MHz at tt, 0.94 % and 0.87 % inside their rows, and 31.38 and 18.56 MHz in the 25 MHz mode, 0.41 % and 1.01 % inside. The largest step is 2.378 % at ss_cold in the 50 MHz mode and 2.349 % in the 25 MHz mode (trimlaw testbench, every leaf extracted). The trim law of both modes at the three corners is plotted at the end of section 4.
 
-The response of the filter at codes 0, 12 and 31 at tt in both modes is plotted below, from the response testbench (extracted integrators, other blocks schematic; the runs are named in ``doc/plots/runs.txt``).
+The response of the filter at codes 0, 12 and 31 at tt in both modes is plotted below, from the response testbench (every leaf extracted; the runs are named in ``doc/plots/runs.txt``).
 
 .. image:: plots/response_modes.png
 
 6.3 Mode change
 ---------------
 
-The mode testbench powers the filter up in one mode with a 1 MHz tone of 100 mV peak differential at the input, and changes the mode pin through 1 kohm at 3 us. Its post finds the edge on the pin and reads when the node common modes stay within 5 mV of their final values and the output within 1 % of the tone's amplitude from the steady tone of the last microsecond. In the CI run of section 4 (extracted integrators, other blocks schematic) the change from the 50 MHz to the 25 MHz mode settled in 0.062 us at tt, 0.071 us at ss_cold and 0.056 us at ff_hot, and the change from the 25 MHz to the 50 MHz mode in 0.359, 0.419 and 0.366 us, against 5 us. In both directions node 2 is the last to settle; turning half B back on is the slower direction, with the tone settled in 0.29 to 0.30 us and the node common modes in up to 0.42 us. Both runs start from an all-zero state: the filter powers up from a 1 us supply ramp with uic before the edge.
+The mode testbench powers the filter up in one mode with a 1 MHz tone of 100 mV peak differential at the input, and changes the mode pin through 1 kohm at 3 us. Its post finds the edge on the pin and reads when the node common modes stay within 5 mV of their final values and the output within 1 % of the tone's amplitude from the steady tone of the last microsecond. In the CI run of section 4 (every leaf extracted) the change from the 50 MHz to the 25 MHz mode settled in 0.077 us at tt, 0.091 us at ss_cold and 0.066 us at ff_hot, and the change from the 25 MHz to the 50 MHz mode in 0.598, 0.670 and 0.368 us, against 5 us. Turning half B back on is the slower direction. It took 0.36 to 0.42 us with only the integrators extracted, and why it takes longer with every leaf extracted was not run down. Both runs start from an all-zero state: the filter powers up from a 1 us supply ramp with uic before the edge.
 
-7. Drawn integrator
-===================
+7. Drawn blocks
+===============
 
-The integrator (one transconductor, its common-mode feedback and its capacitor bank) is the drawn core. ``layout/integrator.tcl`` draws it flat in one Magic cell from the kit's device generators, with painted wires and no router, and ``make layout`` writes ``build/layout/integrator.gds``. The input pair is a cross-quad of lvt devices with a dummy finger at each end, whose upper row is half A and lower row half B, so the whole pair is common-centroid and each half alone cancels a gradient across the rows. The degeneration segments form one row with a dummy at each end and the strings of the halves in the order A B B A. Each half's tails are one array of fourteen 10 um fingers with its p and n drains interdigitated and an off dummy at each end, half A on the left and half B on the right. The left load row is half A's and the right one half B's, each with its p and n fingers interdigitated. Every MIM unit, the two mode units included, is one identical tile with its own switch and bottom net, placed in a checkerboard common-centroid matrix inside a ring of dummy units, with one fixed plate on each side. The mode units fill the two places above the centre, and a sixth gate bus carries the mode pin through every band. outp and outn mirror each other from the drains to the top plates.
+Every leaf block that the filter instantiates is drawn, and every whole-filter testbench simulates the extractions (capacitance only). Only the routes between the blocks are estimated, because the blocks are not yet placed in one top cell. One Magic Tcl script a block in ``layout/`` places the kit's device generators and paints the wires, with no router, and the scripts share the paint helpers of ``layout/paint.tcl``. ``make layout`` builds every cell into ``build/layout/``. Each block has its own configuration of kind analog, ``signoff/<cell>.toml``, with the three locked corners, DRC (KLayout and Magic), LVS, the extraction and one row judged on that block alone.
 
-The figures below come from ``signoff extract signoff/integrator.toml integrator`` of the committed layout (capacitance only).
+7.1 Layout
+----------
+
+The integrator (one transconductor, its common-mode feedback and its capacitor bank) is drawn flat in one cell, with the transconductor and cmfb above the MIM matrix and both centre lines on one vertical, so outp and outn mirror each other from the drains to the top plates. The transconductor is the same drawing without the cmfb. Its input pair is a cross-quad of lvt devices with a dummy finger at each end, whose upper row is half A and lower row half B, so the whole pair is common-centroid and each half alone cancels a gradient across the rows. The degeneration segments form one row with a dummy at each end and the strings of the halves in the order A B B A. Each half's tails are one array of fourteen fingers with its p and n drains interdigitated and an off dummy at each end, half A on the left and half B on the right, and the left and right load rows are half A's and half B's. transconductor_input is the same drawing with 2.0 um segments and 10.25 um tail fingers, a named cell of its own because an extraction has fixed sizes and takes no instance parameters. The capacitor bank is the integrator's matrix as a cell: every MIM unit, the mode units included, is one identical tile with its own switch and bottom net, in a checkerboard common-centroid matrix inside a ring of dummy units, with one fixed plate on each side. The bias places its core, the tail reference and the mirrors as common-centroid rows with dummies, the 18 segments of the vcm divider in one row with a dummy at each end, and the start-up and mode switches in rows beside them, with every net on a metal-3 line of a channel at its left edge. The buffer draws each follower whole in its own p-well inside its own deep n-well, with a body-tap ring on its source and an n-well ring to vdd, the two followers as a mirrored pair, and the 24 sink units in two interdigitated rows that share one centroid.
+
+The table below gives each block's area and extracted wiring, from its own sign-off run in the CI run of section 4, with its own row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - size
-     - 106.0 um by 133.4 um, 14138 um2
-   * - wiring capacitance, all nets
-     - 1604 fF
-   * - outp or outn, besides the MIM units and plates
-     - 247 and 249 fF, of which 71 fF to vss and 64 fF to the other output
-   * - bottom plate of each trim or mode unit, besides the MIM
-     - 3.92 to 3.95 fF, alike for every bit, the mode unit and both sides
+   * - Block
+     - Area
+     - Extracted wiring
+     - Own row
+     - Limit
+     - Worst value
+     - Verdict
+   * - transconductor
+     - 4067 um2
+     - 377 fF
+     - Gm 25 MHz over 50 MHz mode [transconductor_mode_ratio]
+     - 0.495 to 0.505
+     - 0.49996 (ff_hot)
+     - PASS
+   * - transconductor_input
+     - 4067 um2
+     - 379 fF
+     - Gm over the unit cell's, against the schematic's ratio [transconductor_input_ratio]
+     - -1 to +1 %
+     - -0.09031 % (ff_hot)
+     - PASS
+   * - capacitor_bank
+     - 8251 um2
+     - 1132 fF
+     - largest step between adjacent codes, both modes [capacitor_bank_step]
+     - at most 3.25 %
+     - 3.055 % (ss_cold mode=0)
+     - PASS
+   * - integrator
+     - 14066 um2
+     - 1593 fF
+     - input P1dB at 10 MHz, loaded as node 1 [integrator_p1db]
+     - at least 250 mV
+     - 576.6 mV (ss_cold)
+     - PASS
+   * - bias
+     - 10697 um2
+     - 1123 fF
+     - start-up from a 1 us supply ramp [bias_startup]
+     - at most 5 us
+     - 1.28 us (ss_cold)
+     - PASS
+   * - buffer
+     - 3126 um2
+     - 576 fF
+     - gain at 1 MHz into 5 kohm and 1 pF [buffer_gain]
+     - at least -0.5 dB
+     - -0.4643 dB (ss_cold)
+     - PASS
 
-The layout passes the kit's DRC (KLayout and Magic) and matches its schematic in LVS in the integrator's own sign-off run.
+Every block passes the kit's DRC (KLayout and Magic) and matches its schematic in LVS in its own configuration. The buffer's extraction carries each follower's p-well to deep n-well junction as its area term alone, 43.6 fF a side. The kit's diode model gives 115 fF at the 1.26 V reverse bias of tt, so the remaining 71 fF a side stays an estimated load at the top level (the design note on the buffer well junction).
 
-.. image:: plots/layout.png
+7.2 Renders
+-----------
+
+The renders below come from ``make plots`` (``scripts/render_layout.py`` on each built cell). transconductor_input is the transconductor's drawing with shorter segments and is not shown.
+
+.. image:: plots/layout_integrator.png
+
+.. image:: plots/layout_transconductor.png
+
+.. image:: plots/layout_capacitor_bank.png
+
+.. image:: plots/layout_bias.png
+
+.. image:: plots/layout_buffer.png
+
+7.3 Routes between the blocks
+-----------------------------
+
+The routes between the blocks are estimated in ``cells/wires/`` from a floorplan of three node columns about 110 um apart, each an integrator with its further cells stacked above it, at 0.1 fF/um of metal 2 or 3 to ground. The node routes are 31, 48 and 40 fF a side on nodes 1 to 3, the cmc nets 15, 8 and 5 fF, the tail and load lines 64 fF each, vbs and vcm 40 fF each, and the outputs 20 fF each to their pins. Before the blocks were drawn, the estimates also stood for the blocks' own wiring. ``scripts/pin_capacitance.py`` lists the extracted wiring on every port. A transconductor's outputs carry 40.7 fF each and its inputs 13.6 fF, against 45 and 14 fF estimated, its cmc net 17.1 fF against 10 fF, and the drawn bias carries 178 fF on vbn and 249 fF on vbp itself, where its lines were estimated at 240 fF each with the routes. The drawn node-2 bank and the new routes moved the trim window up by about 1.6 %, and the unit and plate became 4.16 and 20.32 um square to re-centre it (the design note on the trim window after every leaf was drawn).
+
+7.4 Schematic against extracted filter
+--------------------------------------
+
+The response at codes 0, 12 and 31 at tt on the schematic blocks (left, without their wiring) and on the extracted blocks (right) is plotted below, from the response testbench run with and without ``--schematic`` (``make plots``; the runs are named in ``doc/plots/runs.txt``).
+
+.. image:: plots/response_extracted.png
+
+The schematic blocks carry no wiring, only the routes between the blocks, and give 75.42, 57.67 and 42.06 MHz at codes 0, 12 and 31, against 63.06, 49.71 and 37.12 MHz extracted. The blocks' own wiring lowers the cutoff by 12 to 16 %, most at code 0, where it is the largest share of each node, so the trim window is set on the extracted filter only.
 
 8. Verilog-A model
 ==================
@@ -433,14 +514,14 @@ The layout passes the kit's DRC (KLayout and Magic) and matches its schematic in
 8.1 Structure
 -------------
 
-The model has the 50 MHz mode only. Its mode pin is left open, and the model testbench refuses a run in the 25 MHz mode.
+The model in ``model/`` is built from four Verilog-A modules, compiled by OpenVAF into ``build/model/maalowpass.osdi`` (``make model``), and ``model/maalowpass.spice`` builds the same ladder from them as ``cells/ladder.spice`` builds from transistors. Each transconductor gives an output current of Imax x / (1 + abs(x)^k)^(1/k) a side, with x = Gm v / Imax, where v is the input difference after a first-order lag for the cell's excess phase. The degenerated pair stays nearly linear until its tail current runs out and then clips, which a knee k of about 5 follows. It has an output conductance Go, input and output capacitances Cin and Cout, a capacitance Cfb from each input to the opposite output for the pair's gate-drain overlap, and white and 1/f output current noise. Each node integrates its currents on ddt(C V), where the bank's C(code) is C0 plus the weights of the bits that the code sets, and every transconductor adds its own Cin or Cout to the nodes that it reads or drives. Node 2 carries a second bank, and each node its route. The buffer is a gain with an output resistance, input and output capacitance and its gate-source capacitance between input and output.
 
-The model in ``model/`` is built from four Verilog-A modules, compiled by OpenVAF into ``build/model/maalowpass.osdi`` (``make model``), and ``model/maalowpass.spice`` builds the same ladder from them as ``cells/ladder.spice`` builds from transistors. Each transconductor gives an output current of Imax tanh(Gm v / Imax) a side, where v is the input difference after a first-order lag for the cell's excess phase. It has an output conductance Go, input and output capacitances Cin and Cout, a capacitance Cfb from each input to the opposite output for the pair's gate-drain overlap, and white and 1/f output current noise. Each node integrates its currents on ddt(C V), where the bank's C(code) is C0 plus the weights of the bits that the code sets, and every transconductor adds its own Cin or Cout to the nodes that it reads or drives. Node 2 carries a second bank, and each node the routes between the integrators. The buffer is a gain with an output resistance, input and output capacitance and its gate-source capacitance between input and output.
+The transconductors and banks read the mode pin. Every parameter of a transconductor and of a bank has a 25 MHz twin, taken from the same block runs with the mode pin high, and a mode pin above half the supply selects the twins. The model then halves Gm and Imax, and carries the capacitance that the off halves take from each node and the mode unit gives back, as the transistors do. It has no output swing limit and no buffer compression. With the clip in place it compresses a little before the transistors at 10 MHz, and either term would move it further that way (the design note on the model's compression).
 
 8.2 Parameters
 --------------
 
-The model testbench takes the parameters at each corner from the block runs below, through the corner's models and the sign-off netlist, in which the integrator is extracted.
+The model testbench takes the parameters at each corner from the block runs below, through the corner's models and the sign-off netlist, in which every leaf block is extracted. The cell and node runs are made in both modes.
 
 .. list-table::
    :header-rows: 1
@@ -448,130 +529,198 @@ The model testbench takes the parameters at each corner from the block runs belo
    * - Parameters
      - Block run
    * - Gm, excess phase, Cin, Go, Cout, Cfb of the unit and input cells
-     - one cell with its wire loads, biased by the bias cell, its loads' cmc set by a replica integrator, outputs held at vcm. AC with the input driven, then with the outputs driven.
-   * - Imax
-     - DC sweep of the same cell's input difference with the outputs held. Imax is set so that a sine compresses by 1 dB at the same drive through the tanh as through the cell's static transfer.
+     - one extracted cell (transconductor or transconductor_input), biased by the bias, its loads' cmc set by a replica integrator, outputs held at vcm. AC with the input driven, then with the outputs driven.
+   * - Imax and knee
+     - DC sweep of the same cell's input difference with the outputs held, to 1.2 V. Imax and the knee are fitted so that a sine through the clipping transfer compresses as through the cell's static transfer at every drive up to 1.2 V.
    * - noise
      - .noise of the same cell's output current, fitted to a white and a 1/f term
    * - C0 and bit weights
-     - AC of the extracted integrator's node at codes 0, 1, 2, 4, 8 and 16, less its own transconductor's output; the same for the schematic node-2 bank with its wires
+     - AC of the extracted integrator's node at codes 0, 1, 2, 4, 8 and 16, less its own transconductor's output; the same for the extracted node-2 bank
+   * - routes
+     - the route estimates between the blocks
    * - buffer gain, output resistance, capacitances
-     - two-port AC of the buffer with its wires, by currents injected at each port
+     - two-port AC of the extracted buffer with its output loads, by currents injected at each port
 
-The parameters at tt from the CI run's model testbench are listed below, a side (commit of section 4, extracted integrator, other blocks schematic).
+The parameters at tt from the CI run's model testbench are listed below, a side (commit of section 4, every leaf extracted).
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Unit cell
-     - Input cell
+     - Unit cell, 50 MHz mode
+     - Input cell, 50 MHz mode
+     - Unit cell, 25 MHz mode
+     - Input cell, 25 MHz mode
    * - Gm
      - 314.8 uS
      - 343.8 uS
-   * - Imax
-     - 231.2 uA
-     - 226.3 uA
+     - 157.4 uS
+     - 171.9 uS
+   * - Imax, knee
+     - 149.4 uA, 4.96
+     - 150.4 uA, 4.59
+     - 74.7 uA, 4.96
+     - 75.2 uA, 4.59
    * - lag time constant
-     - 6.8 ps
-     - 5.8 ps
+     - 0.0 ps
+     - 0.0 ps
+     - 6.9 ps
+     - 7.6 ps
    * - Go
-     - 10.9 uS
-     - 11.0 uS
+     - 10.87 uS
+     - 11.02 uS
+     - 5.40 uS
+     - 5.48 uS
    * - Cin, Cout, Cfb
-     - 118, 139, 11.7 fF
-     - 128, 139, 11.3 fF
+     - 115, 101, 13.6 fF
+     - 125, 101, 13.2 fF
+     - 96, 100, 12.9 fF
+     - 102, 100, 12.6 fF
    * - white noise, 1/f corner
      - 5.8 pA/rtHz, 452 kHz
      - 5.7 pA/rtHz, 389 kHz
+     - 4.2 pA/rtHz, 441 kHz
+     - 4.0 pA/rtHz, 379 kHz
 
-The integrator's bank has C0 = 1119 fF with bit weights of 35.6, 71.3, 142.5, 285.2 and 570.3 fF, and the node-2 bank C0 = 1129 fF with 34.2 to 546.6 fF. The buffer has a gain of 0.981, 78.5 ohm of output resistance and 520 fF between input and output.
+The extracted cells lead by a few hundredths of a degree at 50 MHz in the 50 MHz mode at tt, which the model takes as no lag. The integrator's bank has C0 = 1183 fF with bit weights of 34.4, 68.8, 137.6, 275.3, 550.7 fF in the 50 MHz mode and C0 = 1218 fF in the 25 MHz mode, and the node-2 bank C0 = 1170 and 1204 fF with 34.4 to 550.3 fF. The buffer has a gain of 0.981, 78.5 ohm of output resistance and 544 fF between input and output.
 
 8.3 Agreement
 -------------
 
-The model testbench runs the model and the transistor filter at codes 0, 12 and 31 into 10 kohm and 1 pF, and compares the -3 dB frequencies referred to the gain at 1 MHz. The table below gives the CI run's figures.
+The model testbench runs the model and the transistor filter at codes 0, 12 and 31 into 10 kohm and 1 pF in each mode, and compares the -3 dB frequencies referred to the gain at 1 MHz. The table below gives the CI run's figures. The model_agreement row holds the 50 MHz mode to 3 % and the model_agreement_25mhz row the 25 MHz mode, at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Mode
      - Code
      - Transistors
      - Model
      - Error
    * - tt
+     - 50 MHz
      - 0
-     - 63.862 MHz
-     - 63.785 MHz
-     - 0.12 %
+     - 63.058 MHz
+     - 63.004 MHz
+     - 0.09 %
    * - tt
+     - 50 MHz
      - 12
-     - 49.986 MHz
-     - 50.044 MHz
-     - 0.12 %
+     - 49.722 MHz
+     - 49.789 MHz
+     - 0.13 %
    * - tt
+     - 50 MHz
      - 31
-     - 37.130 MHz
-     - 37.340 MHz
-     - 0.57 %
-   * - ss_cold
+     - 37.132 MHz
+     - 37.391 MHz
+     - 0.70 %
+   * - tt
+     - 25 MHz
      - 0
-     - 54.240 MHz
-     - 54.201 MHz
-     - 0.07 %
-   * - ss_cold
+     - 31.366 MHz
+     - 31.333 MHz
+     - 0.11 %
+   * - tt
+     - 25 MHz
      - 12
-     - 41.715 MHz
-     - 41.794 MHz
-     - 0.19 %
-   * - ss_cold
+     - 24.795 MHz
+     - 24.800 MHz
+     - 0.02 %
+   * - tt
+     - 25 MHz
      - 31
-     - 30.523 MHz
-     - 30.693 MHz
-     - 0.56 %
-   * - ff_hot
+     - 18.542 MHz
+     - 18.642 MHz
+     - 0.54 %
+   * - ss_cold
+     - 50 MHz
      - 0
-     - 75.197 MHz
-     - 75.108 MHz
-     - 0.12 %
-   * - ff_hot
+     - 53.769 MHz
+     - 53.909 MHz
+     - 0.26 %
+   * - ss_cold
+     - 50 MHz
      - 12
-     - 59.906 MHz
-     - 60.001 MHz
-     - 0.16 %
-   * - ff_hot
+     - 41.627 MHz
+     - 41.813 MHz
+     - 0.45 %
+   * - ss_cold
+     - 50 MHz
      - 31
-     - 45.234 MHz
-     - 45.530 MHz
-     - 0.65 %
+     - 30.592 MHz
+     - 30.864 MHz
+     - 0.89 %
+   * - ss_cold
+     - 25 MHz
+     - 0
+     - 26.697 MHz
+     - 26.683 MHz
+     - 0.05 %
+   * - ss_cold
+     - 25 MHz
+     - 12
+     - 20.738 MHz
+     - 20.750 MHz
+     - 0.06 %
+   * - ss_cold
+     - 25 MHz
+     - 31
+     - 15.273 MHz
+     - 15.349 MHz
+     - 0.50 %
+   * - ff_hot
+     - 50 MHz
+     - 0
+     - 74.131 MHz
+     - 73.640 MHz
+     - 0.66 %
+   * - ff_hot
+     - 50 MHz
+     - 12
+     - 59.464 MHz
+     - 59.338 MHz
+     - 0.21 %
+   * - ff_hot
+     - 50 MHz
+     - 31
+     - 45.115 MHz
+     - 45.398 MHz
+     - 0.63 %
+   * - ff_hot
+     - 25 MHz
+     - 0
+     - 36.785 MHz
+     - 36.628 MHz
+     - 0.43 %
+   * - ff_hot
+     - 25 MHz
+     - 12
+     - 29.595 MHz
+     - 29.554 MHz
+     - 0.14 %
+   * - ff_hot
+     - 25 MHz
+     - 31
+     - 22.504 MHz
+     - 22.638 MHz
+     - 0.60 %
 
 8.4 Noise and compression against transistors
 ---------------------------------------------
 
-The output noise density of model and transistors at tt and code 12 is plotted below, from ``signoff sim build/records/model.toml model_noise --corner tt`` (``make plots``). The totals from 100 kHz to 100 MHz are 227.8 uV for the model and 225.8 uV for the transistors, 0.9 % apart (run of commit e98b804, extracted integrator). The densities agree within 0.1 % at 10 MHz and 1.7 % at the 40 MHz peak, and the model is 3 % lower at 1 MHz and 4 % higher at 100 kHz, where a single 1/f term stands for the flicker noise of the whole cell. The model has no noise source in its buffer and none on the bias lines, so the noise of the followers, the sinks and the bias is left out of its figure.
+The output noise density of model and transistors at tt and code 12 is plotted below, from ``signoff sim build/records/model.toml model_noise --corner tt`` (``make plots``).
+
+The totals from 100 kHz to 100 MHz are 226.7 uV for the model and 224.7 uV for the transistors, 0.9 % apart (record run of ``make plots``, every leaf extracted). The model has no noise source in its buffer and none on the bias lines, so the noise of the followers, the sinks and the bias is left out of its figure.
 
 .. image:: plots/noise.png
 
-The input compression of model and transistors is compared in the swept-drive records of section 9, at trim code 12 and both load ends. The table below gives their P1dB at tt in mV peak differential.
+At tt the model testbench also runs the 11-point swept drive of the p1db testbench (90 mV steps at 10 MHz, code 12, 10 kohm) on the model and on the transistors, and the model_p1db row holds the model's P1dB within 10 % of the transistors'.
 
-.. list-table::
-   :header-rows: 1
+In the CI run of section 4 the transistors compress by 1 dB at 592.8 mV peak differential and the model at 537.1 mV, 9.40 % low. The swept-drive records of section 9 give the same at both loads with 51 points, 537.3 against 594.8 mV at 5 kohm, and at 40 MHz the model is 1.0 % low (366.4 against 370.1 mV at tt).
 
-   * - Tone
-     - Transistors, 5 and 10 kohm
-     - Model, 5 and 10 kohm
-     - Record
-   * - 10 MHz, 51 points
-     - 590.8, 591.1
-     - 778.8, 778.9
-     - ``records/sweep51.txt``, made before the split cell
-   * - 40 MHz, 11 points
-     - 376.0, 376.4
-     - 378.5, 379.0
-     - ``records/compression40.txt``, split cell
-
-At 40 MHz, where node 1 peaks, model and transistors agree within 0.7 % on the split cell (commit 1da579e, before the cmfb diode was widened to 8.1 um, which moves only the node common modes). The 51-point record at 10 MHz was made on the single-half cell of commit c4e7166 and has not been run again on the split cell, whose transistor runs need about an hour and a half a load; there the model was 32 % optimistic, so its compression figures at 10 MHz must not be read as the filter's. The model's cells compress only through the tanh, which bends early and gently, while the degenerated pair stays nearly linear until its tail current is steered and then clips (the transistor curves below fall by only 0.18 dB up to 400 mV and reach the 1 dB point 191 mV further on). The model has no limit on output swing either. Scratch runs of the 11-point swept drive at 10 MHz, tt and 10 kohm, made while the model was built and not kept as records, placed part of the difference in the input cells: with all cells as transistors the filter's P1dB was 589 mV, with the two input cells replaced by their model 663 mV, and with the three feed cells replaced 592 mV. The binding P1dB row is judged on transistors only.
+Before the clip, each cell was Imax tanh(Gm v / Imax) with Imax set to match the 1 dB point of a sine through the static transfer, which needed Imax = 231 uA where the cell clips at 148 uA, and the model's P1dB at 10 MHz was 32 % above the transistors' (778.8 against 591 mV at tt). A clip fitted point by point to the static transfer left the model 10.0 % low, because it missed the transfer's early bend. Fitting the sine's compression, as now, brought it within the row (the design note on the model's compression). The binding P1dB row is judged on transistors only.
 
 9. Records
 ==========
@@ -585,29 +734,29 @@ The runs below are too long for CI. Each is a make target whose result is commit
      - Runs
      - Result
    * - ``make crossings``
-     - each block's shortest testbench at ss 0 C 1.7 V, ff 85 C 1.7 V, ss with low passives 85 C 1.7 V and ff with high passives 0 C 1.9 V, in both modes where the block has them, extracted integrator (commit b47f68c)
-     - every row met except Gm.Rout and the trim step at ff with high passives, 2.595 % in the 50 MHz mode and 2.503 % in the 25 MHz mode against 2.5 % (listed in ``signoff/pending``); integrator P1dB 526.6 mV at worst
+     - each block's shortest testbench at ss 0 C 1.7 V, ff 85 C 1.7 V, ss with low passives 85 C 1.7 V and ff with high passives 0 C 1.9 V, in both modes where the block has them, every leaf extracted
+     - every row met except Gm.Rout; the largest trim step 2.380 % in the 50 MHz mode and 2.397 % in the 25 MHz mode at ff with high passives; integrator P1dB 563.6 mV at worst (ff_high_passives)
    * - ``make ramps``
-     - bias start-up with 10 ns, 1 us and 1 ms supply ramps at tt, ss_cold and ff_hot, in both modes (commit b47f68c)
-     - started in every run
+     - bias start-up with 10 ns, 1 us and 1 ms supply ramps at tt, ss_cold and ff_hot, extracted bias
+     - started in every run, settled in 0.33 to 0.43 us after a 10 ns ramp and 1.16 to 1.28 us after a 1 us ramp
    * - ``make sweep51``
-     - 51-point swept drive at 10 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot (commit c4e7166, single-half cell, not run again on the split cell)
-     - transistors 590.8 and 591.1 mV, model 680.6 to 960.2 mV
+     - 51-point swept drive at 10 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot, every leaf extracted
+     - transistors 594.8 and 595.2 mV, model 537.3 and 537.4 mV at tt (9.7 % low), 473.7 mV at ss_cold and 658.3 mV at ff_hot
    * - ``make compression40``
-     - 11-point swept drive at 40 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot (commit 1da579e, split cell)
-     - transistors 376.0 and 376.4 mV, model 278.1 mV at ss_cold to 596.1 mV at ff_hot
+     - 11-point swept drive at 40 MHz, transistors at tt at both loads, model at tt, ss_cold and ff_hot, every leaf extracted
+     - transistors 370.1 and 370.5 mV, model 366.4 and 366.7 mV at tt (1.0 % low), 290.8 mV at ss_cold and 507.6 mV at ff_hot
    * - Gm.Rout attempts
      - the transconductor testbench at tt with three changes of pair and loads (``records/transconductor_gain/``)
      - 84.7 at best against 150
 
-Every figure of the records is measured with the integrator extracted, and the model records take their parameters from block runs on the same netlists at each corner. The crossings, ramps and 40 MHz records were made on the split cell before the cmfb diode fingers were widened from 8.0 to 8.1 um (the design note on the node common mode over corners), a change that moves the node common modes by a few millivolts and was not recorded again.
+Every record was made on the committed design of section 4 with every leaf block extracted, and the model records take their parameters from block runs on the same netlists at each corner.
 
 .. image:: plots/gain_vs_drive.png
 
 10. Faults
 ==========
 
-Four faults are planted by the sign-off runs, each as a patch in ``tests/faults/`` applied to a copy of the project. A fault in the drawn integrator patches its layout script with the schematic and rebuilds the layout, because every testbench simulates the extraction. The figures below come from the faults check of the CI run of section 4.
+Four faults are planted by the sign-off runs, each as a patch in ``tests/faults/`` applied to a copy of the project. A circuit fault patches the drawn cell's layout script with its schematic and rebuilds the layout, because every testbench simulates the extraction, so LVS still matches and the extraction carries the slip. The figures below come from the faults checks of the CI run of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -616,14 +765,14 @@ Four faults are planted by the sign-off runs, each as a patch in ``tests/faults/
      - Slip
      - Caught by
    * - bias_no_kick
-     - the kick device of the bias left out
-     - bias_startup row
+     - the kick device of the bias left out, in its schematic and its drawing
+     - bias_startup row of the filter and of the bias's own configuration: the bias stays off, so no settling time is measured at any corner
    * - unit_degeneration
-     - the unit transconductor's degeneration segments 3.0 um in place of 2.5 um, in its schematic and in the drawn integrator
-     - model_range_high row: the model's cutoff at code 0 falls to 58.60 MHz at tt against at least 62.5 MHz
+     - the unit transconductor's degeneration segments 3.0 um in place of 2.5 um, in its schematic and in the drawing that the unit cell and the integrator share
+     - model_range_high row: the model's cutoff at code 0 falls to 58.15 MHz at tt against at least 62.5 MHz
    * - mode_ignored
-     - half B's tail and load gates on vbn and vbp, in the schematic and in the drawn integrator, so that the mode pin does nothing
-     - trim_range_low_25mhz row: code 31 stays at 36.20 MHz at tt in the 25 MHz mode against at most 18.75 MHz
+     - half B's tail and load gates on vbn and vbp, in the schematic and in the drawing, so that the mode pin does nothing
+     - trim_range_low_25mhz row: code 31 stays at 36.21 MHz at tt in the 25 MHz mode against at most 18.75 MHz
    * - plate_swap
      - trim bit 2's MIM units drawn with their bottom plates on the node
      - LVS of the integrator

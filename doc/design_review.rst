@@ -160,22 +160,35 @@ Each was a scratch run of the schematic with the kit's corner files crossed by h
 
 At the slow crossing the input tails keep 75 mV of margin at rest, so they leave saturation near the trough of a 250 mV peak differential input, as finding 15 predicted. The gain, the trimmed cutoff and the compression still hold there with margin.
 
-``make crossings`` now runs each block's shortest testbench through the sign-off command at four crossings, in both modes where the block has them, with the drawn integrator extracted, and writes ``records/crossings.txt`` with every figure against the rows of its own mode. The crossings are ss at 0 C and 1.7 V and ff at 85 C and 1.7 V with typical passives, ss with low passives at 85 C and 1.7 V, and ff with high passives at 0 C and 1.9 V. Every testbench met its rows at every crossing except two. The transconductor's Gm.Rout row stands open at every corner too. At ff with high passives the first trim step is 2.60 % in the 50 MHz mode and 2.50 % in the 25 MHz mode, past the 2.5 % limit, as finding 17 foresaw for that crossing. That case stands in ``signoff/pending`` with the design note on the trim step at the fast crossing, which gives why the unit was kept. The integrator's input P1dB is 527 mV at worst, at ff with high passives, against the 325 mV of its project row.
+``make crossings`` runs each block's shortest testbench through the sign-off command at four crossings, in both modes where the block has them, with every leaf block extracted, and writes ``records/crossings.txt`` with every figure against the rows of its own mode. The crossings are ss at 0 C and 1.7 V and ff at 85 C and 1.7 V with typical passives, ss with low passives at 85 C and 1.7 V, and ff with high passives at 0 C and 1.9 V. Every testbench met its rows at every crossing except the transconductor's Gm.Rout row, which stands open at every corner too. At ff with high passives the largest trim step is 2.380 % in the 50 MHz mode and 2.397 % in the 25 MHz mode. It was 2.60 and 2.50 % before the unit was made smaller when every leaf was drawn (the design note on the trim step at the fast crossing). The integrator's input P1dB is 563.6 mV at worst, at ff_high_passives, against the 325 mV of its project row.
 
 4. Layout review runs
 =====================
 
-Findings 10, 13 and 14 are covered by runs of the drawn integrator. The sign-off run of the filter lists every cell that it simulates from a schematic, and the integrator is not among them in any testbench, the trim and stability commands included. The extraction of the redrawn integrator gives each trim or mode unit's bottom plate 3.92 to 3.95 fF besides the MIM for every bit and side, and in the CI run of the commit named in section 4 of the datasheet the filter's largest step at ss_cold is 2.446 % from code 0 to 1, with 2.082 % from code 7 to 8 and 1.781 % from code 15 to 16, and 2.413, 2.055 and 1.774 % in the 25 MHz mode (trimlaw testbench, extracted integrators). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.
+Findings 10, 13 and 14 are covered by runs of the drawn blocks. The sign-off run of the filter simulates every leaf block from its extraction, the trim, stability and model commands included, and names no cell as schematic. The extraction of the integrator gives the bottom plates of the bit-0 and mode units 3.85 fF each besides the MIM, and in the CI run of the commit named in section 4 of the datasheet the filter's largest step at ss_cold is 2.378 % from code 0 to 1, with 2.038 % from code 7 to 8 and 1.747 % from code 15 to 16, and 2.349, 2.006 and 1.744 % in the 25 MHz mode (trimlaw testbench, every leaf extracted). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.
 
 5. Model review runs
 ====================
 
-Findings 11 and 12 are covered by the model testbench of the sign-off run. Each model transconductor carries the input, output and gate-drain capacitance of its block run, and each model node takes its bank's C(code) from the extracted integrator's node less its own transconductor's output, so every node adds the capacitance of every cell that drives or reads it. In the CI run of the commit named in section 4 of the datasheet, the model's -3 dB frequency agrees with the transistor filter's within 0.65 % at codes 0, 12 and 31 at every corner (0.57 % at worst at tt). The node capacitance alone did not reach that: until the follower's gate-source capacitance and each pair's gate-drain capacitance were kept between their ports, the model read 2.2 % low at code 0 (the design note on model parasitic coupling).
+Findings 11 and 12 are covered by the model testbench of the sign-off run. Each model transconductor carries the input, output and gate-drain capacitance of its block run, and each model node takes its bank's C(code) from the extracted integrator's node less its own transconductor's output, so every node adds the capacitance of every cell that drives or reads it. In the CI run of the commit named in section 4 of the datasheet, with every leaf extracted, the model's -3 dB frequency agrees with the transistor filter's within 0.89 % at codes 0, 12 and 31 at every corner in the 50 MHz mode and within 0.59 % in the 25 MHz mode. The node capacitance alone did not reach that: until the follower's gate-source capacitance and each pair's gate-drain capacitance were kept between their ports, the model read 2.2 % low at code 0 (the design note on model parasitic coupling).
 
-The unit_degeneration fault gives the unit transconductor's degeneration segments 3.0 um in place of 2.5 um, in its schematic cell and in the drawn integrator alike, and the sign-off rebuilds the layout. A run of the model testbench at tt in a patched copy of the project, before the split, took the model's cutoff at code 0 from 63.05 to 57.77 MHz, below the 62.5 MHz of the model_range_high row, while the model still agreed with the transistors within 0.9 %. In the faults check of the CI run named in section 4 of the datasheet it took the model's cutoff at code 0 to 58.60 MHz.
+The unit_degeneration fault gives the unit transconductor's degeneration segments 3.0 um in place of 2.5 um, in its schematic cell and in the drawing that the unit cell and the integrator share, and the sign-off rebuilds the layout. A run of the model testbench at tt in a patched copy of the project, before the split, took the model's cutoff at code 0 from 63.05 to 57.77 MHz, below the 62.5 MHz of the model_range_high row, while the model still agreed with the transistors within 0.9 %. In the faults check of the CI run named in section 4 of the datasheet, with every leaf extracted, it took the model's cutoff at code 0 to 58.15 MHz.
 
 
 6. Mode review runs
 ===================
 
-Findings 17, 19 and 20 are covered by runs of the split cell. A block run of one unit cell at tt (schematic, outputs held at vcm) halved its Gm from 316.5 to 158.3 uS and its output conductance from 4.98 to 2.48 uS when half B was turned off, and cut its input capacitance from 56.8 to 46.7 fF a side. A scratch run of the trimlaw deck on the extracted filter at tt in the 25 MHz mode, with the mode units held off, gave 32.54 MHz at code 0 and 18.90 MHz at code 31, past the 18.75 MHz row, as finding 17 predicted. With one mode unit a side in every bank the trimlaw testbench gives 31.71 and 18.55 MHz there, against 63.88 and 37.18 MHz in the 50 MHz mode. The figures of every 25 MHz row come from the CI run and are given in section 4.2 of the datasheet. The mode_ignored fault, run by hand at tt in a patched copy before it entered the sign-off configuration, left code 31 of the 25 MHz mode at 36.00 MHz, and the patched layout still passed LVS. In the faults check of the CI run named in section 4 of the datasheet it left code 31 at 36.20 MHz against 18.75 MHz. In that patched filter the operating point of the trimlaw testbench falls back to a transient operating point at every code, which is why the testbench writes each code on the pins' ramps as well as their dc values (the design note on CI time).
+Findings 17, 19 and 20 are covered by runs of the split cell. A block run of one unit cell at tt (schematic, outputs held at vcm) halved its Gm from 316.5 to 158.3 uS and its output conductance from 4.98 to 2.48 uS when half B was turned off, and cut its input capacitance from 56.8 to 46.7 fF a side. A scratch run of the trimlaw deck on the extracted filter at tt in the 25 MHz mode, with the mode units held off, gave 32.54 MHz at code 0 and 18.90 MHz at code 31, past the 18.75 MHz row, as finding 17 predicted. With one mode unit a side in every bank the trimlaw testbench gives 31.71 and 18.55 MHz there, against 63.88 and 37.18 MHz in the 50 MHz mode. The figures of every 25 MHz row come from the CI run and are given in section 4.2 of the datasheet. The mode_ignored fault, run by hand at tt in a patched copy before it entered the sign-off configuration, left code 31 of the 25 MHz mode at 36.00 MHz, and the patched layout still passed LVS. In the faults check of the CI run named in section 4 of the datasheet, which patches the transconductor drawing that the unit cell and the integrator share, it left code 31 at 36.21 MHz against 18.75 MHz. In that patched filter the operating point of the trimlaw testbench falls back to a transient operating point at every code, which is why the testbench writes each code on the pins' ramps as well as their dc values (the design note on CI time).
+
+
+7. Leaf-cell runs
+=================
+
+Findings 18, 20 and 21 are covered by runs of the drawn leaf cells. Each drawn cell has its own configuration, in which it passes DRC, LVS and extraction and judges its own row, and every whole-filter testbench simulates the extractions.
+
+The input transconductors are the named cell transconductor_input, whose schematic fixes 2.0 um segments and 10.25 um tail fingers and whose drawing has the same sizes. Its own row compares its Gm over the unit cell's with the same ratio of the schematics: 0.000 % at tt, +0.046 % at ss_cold and -0.090 % at ff_hot against 1 % (its configuration in the CI run of the commit named in section 4 of the datasheet). With every leaf extracted the passband gain is -0.10 to -0.31 dB over the three corners and both loads, -0.309 dB at ff_hot into 5 kohm (passband_gain row), where finding 18 foresaw about -1.08 dB had the input cells become unit cells.
+
+Each circuit fault patches a drawn cell's layout script and its schematic alike, and the sign-off rebuilds the layout before it runs the named row, so LVS still matches and the extraction carries the slip. In the faults check of that CI run bias_no_kick, which leaves out the kick device of the drawn bias, left the bias off at every corner, so no start-up time was measured; unit_degeneration, which lengthens the segments of the drawing that the unit cell and the integrator share, took the model's cutoff at code 0 to 58.15 MHz; and mode_ignored, which ties half B's gates to vbn and vbp in that drawing, left code 31 of the 25 MHz mode at 36.21 MHz. Each patched layout passed LVS, and each fault failed its named row.
+
+The buffer draws each follower whole in its own p-well inside its own deep n-well, and its configuration's LVS matches the schematic with outp and outn apart. Its gain row reads -0.434 dB at tt, -0.464 dB at ss_cold and -0.419 dB at ff_hot against at most 0.5 dB of loss. Magic's extraction carries each p-well to deep n-well junction as its area term alone, 43.6 fF a side, so the rest of the kit's diode model, 71 fF a side, stays an estimated load at the top level (the design note on the buffer well junction).
+

@@ -63,13 +63,13 @@ def netlists(output):
     if text == "Extracted netlists":
         return "extracted layout"
     if text == "Configured netlists":
-        return "configured netlists"
+        return "every leaf extracted"
     names = text.removeprefix("Schematic of ").split(", ")
     if "integrator" in names:
         return "schematic"
     if " more" in names[-1]:
         return text.lower()
-    return "extracted integrator"
+    return "drawn blocks extracted, " + text.lower()
 
 
 def simulate(config, bench, corner):
@@ -378,7 +378,7 @@ def gain_vs_drive():
     axes.axhline(-1, color="black", linestyle=":", linewidth=1, label="-1 dB")
     finish(axes, "Peak differential drive (mV)", "Fundamental gain change (dB)", "Gain against drive")
 
-    source = "schematic" if "SCHEMATIC=1" in command.split() else "extracted integrator"
+    source = "schematic" if "SCHEMATIC=1" in command.split() else "every leaf extracted"
     save(fig, "gain_vs_drive.png", f"read {SWEEP_RECORD}, written by '{command}', not re-run "
          f"(transistors: {source}; dashed: Verilog-A model)")
     return [f"read {SWEEP_RECORD} (written by '{command}', not re-run)"]

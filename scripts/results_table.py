@@ -111,7 +111,7 @@ def source(row):
     if bench not in SOURCE:
         sys.exit(f"results_table: no source is known for the testbench {bench} of row {row['name']}")
     if row["name"].startswith("model_range"):
-        return "Verilog-A model, parameters from block runs of the filter's netlists"
+        return "Verilog-A model, parameters from block runs of the extracted blocks"
     return SOURCE[bench]
 
 

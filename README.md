@@ -19,22 +19,22 @@ Every transconductor is built as two matched halves, A and B, each with its own 
 
 ## 2 Results
 
-The table below holds the binding rows, the five of least margin to their limit in each mode, from `signoff run signoff/maalowpass.toml` in the CI run of a clean clone (section 6). It is written by `scripts/results_table.py --readme 5` from that run's `spec/values.csv`. The datasheet, `doc/datasheet.rst`, gives every row in its section 4. In every transistor row the three integrators are extracted from the layout (capacitance only), and the five further transconductors, the node-2 bank, the bias and the buffer are schematic with estimated wire loads.
+The table below holds the binding rows, the five of least margin to their limit in each mode, from `signoff run signoff/maalowpass.toml` in the CI run of a clean clone (section 6). It is written by `scripts/results_table.py --readme 5` from that run's `spec/values.csv`. The datasheet, `doc/datasheet.rst`, gives every row in its section 4. In every transistor row every leaf block is extracted from its layout (capacitance only), and only the routes between the blocks are estimated.
 
 | Mode | Row | Limit | Worst value | Where | Simulated |
 |---|---|---|---|---|---|
-| 50 MHz | Gm.Rout of the unit transconductor, biased by the constant-gm bias [transconductor_gain] | at least 150 | 51.31, missed | ff_hot | schematic transconductor and bias |
-| 50 MHz | cutoff of the Verilog-A model at code 31, held to the range row [model_range_low] | at most 37.5 MHz | 37.34 | tt | Verilog-A model, parameters from block runs of the filter's netlists |
-| 50 MHz | cutoff at code 31, at least 25 % below the nominal 50 MHz [trim_range_low] | at most 37.5 MHz | 37.17 | tt | filter: extracted integrators, other blocks schematic |
-| 50 MHz | cutoff of the Verilog-A model at code 0, held to the range row [model_range_high] | at least 62.5 MHz | 63.78 | tt | Verilog-A model, parameters from block runs of the filter's netlists |
-| 50 MHz | cutoff step between adjacent trim codes, every step [trim_step] | 0 to 2.5 % | 2.446 | ss_cold | filter: extracted integrators, other blocks schematic |
-| 25 MHz | cutoff at code 31, at least 25 % below the nominal 25 MHz [trim_range_low_25mhz] | at most 18.75 MHz | 18.55 | tt mode=1 | filter: extracted integrators, other blocks schematic |
-| 25 MHz | cutoff at code 0, at least 25 % above the nominal 25 MHz [trim_range_high_25mhz] | at least 31.25 MHz | 31.7 | tt mode=1 | filter: extracted integrators, other blocks schematic |
-| 25 MHz | -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz] | 24 to 26 MHz | 24.67 | tt mode=1 temp=27 vdd=1.7 | filter: extracted integrators, other blocks schematic |
-| 25 MHz | -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz] | 24 to 26 MHz | 24.67 | tt mode=1 temp=27 trim_mode=1 vdd=1.7 | filter: extracted integrators, other blocks schematic |
-| 25 MHz | cutoff step between adjacent trim codes, every step [trim_step_25mhz] | 0 to 2.5 % | 2.413 | ss_cold mode=1 | filter: extracted integrators, other blocks schematic |
+| 50 MHz | Gm.Rout of the unit transconductor, biased by the constant-gm bias [transconductor_gain] | at least 150 | 51.33, missed | ff_hot | extracted transconductor and bias |
+| 50 MHz | cutoff of the Verilog-A model at code 31, held to the range row [model_range_low] | at most 37.5 MHz | 37.39 | tt | Verilog-A model, parameters from block runs of the extracted blocks |
+| 50 MHz | cutoff of the Verilog-A model at code 0, held to the range row [model_range_high] | at least 62.5 MHz | 63 | tt | Verilog-A model, parameters from block runs of the extracted blocks |
+| 50 MHz | cutoff at code 31, at least 25 % below the nominal 50 MHz [trim_range_low] | at most 37.5 MHz | 37.17 | tt | filter: every leaf block extracted, routes estimated |
+| 50 MHz | cutoff at code 0, at least 25 % above the nominal 50 MHz [trim_range_high] | at least 62.5 MHz | 63.09 | tt | filter: every leaf block extracted, routes estimated |
+| 25 MHz | cutoff at code 0, at least 25 % above the nominal 25 MHz [trim_range_high_25mhz] | at least 31.25 MHz | 31.38 | tt mode=1 | filter: every leaf block extracted, routes estimated |
+| 25 MHz | cutoff at code 31, at least 25 % below the nominal 25 MHz [trim_range_low_25mhz] | at most 18.75 MHz | 18.56 | tt mode=1 | filter: every leaf block extracted, routes estimated |
+| 25 MHz | -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz] | 24 to 26 MHz | 24.54 | ss_cold mode=1 temp=27 vdd=1.7 | filter: every leaf block extracted, routes estimated |
+| 25 MHz | -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz] | 24 to 26 MHz | 24.54 | ss_cold mode=1 temp=27 trim_mode=1 vdd=1.7 | filter: every leaf block extracted, routes estimated |
+| 25 MHz | -3 dB frequency from 0 to 85 C with the code written in the 50 MHz mode at 27 C [fc_temperature_25mhz] | 22.5 to 27.5 MHz | 23.71 | ss_cold mode=1 temp=85 | filter: every leaf block extracted, routes estimated |
 
-Every locked row is met in the 50 MHz mode, and every row of the 25 MHz mode is met, with the code written in the 50 MHz mode where the row says so. The one row missed is the project row on the unit transconductor's Gm.Rout (51.3 at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach. The integrator's own configuration, `signoff run signoff/integrator.toml`, judges its one row on the extracted layout with DRC, LVS and extraction, and ends in SIGNOFF PASS.
+Every locked row is met in the 50 MHz mode, and every row of the 25 MHz mode is met, with the code written in the 50 MHz mode where the row says so. The one row missed is the project row on the unit transconductor's Gm.Rout (51.3 at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach. Each drawn block's own configuration (`signoff/transconductor.toml`, `transconductor_input.toml`, `capacitor_bank.toml`, `integrator.toml`, `bias.toml` and `buffer.toml`) judges its one row on the extracted layout with DRC, LVS and extraction, and each ends in SIGNOFF PASS.
 
 A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
 
@@ -108,7 +108,7 @@ The commands below do all the set-up, including the Python packages, which insta
 
 The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-In a clean clone of commit 104c217 with an empty home folder, `.ci/run` passed with `make check` taking 2108 s on the 8 cores of the design machine and 192 CPU minutes, which it prints from the shell's children times. The specification check of the whole filter took 1297 s of that, its faults check 603 s and the integrator's configuration 198 s. The run of commit 3f2dde1, which changed only documents, took 2323 s and 210 CPU minutes, so the figures vary by about 10 % from run to run. On the two cores of a CI machine that CPU time needs at least 96 to 105 minutes, inside CI's two hours and above the 30 minutes that CI aims at; it is also above the 130 CPU minutes expected of it, because every row of the 25 MHz mode doubles a testbench of the 50 MHz mode and loading the kit's models takes about 20 s of every ngspice process (the design note on CI time).
+In a clean clone of commit 76382f7 with an empty home folder, `.ci/run` passed with `make check` taking 4249 s on the 8 cores of the design machine and 335 CPU minutes, which it prints from the shell's children times. The whole filter's specification check took 2942 s of that, its faults check 1012 s, and the six block configurations about 5 minutes together. The machine ran the records of section 9 of the datasheet beside it, so the wall time is longer than an idle machine would give, while the CPU minutes count only `make check`'s own processes. They rose from the 192 of commit 104c217, because every transient of the extracted filter is slower and the model testbench runs both modes and a swept drive of the transistors. On the two cores of a CI machine that CPU time needs at least 168 minutes, beyond CI's two hours and the 130 CPU minutes expected of it, so it stands in `signoff/pending` (the design note on CI time).
 
 ## 7 Documents
 
