@@ -718,7 +718,7 @@ The totals from 100 kHz to 100 MHz are 226.7 uV for the model and 224.7 uV for t
 
 At tt the model testbench also runs the 11-point swept drive of the p1db testbench (90 mV steps at 10 MHz, code 12, 10 kohm) on the model and on the transistors, and the model_p1db row holds the model's P1dB within 10 % of the transistors'.
 
-In the CI run of section 4 the transistors compress by 1 dB at 592.8 mV peak differential and the model at 537.1 mV, 9.40 % low. The swept-drive records of section 9 give the same at both loads with 51 points, 537.3 against 594.8 mV at 5 kohm, and at 40 MHz the model is 1.0 % low (366.4 against 370.1 mV at tt).
+In the CI run of section 4 the transistors compress by 1 dB at 592.8 mV peak differential and the model at 537.1 mV, 9.39 % low (the model_p1db row). The swept-drive records of section 9 give the same at both loads with 51 points, 537.3 against 594.8 mV at 5 kohm, and at 40 MHz the model is 1.0 % low (366.4 against 370.1 mV at tt).
 
 Before the clip, each cell was Imax tanh(Gm v / Imax) with Imax set to match the 1 dB point of a sine through the static transfer, which needed Imax = 231 uA where the cell clips at 148 uA, and the model's P1dB at 10 MHz was 32 % above the transistors' (778.8 against 591 mV at tt). A clip fitted point by point to the static transfer left the model 10.0 % low, because it missed the transfer's early bend. Fitting the sine's compression, as now, brought it within the row (the design note on the model's compression). The binding P1dB row is judged on transistors only.
 
