@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from maalowpass import model, ngspice  # noqa: E402
+from maalowpass import model  # noqa: E402
 from maalowpass.compression import input_p1db  # noqa: E402
 from maalowpass.ngspice import SimulationError, spice_number  # noqa: E402
 from maalowpass.spectrum import MeasurementError  # noqa: E402

@@ -175,6 +175,14 @@ def response():
 
 # ------------------------------------------------------------------ response in both modes
 
+def model_config():
+    """Write the records' configuration, which the model and response runs name."""
+    try:
+        records.write_model_config()
+    except records.SignoffError as error:
+        raise PlotError(str(error)) from error
+
+
 def response_run(axes, mode, schematic):
     """One run of the response testbench at tt, drawn at codes 0, 12 and 31; returns its lines and source."""
     try:
@@ -201,10 +209,7 @@ def response_run(axes, mode, schematic):
 
 
 def response_modes():
-    try:
-        records.write_model_config()
-    except records.SignoffError as error:
-        raise PlotError(str(error)) from error
+    model_config()
     fig, panels = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI, sharey=True)
     lines, sources = [], set()
     for axes, mode in zip(panels, (0, 1)):
@@ -218,10 +223,7 @@ def response_modes():
 
 
 def response_extracted():
-    try:
-        records.write_model_config()
-    except records.SignoffError as error:
-        raise PlotError(str(error)) from error
+    model_config()
     fig, panels = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI, sharey=True)
     lines = []
     for axes, schematic in zip(panels, (True, False)):
@@ -303,10 +305,7 @@ def trim_law():
 # ------------------------------------------------------------------ noise
 
 def noise():
-    try:
-        records.write_model_config()
-    except records.SignoffError as error:
-        raise PlotError(str(error)) from error
+    model_config()
     command, source = simulate(MODEL_CONFIG, "model_noise", "tt")
     folder = SIGNOFF / "model.sim.model_noise/spec/model_noise/tt"
     columns = ["frequency_hz", "density_v_per_rthz"]

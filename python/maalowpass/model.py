@@ -10,7 +10,6 @@ HIGH (capacitances).
 """
 
 import math
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 

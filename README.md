@@ -64,7 +64,7 @@ Every leaf block that the filter instantiates is drawn, one Magic Tcl script a b
 | bias | core, tail reference and mirrors as common-centroid rows with dummies, the divider's segments in one row with dummies, start-up and mode switches beside them | bias start-up from a 1 us ramp, at most 5 us |
 | buffer | each follower whole in its own p-well in its own deep n-well with its body on its source, the two mirrored; the 24 sink units interdigitated in common centroid | gain at 1 MHz into 5 kohm and 1 pF, at most 0.5 dB of loss |
 
-The area and extracted wiring of each block, and its render, are in section 7 of the datasheet. The route estimates between the blocks come from a floorplan of three node columns and 0.1 fF/um of metal, and the extracted pins of the drawn blocks replaced the block wire estimates of before (`scripts/pin_capacitance.py` lists them). The old estimates of a transconductor's own wiring were close, 39 fF to vss and 6 fF between its outputs against 40.7 fF on each output and 13.6 fF on each input extracted (14 fF estimated), but its cmc net carries 17.1 fF against the 10 fF estimated. The node routes were 15 fF a side and are now 31, 48 and 40 fF, the bias lines were 240 fF each and are now 64 fF of route, because the drawn bias carries 178 fF on vbn and 249 fF on vbp itself, and the buffer's well junction, estimated at 100 fF a side, is 43.6 fF in the extraction, which carries the p-well's area term only, so the remaining 71 fF of the kit's diode model stays an estimate. The shifts moved the trim window by about 1.6 %, and the unit and plate became 4.16 and 20.32 um square to re-centre it, which also lowered the first trim step.
+The area and extracted wiring of each block, and its render, are in section 7 of the datasheet. The route estimates between the blocks come from a floorplan of three node columns and 0.1 fF/um of metal, and the extracted pins of the drawn blocks replaced the block wire estimates of before (`scripts/pin_capacitance.py` lists them). The old estimates of a transconductor's own wiring were close (`signoff extract` of the committed layouts), 39 fF to vss and 6 fF between its outputs against 40.7 fF on each output and 13.6 fF on each input extracted (14 fF estimated), but its cmc net carries 17.1 fF against the 10 fF estimated. The node routes were 15 fF a side and are now 31, 48 and 40 fF, the bias lines were 240 fF each and are now 64 fF of route, because the drawn bias carries 178 fF on vbn and 249 fF on vbp itself, and the buffer's well junction, estimated at 100 fF a side, is 43.6 fF in the extraction, which carries the p-well's area term only, so the remaining 71 fF of the kit's diode model stays an estimate. The shifts moved the trim window up by about 1.6 % (trimlaw testbench at tt, every leaf extracted), and the unit and plate became 4.16 and 20.32 um square to re-centre it, which also lowered the first trim step (the design note on the trim window after every leaf was drawn).
 
 ## 5 Cells and testbenches
 
