@@ -5,6 +5,7 @@ maalowpass node common mode under mismatch
 .include cells/maalowpass.spice
 .include cells/integrator.spice
 .include benches/fixture.spice
+.include benches/operating_point.spice
 
 .param code = 12
 .param rload = 10k

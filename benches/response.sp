@@ -6,6 +6,7 @@ maalowpass response at codes 0, 12 and 31
 .include cells/maalowpass.spice
 .include cells/integrator.spice
 .include benches/fixture.spice
+.include benches/operating_point.spice
 
 .param code = 0
 .param rload = 10k

@@ -104,6 +104,7 @@ def run(node, header, netlist, folder, mode):
 .include {netlist}
 .include {ROOT}/cells/maalowpass.spice
 {probed_netlist(node)}
+.include {ROOT}/benches/operating_point.spice
 .param code = 0
 .param mode = {mode}
 .param rload = 10k

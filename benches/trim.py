@@ -43,6 +43,7 @@ def deck(title, header, code, mode, control):
 .include {netlist}
 .include {ROOT}/cells/maalowpass.spice
 .include {ROOT}/benches/fixture.spice
+.include {ROOT}/benches/operating_point.spice
 .param code = {code}
 .param mode = {mode}
 .param rload = 10k

@@ -5,6 +5,7 @@ maalowpass cutoff at every trim code
 .include cells/maalowpass.spice
 .include cells/integrator.spice
 .include benches/fixture.spice
+.include benches/operating_point.spice
 
 .param code = 0
 .param rload = 10k

@@ -450,6 +450,7 @@ def transistor_filter(header, netlist):
     return f"""{header}
 .include {netlist}
 .include {ROOT}/cells/maalowpass.spice
+.include {ROOT}/benches/operating_point.spice
 """
 
 

@@ -13,3 +13,30 @@
 **Cause.** Each extraction adds thousands of wiring capacitors to the netlist, so every transient and every operating point of the whole filter takes longer than on schematic blocks. The model testbench now runs its block runs and filter runs in both modes, and at tt the 11-point swept drive on the transistor filter as well, and the unit_degeneration fault reruns it at every corner.
 
 **Fix.** None yet. The CPU time stands in `signoff/pending`. The largest remaining costs are the trim testbench's 45 runs and the function testbench's powered-up transients, and neither can be shortened without a measurement of its own to show that the figures hold.
+
+**Seen next.** The clean run of commit 23fdcb8 took 311 CPU minutes and 4436 s. Its run folders' wall time, summed over each testbench with eight runs at a time on eight cores, is below.
+
+| Testbench | Runs | Summed s | s a run |
+|---|---|---|---|
+| trim | 45 | 5865 | 130 |
+| p1db | 12 | 4289 | 357 |
+| function | 3 | 3581 | 1194 |
+| trimlaw | 6 | 3286 | 548 |
+| model | 3 | 1531 | 510 |
+| integrator | 3 | 1467 | 489 |
+| hd3 | 12 | 1407 | 117 |
+| mode | 6 | 1132 | 189 |
+| cm_mismatch and offset | 60 and 60 | 966 and 938 | 16 |
+| stability | 6 | 848 | 141 |
+| faults mode_ignored, unit_degeneration, bias_no_kick | 7, 7, 2 | 837, 384, 20 | |
+| ac, startup, transconductor | 12, 6, 3 | 237, 95, 6 | |
+
+One offset run at tt (sample 1), run alone with the sign-off .spiceinit, took 13.0 CPU seconds: 3.7 s to expand and parse the kit's models and the extracted filter, and 10.5 s for one operating point of 1809 iterations. Plain Newton failed within its 100 iterations, dynamic gmin stepping failed, and true gmin stepping converged. Every operating point of the filter costs the same, so the trimlaw testbench's 32 codes, the trim testbench's readings, each swept-drive point and each mismatch sample pay about 10 s for it. Loading is not the large cost that finding 24 of the design review assumed: without the compatibility mode of the sign-off .spiceinit the same deck takes 39 s to load, but the sign-off runs always have it.
+
+**Cause.** The beta-multiplier core of the bias and the three CM loops give Newton no path from an all-zero start.
+
+**Fix.** `benches/operating_point.spice` sets nodesets on the bias lines, the node pairs, the cmc nets and the outputs, and every deck that simulates the transistor filter as xdut includes it (the model's own filter has none of these nodes, and a nodeset on a missing node is an ngspice error). The operating point of the offset run then takes 20 iterations and the run 3.6 CPU seconds. Raising the Newton limit to 500 iterations instead was tried: it converged in 310 iterations on the offset deck but fell back to gmin stepping on the ac deck. The nodesets move the converged point only within Newton's tolerance. On the ac testbench at tt the gain at 1 MHz read -0.2639, -0.13069, -0.26156 and -0.12833 dB before (5 and 10 kohm, then the 25 MHz mode) and -0.2626, -0.12937, -0.2619 and -0.12867 dB after, at most 0.0013 dB apart against a twentieth of the row's margin of 0.035 dB.
+
+The trimlaw testbench at tt moved by more than that. Code 0 read 63.169 MHz and code 31 37.199 MHz (63.09 and 37.17 MHz in the CI run of 76382f7), and in the 25 MHz mode 31.36 and 18.56 MHz (31.38 and 18.56). The shifts of 0.08 and 0.03 MHz in the 50 MHz mode exceed a twentieth of the range rows' margins (0.03 and 0.017 MHz), while both rows still hold. The likely cause, not yet run down, is that the bottom plate of an off trim unit is held only by junction leakage of femtoamperes, below ngspice's current tolerance, so its operating point depends on the path by which Newton reached it. The trim testbench at tt wrote the same rows within their limits (fc_trimmed 49.27 to 50.14 MHz, fc_temperature 47.96 to 50.54 MHz, attenuation 37.09 dB, noise 225.1 uV). In these `signoff sim` runs at tt the trim testbench took 365 CPU seconds for its 15 runs and the trimlaw testbench 171 for its 2, against about 130 and 548 s of wall time a run in the clean run of 23fdcb8.
+
+**Open.** The time steps of the transient testbenches, the merged offset and cm_mismatch testbench, one trim session a run and the stability testbench's three loops in one deck are not made yet, so make check is not yet within 90 CPU minutes, and `ci_cpu_time` stays in `signoff/pending`.
