@@ -336,31 +336,33 @@ The trim law of both modes at the three corners, from the trimlaw testbench (eve
 5. Trim procedure
 =================
 
-The code is written once per part, at 27 C and 1.8 V, on the tester, in the 50 MHz mode. The tester drives a 1 MHz and a 50 MHz tone at the input in turn and reads the differential output amplitude at each. The cutoff falls monotonically with code, so the procedure binary-searches the code at which the 50 MHz reading lies 3.01 dB below the 1 MHz reading, then takes whichever of the two neighbouring codes has its cutoff nearer 50 MHz, estimated from the readings of both. Where no code crosses, the end code is written only if its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and nothing is written, as it is where the readings do not fall with code. Once the code is chosen, the tester writes it and reads it once more. When the cutoff estimated from this check reading lies more than 3 % from the target, the part is rejected and nothing is written, so a part whose search was misled by a noisy reading is caught before it is programmed. The code written in the 50 MHz mode also serves the 25 MHz mode (section 6). A part used only in the 25 MHz mode can be trimmed in that mode, with 25 MHz in place of 50 MHz.
+The code is written once per part, at 27 C and 1.8 V, on the tester, in the 50 MHz mode. The tester drives a 1 MHz and a 50 MHz tone at the input in turn and reads the differential output amplitude at each. The cutoff falls monotonically with code, so the procedure binary-searches the code at which the 50 MHz reading lies 3.01 dB below the 1 MHz reading, then takes whichever of the two neighbouring codes has its cutoff nearer 50 MHz, estimated from the readings of both. Where no code crosses, the end code is written only if its estimated cutoff lies within 3 % of 50 MHz. Otherwise the part is rejected and nothing is written, as it is where the readings do not fall with code. Once the code is chosen, the tester writes it and reads it again. When the cutoff estimated from this check reading lies more than 3 % from the target, the part is rejected and nothing is written, so a part whose search was misled by a noisy reading is caught before it is programmed. The code written in the 50 MHz mode also serves the 25 MHz mode (section 6). A part used only in the 25 MHz mode can be trimmed in that mode, with 25 MHz in place of 50 MHz.
 
 The procedure is ``maalowpass.trim.trim`` in ``python/maalowpass/trim.py``. It takes a function that sets a code and returns the two readings, and the target cutoff, so the same code runs on the tester and in the trim testbench. The trim testbench trims every part of the sign-off run at 27 C and 1.8 V with the corner's process and passives, then measures the cutoff at the corner's supply and temperature, in the mode of the row. A simulated reading carries no noise, so the trim testbench's check reading is the search's own reading of that code. In the CI run of section 4 the procedure wrote code 12 at tt, 3 at ss_cold and 26 at ff_hot in the 50 MHz mode, from cutoff estimates of 49.70, 49.82 and 49.67 MHz, and codes 12, 3 and 25 when it trimmed in the 25 MHz mode, from 24.78, 24.73 and 25.15 MHz (trim testbench, every leaf extracted).
 
-On a tester the readings carry noise. ``tests/test_trim.py`` trims a seeded fleet of 2000 synthetic parts, whose code-0 cutoff lies uniformly between 1.1 and 1.6 times the target and whose code-31 cutoff is 0.582 of it as in the drawn filter, with independent Gaussian noise on each amplitude reading, and judges the written code by the part's true cutoff. It prints the counts below (pytest run of ``make test``, synthetic parts, no simulation), with the check reading and, for comparison, with its tolerance lifted in the test. They are figures, not bars. The check reading turns most of the parts that a noisy search would write outside 4 % into rejects, and at 0.1 dB it rejects 74 parts that would have been written inside 4 %. The 25 MHz target gives the same counts, because the synthetic response scales with its cutoff.
+On a tester the readings carry noise, so each decision that rests on a small difference is made on the mean of 8 readings (``READINGS`` in ``trim.py``, set per call by the ``readings`` argument). The two neighbouring codes are each read until they hold 8 readings, the search's own reading among them, and the check takes 8 new readings of the chosen code. The ratio is averaged in dB. Where the means place the crossing outside the pair that the search found, the pair is moved one code at a time until it brackets the crossing, because a single noisy reading near the crossing can mislead the search. The search itself reads each code once, so noiseless readings, as in the trim testbench, give the same code as single readings would.
+
+``tests/test_trim.py`` trims a seeded fleet of 2000 synthetic parts, whose code-0 cutoff lies uniformly between 1.1 and 1.6 times the target and whose code-31 cutoff is 0.582 of it as in the drawn filter, with independent Gaussian noise on each amplitude reading, and judges the written code by the part's true cutoff. The counts it prints are given below. They come from the pytest run of ``make test`` on synthetic parts, with no simulation, and are figures, not bars. The design aim at 0.2 dB rms is no part written outside 4 % and fewer than 1 % rejected, and it is met. With ``readings=1`` the same fleet rejects 74 parts at 0.1 dB rms, and 572 at 0.2 dB rms with 9 written outside 4 %, from 8 readings a part. The 25 MHz target gives the same counts, because the synthetic response scales with its cutoff.
 
 .. list-table::
    :header-rows: 1
 
    * - Noise on each reading
-     - Rejected
      - Written outside 4 %
-     - Without the check reading: rejected, written outside 4 %
+     - Rejected
+     - Mean readings a part
    * - 0.1 dB rms
-     - 74 of 2000
      - 0
-     - 0, 0
+     - 0 of 2000
+     - 31.0
    * - 0.2 dB rms
-     - 572 of 2000
-     - 9
-     - 0, 35
+     - 0
+     - 15 of 2000
+     - 33.0
    * - 0.3 dB rms
-     - 925 of 2000
-     - 55
-     - 0, 176
+     - 0
+     - 85 of 2000
+     - 35.3
 
 6. The 25 MHz mode
 ==================

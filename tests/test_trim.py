@@ -144,24 +144,74 @@ def test_stuck_equal_readings_are_rejected():
 
 def test_check_reading_off_target_rejects_the_part():
     measure = part()
-    seen = set()
 
+    # only the check takes a code past its first READINGS readings
     def drifting(code):
         low, high = measure(code)
-        if code in seen:
+        if measure.calls.count(code) > trim_module.READINGS:
             return low, high * 0.5
-        seen.add(code)
         return low, high
 
     with pytest.raises(TrimError, match="check reading"):
         trim(drifting)
 
 
-def test_check_reading_is_a_new_reading():
+@pytest.mark.parametrize("readings", [1, trim_module.READINGS])
+def test_check_reading_is_a_new_reading(readings):
     measure = part()
-    result = trim(measure)
-    assert measure.calls.count(result.code) == 2
+    result = trim(measure, readings=readings)
+    assert measure.calls.count(result.code) == 2 * readings
     assert result.check_hz == pytest.approx(result.cutoff_hz, rel=1e-9)
+
+
+# ------------------------------------------------------------------ averaging
+
+def test_averaging_leaves_the_search_alone():
+    single, averaged = part(), part()
+    assert trim(single, readings=1).code == trim(averaged).code == 12
+    assert set(single.calls) == set(averaged.calls)
+    assert all(averaged.calls.count(code) == 1 for code in set(averaged.calls) - {12, 13})
+
+
+@pytest.mark.parametrize("readings", [1, 3, 8])
+def test_neighbours_and_check_take_the_configured_readings(readings):
+    measure = part()
+    result = trim(measure, readings=readings)
+    assert (result.code, result.code + 1) == (12, 13)
+    assert measure.calls.count(13) == readings
+    assert measure.calls.count(12) == 2 * readings
+
+
+def misread(code, offset_db):
+    """The known part, with the first reading of one code off by offset_db at the target."""
+    measure = part()
+
+    def reading(each):
+        low, high = measure(each)
+        if each == code and measure.calls.count(each) == 1:
+            return low, high * 10 ** (offset_db / 20)
+        return low, high
+
+    return reading
+
+
+def test_neighbour_decision_uses_the_mean():
+    assert trim(misread(12, 0.25), readings=1).code == 13
+    assert trim(misread(12, 0.25)).code == 12
+
+
+def test_pair_moved_where_the_means_disagree_with_the_search():
+    with pytest.raises(TrimError, match="check reading of code 15"):
+        trim(misread(15, 1.0), readings=1)
+    assert trim(misread(15, 1.0)).code == 12
+
+
+@pytest.mark.parametrize("readings", [0, -1, 2.5])
+def test_readings_count_below_one_or_fractional_is_refused(readings):
+    measure = part()
+    with pytest.raises(ValueError):
+        trim(measure, readings=readings)
+    assert measure.calls == []
 
 
 # ------------------------------------------------------------------ noisy readings
@@ -170,14 +220,15 @@ NOISE_PARTS = 2000
 
 
 def noisy_fleet(noise_db, target, seed=12, parts=NOISE_PARTS):
-    """Trim a seeded fleet whose readings carry noise_db rms each; count the outcomes.
+    """Trim a seeded fleet whose readings carry noise_db rms each. Returns the
+    parts written outside 4 %, the parts rejected and the mean readings a part.
 
     Each part's code-0 cutoff lies uniformly between 1.1 and 1.6 times the
     target, with the code-31 cutoff at 0.582 of it, the ratio of the drawn
     filter. The written code is judged by the part's true cutoff.
     """
     rng = numpy.random.default_rng(seed)
-    rejected = outside = 0
+    rejected = outside = readings = 0
     for cutoff_code0 in rng.uniform(1.1 * target, 1.6 * target, parts):
         measure = part(cutoff_code0=cutoff_code0, cutoff_code31=0.582 * cutoff_code0, target=target)
 
@@ -190,27 +241,26 @@ def noisy_fleet(noise_db, target, seed=12, parts=NOISE_PARTS):
             result = trim(noisy, target=target)
         except TrimError:
             rejected += 1
-            continue
-        if abs(measure.cutoff(result.code) / target - 1.0) > 0.04:
-            outside += 1
-    return rejected, outside
+        else:
+            if abs(measure.cutoff(result.code) / target - 1.0) > 0.04:
+                outside += 1
+        readings += len(measure.calls)
+    return outside, rejected, readings / parts
 
 
 def test_noiseless_fleet_is_written_inside_4_percent():
-    assert noisy_fleet(0.0, 50e6, parts=200) == (0, 0)
+    outside, rejected, _ = noisy_fleet(0.0, 50e6, parts=200)
+    assert (outside, rejected) == (0, 0)
 
 
 @pytest.mark.parametrize("target", [50e6, 25e6])
-def test_noisy_readings_figure(target, capsys, monkeypatch):
-    """Reports how many parts are rejected or written outside 4 %, with the check
-    reading and with its tolerance lifted for comparison; a figure, not a bar."""
+def test_noisy_readings_figure(target, capsys):
+    """Reports the parts written outside 4 %, the parts rejected and the mean
+    readings a part. It is a figure, not a bar."""
     for noise_db in (0.1, 0.2, 0.3):
-        rejected, outside = noisy_fleet(noise_db, target)
-        with monkeypatch.context() as patch:
-            patch.setattr(trim_module, "CHECK_TOLERANCE", math.inf)
-            unchecked_rejected, unchecked_outside = noisy_fleet(noise_db, target)
-        assert 0 <= rejected + outside <= NOISE_PARTS
+        outside, rejected, readings = noisy_fleet(noise_db, target)
+        assert 0 <= outside + rejected <= NOISE_PARTS
         with capsys.disabled():
-            print(f"\ntrim at {target / 1e6:g} MHz, {noise_db} dB rms on each reading, {NOISE_PARTS} parts: "
-                  f"{rejected} rejected, {outside} written outside 4 %; without the check reading "
-                  f"{unchecked_rejected} rejected, {unchecked_outside} written outside 4 %", end="")
+            print(f"\ntrim at {target / 1e6:g} MHz, {noise_db} dB rms on each reading, {NOISE_PARTS} parts, "
+                  f"mean of {trim_module.READINGS} readings: {outside} written outside 4 %, {rejected} rejected, "
+                  f"{readings:.1f} readings a part", end="")

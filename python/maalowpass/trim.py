@@ -6,16 +6,20 @@
 For a code, the tester reads the output amplitude at 1 MHz and at the target
 cutoff. Cutoff falls monotonically with code, so the ratio at the target
 does too. The code at which the ratio first falls below -3.01 dB is found by
-binary search, and of it and the code before, the one whose cutoff lies
-nearer the target is written. The cutoff of a code is estimated from its
-ratio by the third-order Butterworth magnitude.
+binary search on single readings. The two codes either side of the crossing
+are then read until each has READINGS readings and judged on their mean.
+Where the means put the crossing elsewhere, the pair is moved one code at a
+time until they bracket it. Of the pair, the code whose cutoff lies nearer
+the target is written. The cutoff of a code is estimated from its ratio by the
+third-order Butterworth magnitude.
 
-A tester's readings carry noise, so once the code is chosen it is read once
-more, and the part is rejected, with nothing written, when the cutoff
-estimated from that new reading lies more than 3 % from the target.
+Once the code is chosen it is read READINGS times more, and the part is
+rejected, with nothing written, when the cutoff estimated from the mean of
+these new readings lies more than 3 % from the target.
 """
 
 import math
+import statistics
 from dataclasses import dataclass
 
 CODES = 32
@@ -25,6 +29,10 @@ ORDER = 3
 END_CODE_TOLERANCE = 0.03
 CHECK_TOLERANCE = 0.03
 MAXIMUM_RATIO_DB = 1.0
+
+# Eight readings keep the rejects of a 0.2 dB rms tester under 1 % in the
+# fleet of tests/test_trim.py, where four still reject nearly 4 %.
+READINGS = 8
 
 
 class TrimError(Exception):
@@ -70,19 +78,33 @@ def cutoff_estimate(ratio_in_db, frequency=TARGET_HZ):
     return frequency / excess ** (1.0 / (2 * ORDER))
 
 
-def trim(measure, codes=CODES, target=TARGET_HZ):
+def trim(measure, codes=CODES, target=TARGET_HZ, *, readings=READINGS):
     """Trim one part. `measure(code)` returns (amplitude at 1 MHz, at the target).
 
     Raises TrimError on a garbled reading, on readings that do not fall with
     code, where no code can bring the cutoff within 3 % of the target, and
-    where the check reading of the chosen code puts it more than 3 % away.
+    where the check readings of the chosen code put it more than 3 % away.
+    Raises ValueError when `readings` is not a whole number of at least 1.
     """
-    readings = {}
+    if not isinstance(readings, int) or readings < 1:
+        raise ValueError(f"readings must be a whole number of at least 1, not {readings!r}")
+    single = {}
+    averaged = {}
 
     def ratio(code):
-        if code not in readings:
-            readings[code] = ratio_db(measure(code))
-        return readings[code]
+        if code not in single:
+            single[code] = ratio_db(measure(code))
+        return single[code]
+
+    # Average the ratio in dB reading by reading, not the amplitudes. Both
+    # amplitudes of one reading share the source level, so its drift cancels
+    # within the reading. The search's own reading of a code is the first of
+    # its average.
+    def mean(code):
+        if code not in averaged:
+            extra = [ratio_db(measure(code)) for _ in range(readings - 1)]
+            averaged[code] = statistics.fmean([ratio(code), *extra])
+        return averaged[code]
 
     # end codes first
     first, last = 0, codes - 1
@@ -91,11 +113,11 @@ def trim(measure, codes=CODES, target=TARGET_HZ):
             f"ratio at code {first} ({ratio(first):.2f} dB) is not above code {last} "
             f"({ratio(last):.2f} dB): cutoff does not fall with code")
 
-    # binary search for the first code below the crossing
+    # binary search on single readings
     if ratio(first) < CROSSING_DB:
-        candidates = [first]
+        low, high = first - 1, first
     elif ratio(last) >= CROSSING_DB:
-        candidates = [last]
+        low, high = last, last + 1
     else:
         low, high = first, last
         while high - low > 1:
@@ -104,10 +126,23 @@ def trim(measure, codes=CODES, target=TARGET_HZ):
                 low = middle
             else:
                 high = middle
-        candidates = [low, high]
+
+    # confirm the pair on averaged readings
+    def above(code):
+        if code < first:
+            return True
+        if code > last:
+            return False
+        return mean(code) >= CROSSING_DB
+
+    while not above(low):
+        low, high = low - 1, low
+    while above(high):
+        low, high = high, high + 1
 
     # nearer neighbour
-    cutoffs = {code: cutoff_estimate(ratio(code), target) for code in candidates}
+    candidates = [code for code in (low, high) if first <= code <= last]
+    cutoffs = {code: cutoff_estimate(mean(code), target) for code in candidates}
     code = min(candidates, key=lambda each: abs(cutoffs[each] - target))
     end_code = len(candidates) == 1
     error = abs(cutoffs[code] / target - 1.0)
@@ -116,10 +151,11 @@ def trim(measure, codes=CODES, target=TARGET_HZ):
             f"no code crosses {CROSSING_DB} dB and end code {code} leaves the cutoff at "
             f"{cutoffs[code] / 1e6:.1f} MHz against {target / 1e6:g} MHz: part rejected")
 
-    # check reading of the chosen code, not taken from the search's readings
-    check = cutoff_estimate(ratio_db(measure(code)), target)
+    # check readings of the chosen code, all new
+    check_ratio = statistics.fmean(ratio_db(measure(code)) for _ in range(readings))
+    check = cutoff_estimate(check_ratio, target)
     if abs(check / target - 1.0) > CHECK_TOLERANCE:
         raise TrimError(
             f"check reading of code {code} gives {check / 1e6:.2f} MHz against "
             f"{target / 1e6:g} MHz: part rejected")
-    return TrimResult(code, ratio(code), cutoffs[code], end_code, dict(readings), check)
+    return TrimResult(code, mean(code), cutoffs[code], end_code, dict(single), check)
