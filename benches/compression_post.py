@@ -12,9 +12,9 @@ from maalowpass.compression import input_p1db, sweep_from_files  # noqa: E402
 from maalowpass.ngspice import spice_number  # noqa: E402
 from maalowpass.spectrum import MeasurementError  # noqa: E402
 
-# The record is 600 ns long, and the last 400 ns hold up to four whole periods.
-PERIODS = 4
-WINDOW = 400e-9
+# The record is 300 ns long, and the last 200 ns hold up to two whole periods.
+PERIODS = 2
+WINDOW = 200e-9
 
 
 def main():

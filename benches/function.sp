@@ -19,6 +19,10 @@ vsn1 sn tone_n dc 0 sin(0 -25m 10Meg 3u)
 vsn2 tone_n source_cm dc 0 sin(0 -25m 200Meg 3u)
 vsource_cm source_cm 0 pwl(0 0 {ramp} 0.9)
 
+* KLU takes this transient of the extracted filter in less CPU time than
+* Sparse 1.3, with the same figures at tt
+.options klu
+
 .control
 set num_threads=1
 save v(inp) v(inn) v(outp) v(outn) v(vdd) i(vsupply) v(xdut.vcm)
@@ -26,7 +30,9 @@ save v(inp) v(inn) v(outp) v(outn) v(vdd) i(vsupply) v(xdut.vcm)
 + v(xdut.node3p) v(xdut.node3n)
 * uic: no operating point, so every node starts at 0 V with the supply,
 * trim pins and mode pin at 0 V too, and the filter powers up from the ramp
-tran 0.1n 3.6u 0 0.1n uic
+* Steps of at most 0.25 ns, twenty a period of the 200 MHz tone, keep its
+* gain within 0.2 dB of a 0.1 ns run; the record is linearized at 0.1 ns.
+tran 0.1n 3.6u 0 0.25n uic
 let vdd_start = v(vdd)[0]
 let node1_start = v(xdut.xladder.n1p)[0]
 echo "start: uic, vdd $&vdd_start V and node 1 $&node1_start V at time 0"

@@ -15,9 +15,9 @@ from maalowpass.spectrum import MeasurementError  # noqa: E402
 
 def main():
     record = Path(os.environ["SIGNOFF_DIR"]) / "hd3_record"
-    # the row's tone, else the deck's default, over up to four whole periods of the last 800 ns
+    # the row's tone, else the deck's default, over up to two whole periods of the last 400 ns
     tone = spice_number(os.environ.get("SIGNOFF_TONE", "5Meg"))
-    periods = min(4, int(800e-9 * tone + 1e-6))
+    periods = min(2, int(400e-9 * tone + 1e-6))
     try:
         print(f"hd3_dbc = {harmonic_distortion(record, tone, periods):.2f}")
     except MeasurementError as error:

@@ -21,13 +21,18 @@ vsp sp source_cm dc 0 sin(0 50m 1Meg)
 vsn sn source_cm dc 0 sin(0 -50m 1Meg)
 vsource_cm source_cm 0 pwl(0 0 {ramp} 0.9)
 
+* KLU takes this transient of the extracted filter in less CPU time than
+* Sparse 1.3, with the same figures at tt
+.options klu
+
 .control
 set num_threads=1
 save v(vdd) i(vsupply) v(outp) v(outn) v(mode) v(xdut.vcm) v(xdut.xladder.n1p) v(xdut.xladder.n1n)
 + v(xdut.xladder.n2p) v(xdut.xladder.n2n) v(xdut.node3p) v(xdut.node3n)
 * uic: no operating point, so every node starts at 0 V with the supply,
 * trim pins and mode pin at 0 V too, and the filter powers up from the ramp
-tran 1n 7u 0 1n uic
+* steps of at most 5 ns, linearized at 1 ns for the settling times
+tran 1n 7u 0 5n uic
 let vdd_start = v(vdd)[0]
 let node1_start = v(xdut.xladder.n1p)[0]
 echo "start: uic, vdd $&vdd_start V and node 1 $&node1_start V at time 0"

@@ -30,11 +30,17 @@ TYPICAL_CODE = 12
 LOADS = ("5k", "10k")
 MODES = {0: "", 1: "_25mhz"}
 
-# the p1db testbench's swept drive
+# the p1db testbench's swept drive, 300 ns a point, read over its last two periods
 P1DB_POINTS = 11
 P1DB_STEP = 0.09
 P1DB_FREQUENCY = 10e6
 P1DB_LOAD = "10k"
+P1DB_RECORD = 300e-9
+P1DB_PERIODS = 2
+
+# The p1db testbench's 2 ns steps move the transistors' P1dB by 0.2 % and the
+# model's by 0.4 %, so this comparison keeps 1 ns steps, a hundred a period.
+P1DB_STEPS = 100
 
 
 # ------------------------------------------------------------------ cutoff against transistors
@@ -68,7 +74,8 @@ def compression(folder, circuits):
     drives = {}
     for kind, circuit in circuits.items():
         points = model.swept_drive(folder / f"{kind}_p1db", circuit, P1DB_POINTS, P1DB_STEP, P1DB_FREQUENCY,
-                                   P1DB_LOAD, code=TYPICAL_CODE, model=kind == "model")
+                                   P1DB_LOAD, code=TYPICAL_CODE, model=kind == "model", record=P1DB_RECORD,
+                                   steps=P1DB_STEPS, periods=P1DB_PERIODS)
         drives[kind] = input_p1db(points)
         print(f"model: {kind} P1dB at {P1DB_FREQUENCY / 1e6:g} MHz {drives[kind] * 1e3:.1f} mV")
     error = 100 * abs(drives["model"] / drives["transistor"] - 1)

@@ -5,10 +5,12 @@
 """Phase margin of each node's CM loop in the whole filter, at codes 0 and 31,
 in the mode that the row sets (50 MHz unless set).
 
-For node k, copies of the ladder and the filter are made in the run folder,
-in which the cmc_out port of node k's integrator reaches the node's cmc net
-through a Tian probe. The integrator itself comes from the sign-off netlist,
-so the loop is measured on the extracted layout once it is drawn.
+Copies of the ladder and the filter are made in the run folder, in which the
+cmc_out port of every node's integrator reaches the node's cmc net through
+its own Tian probe. A probe is a 0 V source with no injection, so a loop is
+closed until alter sets the AC magnitude of its probe, and one loop at a time
+is broken in a single ngspice run. The integrator itself comes from the
+sign-off netlist, so the loop is measured on the extracted layout.
 """
 
 import os
@@ -21,33 +23,32 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from maalowpass import ngspice  # noqa: E402
 
+NODES = (1, 2, 3)
+CODES = (0, 31)
+
 # Tian's formula from a voltage-injection and a current-injection run.
-CONTROL = """set num_threads=1
-foreach code 0 31
-  alterparam code = $code
-  alterparam probe_v = 1
-  alterparam probe_i = 0
-  reset
-  ac dec 40 1e4 3e9
-  set first = $curplot
-  let vx1 = v({drive})
-  let ix1 = i({source})
-  alterparam probe_v = 0
-  alterparam probe_i = 1
-  reset
-  ac dec 40 1e4 3e9
-  let ix2 = i({source})
-  let vx2 = v({drive})
-  let loop = -1/(1-1/(2*({{$first}}.ix1*vx2-{{$first}}.vx1*ix2)+{{$first}}.vx1+ix2))
-  let loopdb = db(loop)
-  let loopphase = 180/pi*cph(loop)
-  meas ac crossover when loopdb=0 fall=1
-  meas ac phase find loopphase when loopdb=0 fall=1
-  let phase_margin_deg = 180 + phase
-  echo "node {node} code $code crossover $&crossover Hz"
-  echo "phase_margin_deg = $&phase_margin_deg"
-  destroy all
-end
+# alter changes only the AC magnitudes, so the circuit is reloaded only for a new code.
+PROBE = """alter @{source}[acmag] = 1
+alter @{current}[acmag] = 0
+ac dec 40 1e4 3e9
+set first = $curplot
+let vx1 = v({drive})
+let ix1 = i({source})
+alter @{source}[acmag] = 0
+alter @{current}[acmag] = 1
+ac dec 40 1e4 3e9
+let ix2 = i({source})
+let vx2 = v({drive})
+alter @{current}[acmag] = 0
+let loop = -1/(1-1/(2*({{$first}}.ix1*vx2-{{$first}}.vx1*ix2)+{{$first}}.vx1+ix2))
+let loopdb = db(loop)
+let loopphase = 180/pi*cph(loop)
+meas ac crossover when loopdb=0 fall=1
+meas ac phase find loopphase when loopdb=0 fall=1
+let phase_margin_deg = 180 + phase
+echo "node {node} code {code} crossover $&crossover Hz"
+echo "node {node} code {code} phase_margin_deg = $&phase_margin_deg"
+destroy all
 """
 
 
@@ -76,17 +77,19 @@ def retarget(text, instance, old, new):
     return text
 
 
-def probed_netlist(node):
-    """Copies of the ladder and the filter with node k's loop broken between cmc_out and cmc."""
+def probed_netlist():
+    """Copies of the ladder and the filter with a probe between cmc_out and cmc of every node."""
     ladder = strip_includes((ROOT / "cells/ladder.spice").read_text())
     ladder = rename_subcircuit(ladder, "ladder", "ladder_probed")
-    ladder, count = re.subn(rf"^(xnode{node}(?:\s+\S+){{4}}\s+)cmc{node}(\s+cmc{node}\s.*\sintegrator\s*)$",
-                            r"\1cmc_drive\2", ladder, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError(f"integrator xnode{node} with cmc_out on cmc{node} not found exactly once in the ladder")
-    ladder = ladder.replace(
-        ".ends ladder_probed",
-        f"vprobe cmc_drive cmc{node} dc 0 ac {{probe_v}}\niprobe 0 cmc_drive dc 0 ac {{probe_i}}\n.ends ladder_probed")
+    probes = []
+    for node in NODES:
+        ladder, count = re.subn(rf"^(xnode{node}(?:\s+\S+){{4}}\s+)cmc{node}(\s+cmc{node}\s.*\sintegrator\s*)$",
+                                rf"\g<1>cmc_drive{node}\2", ladder, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"integrator xnode{node} with cmc_out on cmc{node} not found exactly once in the ladder")
+        probes += [f"vprobe{node} cmc_drive{node} cmc{node} dc 0 ac 0",
+                   f"iprobe{node} 0 cmc_drive{node} dc 0 ac 0"]
+    ladder = ladder.replace(".ends ladder_probed", "\n".join([*probes, ".ends ladder_probed"]))
 
     top = strip_includes((ROOT / "cells/maalowpass.spice").read_text())
     top = rename_subcircuit(top, "maalowpass", "maalowpass_probed")
@@ -96,36 +99,45 @@ def probed_netlist(node):
     return "\n".join([ladder, top, fixture])
 
 
-def run(node, header, netlist, folder, mode):
-    drive = "xdut.xladder.cmc_drive"
-    source = "v.xdut.xladder.vprobe"
-    deck = f"""maalowpass common-mode loop of node {node}
+def control():
+    lines = ["set num_threads=1"]
+    for index, code in enumerate(CODES):
+        if index:
+            lines += [f"alterparam code = {code}", "reset"]
+        for node in NODES:
+            lines.append(PROBE.format(node=node, code=code, drive=f"xdut.xladder.cmc_drive{node}",
+                                      source=f"v.xdut.xladder.vprobe{node}", current=f"i.xdut.xladder.iprobe{node}"))
+    return "\n".join(lines)
+
+
+def run(header, netlist, folder, mode):
+    deck = f"""maalowpass common-mode loops of the three nodes
 {header}
 .include {netlist}
 .include {ROOT}/cells/maalowpass.spice
-{probed_netlist(node)}
+{probed_netlist()}
 .include {ROOT}/benches/operating_point.spice
-.param code = 0
+.param code = {CODES[0]}
 .param mode = {mode}
 .param rload = 10k
 .param supply_start = 1
 .param ramp = 1u
-.param probe_v = 0
-.param probe_i = 0
 vsp sp 0 dc 0.9
 vsn sn 0 dc 0.9
 .control
-{CONTROL.format(drive=drive, source=source, node=node)}
+{control()}
 .endc
 .end
 """
     output = ngspice.run(folder, deck)
-    margins = re.findall(r"^phase_margin_deg = (\S+)$", output, flags=re.MULTILINE)
-    if len(margins) != 2:
-        raise BenchError(f"node {node}: {len(margins)} margins instead of 2, see {folder}/run.log")
-    for line in re.findall(r"^node \d code .*$", output, flags=re.MULTILINE):
-        print(line)
-    return [float(margin) for margin in margins]
+    crossovers = dict(re.findall(r"^(node \d+ code \d+) (crossover \S+ Hz)$", output, flags=re.MULTILINE))
+    margins = dict(re.findall(r"^(node \d+ code \d+) phase_margin_deg = (\S+)$", output, flags=re.MULTILINE))
+    wanted = [f"node {node} code {code}" for node in NODES for code in CODES]
+    if missing := [key for key in wanted if key not in crossovers or key not in margins]:
+        raise BenchError(f"no crossover or margin for {', '.join(missing)}, see {folder}/run.log")
+    for key in wanted:
+        print(f"{key} {crossovers[key]}")
+    return [float(margins[key]) for key in wanted]
 
 
 def main():
@@ -134,7 +146,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
         mode = ngspice.mode_setting()
-        margins = [margin for node in (1, 2, 3) for margin in run(node, header, netlist, folder / f"node{node}", mode)]
+        margins = run(header, netlist, folder / "loops", mode)
     except (BenchError, ngspice.SimulationError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1

@@ -4,10 +4,12 @@
 # ------------------------------------------------------------------ #
 """Trim the whole filter at 27 C and 1.8 V, then measure at the corner's point.
 
-The trim runs use a copy of the corner's header with its temperature and
-supply replaced, so the process and passives stay those of the corner.
-The code is written in the mode that trim_mode names (50 MHz unless set),
-and the trimmed response is measured in the mode that mode names.
+One ngspice session holds the filter. The search runs on a copy of the
+corner's header with its temperature and supply replaced, so the process and
+passives stay those of the corner. The code is written in the mode that
+trim_mode names (50 MHz unless set), and the trimmed response is measured in
+the same session at the header's temperature and supply, in the mode that
+mode names.
 """
 
 import functools
@@ -27,16 +29,27 @@ TRIM_VDD = 1.8
 
 # ------------------------------------------------------------------ decks
 
+TEMPERATURE_LINE = re.compile(r"^\.temp (\S+)\s*$", flags=re.MULTILINE)
+SUPPLY_LINE = re.compile(r"^\.param vdd=(\S+)\s*$", flags=re.MULTILINE)
+
+
+def header_point(header):
+    """The temperature and supply that the corner's header sets, as written there."""
+    temperatures = TEMPERATURE_LINE.findall(header)
+    supplies = SUPPLY_LINE.findall(header)
+    if len(temperatures) != 1 or len(supplies) != 1:
+        raise SimulationError("header must hold exactly one .temp and one .param vdd line")
+    return temperatures[0], supplies[0]
+
+
 def trim_header(header):
     """The corner's header at 27 C and 1.8 V."""
-    header, temperatures = re.subn(r"^\.temp .*$", ".temp 27", header, flags=re.MULTILINE)
-    header, supplies = re.subn(r"^\.param vdd=.*$", f".param vdd={TRIM_VDD:g}", header, flags=re.MULTILINE)
-    if temperatures != 1 or supplies != 1:
-        raise SimulationError("header must hold exactly one .temp and one .param vdd line")
-    return header
+    header_point(header)
+    header = TEMPERATURE_LINE.sub(".temp 27", header)
+    return SUPPLY_LINE.sub(f".param vdd={TRIM_VDD:g}", header)
 
 
-def deck(title, header, code, mode, control):
+def deck(title, header, code, mode):
     netlist = os.environ["SIGNOFF_NETLIST"]
     return f"""{title}
 {header}
@@ -51,17 +64,8 @@ def deck(title, header, code, mode, control):
 .param ramp = 1u
 vsp sp 0 dc 0.9 ac 0.5
 vsn sn 0 dc 0.9 ac 0.5 180
-{control_section(control)}.end
+.end
 """
-
-
-def control_section(control):
-    """The deck's control section, none for a deck held in a session."""
-    return f".control\nset num_threads=1\n{control}\n.endc\n" if control else ""
-
-
-def simulate(folder, text, names):
-    return ngspice.figures(ngspice.run(folder, text, timeout=600), names)
 
 
 # ------------------------------------------------------------------ trim and measure
@@ -108,6 +112,22 @@ echo "noise_uv = $&noise_uv"
 """
 
 
+def move_to(code, mode, temperature, vdd):
+    """Rebuild the session's circuit with a code, mode and supply, at a temperature.
+
+    reset parses the deck again with the new parameters, so the trim and mode
+    pins, the supply and the nodesets are those of a fresh deck. Altering the
+    sources alone leaves the nodesets at the trim supply, and the operating
+    point then converges through gmin stepping to a cutoff up to 0.02 % off.
+    reset also restores the deck's .temp, so the temperature is set after it.
+    """
+    return [f"alterparam vdd={vdd}", f"alterparam code={code}", f"alterparam mode={mode}", "reset",
+            f"option temp={temperature}"]
+
+
+FIGURES = ["f3db_mhz", "atten_200mhz_db", "atten_100mhz_db", "noise_uv"]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -116,13 +136,14 @@ def main():
         trim_mode = ngspice.mode_setting("trim_mode")
         target = TARGET_HZ / (1 + trim_mode)
         trim_point = trim_header(header)
+        temperature, vdd = header_point(header)
 
         # The search's circuit is loaded once and every reading writes its
         # code on the trim pins. A simulated reading has no noise, so the
         # procedure's check reading of the chosen code is the search's
         # reading of it, kept here.
-        session = ngspice.Session(folder / "trim_readings", deck("maalowpass trim readings", trim_point, 0,
-                                                                trim_mode, None), timeout=600)
+        session = ngspice.Session(folder / "trim_session", deck("maalowpass trim and trimmed response", trim_point,
+                                                               0, trim_mode), timeout=600)
 
         @functools.cache
         def measure(code):
@@ -134,15 +155,14 @@ def main():
 
         with session:
             result = trim(measure, target=target)
-        print(f"trim: at {target / 1e6:g} MHz, {result.report()}")
-        values = simulate(folder / "measure",
-                          deck("maalowpass trimmed response", header, result.code, mode, MEASURE),
-                          ["f3db_mhz", "atten_200mhz_db", "atten_100mhz_db", "noise_uv"])
+            print(f"trim: at {target / 1e6:g} MHz, {result.report()}")
+            session.command(move_to(result.code, mode, temperature, vdd))
+            values = ngspice.figures(session.command(MEASURE.splitlines()), FIGURES)
     except (TrimError, SimulationError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(f"code = {result.code}")
-    for name in ("f3db_mhz", "atten_200mhz_db", "atten_100mhz_db", "noise_uv"):
+    for name in FIGURES:
         print(f"{name} = {values[name]:.4g}")
     return 0
 

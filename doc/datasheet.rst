@@ -73,7 +73,7 @@ The sign-off corners are tt (27 C, 1.8 V, typical passives), ss_cold (slow devic
 4. Electrical characteristics
 =============================
 
-The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit 76382f7. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches every leaf block (three integrators, two input and three unit transconductors, the node-2 bank, the bias and the buffer) is its extracted layout (capacitance only), and only the routes between the blocks are estimated. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same extracted blocks at each corner. Stretch rows are printed and gate nothing.
+The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit 3756661. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches every leaf block (three integrators, two input and three unit transconductors, the node-2 bank, the bias and the buffer) is its extracted layout (capacitance only), and only the routes between the blocks are estimated. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same extracted blocks at each corner. Stretch rows are printed and gate nothing.
 
 ..
    The two tables are generated: scripts/results_table.py, from that run's
@@ -103,27 +103,27 @@ The tables below give the worst value of each row over the three sign-off corner
      - filter: every leaf block extracted, routes estimated
    * - attenuation at 200 MHz relative to the passband, trimmed code [attenuation_200mhz]
      - at least 30 dB
-     - 37.12
+     - 37.09
      - tt
      - filter: every leaf block extracted, routes estimated
    * - differential output noise, 100 kHz to 100 MHz, from .noise, trimmed code [noise]
      - at most 450 uV
-     - 237.8
+     - 237.7
      - ff_hot
      - filter: every leaf block extracted, routes estimated
    * - cutoff step between adjacent trim codes, every step [trim_step]
      - 0 to 2.5 %
-     - 2.378
+     - 2.377
      - ss_cold
      - filter: every leaf block extracted, routes estimated
    * - cutoff at code 0, at least 25 % above the nominal 50 MHz [trim_range_high]
      - at least 62.5 MHz
-     - 63.09
+     - 63.17
      - tt
      - filter: every leaf block extracted, routes estimated
    * - cutoff at code 31, at least 25 % below the nominal 50 MHz [trim_range_low]
      - at most 37.5 MHz
-     - 37.17
+     - 37.2
      - tt
      - filter: every leaf block extracted, routes estimated
    * - passband gain at 1 MHz across the load range [passband_gain]
@@ -133,17 +133,17 @@ The tables below give the worst value of each row over the three sign-off corner
      - filter: every leaf block extracted, routes estimated
    * - input 1 dB compression at 10 MHz, 11-point swept drive, both load ends [p1db]
      - at least 250 mV
-     - 527.9
+     - 527
      - ss_cold rload=5k
      - filter: every leaf block extracted, routes estimated
    * - HD3 at 200 mVppd and 5 MHz, both load ends (stretch) [hd3]
      - at most -45 dBc
-     - -59.51
+     - -59.54
      - ss_cold rload=5k
      - filter: every leaf block extracted, routes estimated
    * - untrimmed differential output offset, three sigma (stretch) [offset]
      - -15 to 15 mV
-     - 8.889
+     - 8.946
      - tt, 3sigma of 30 samples
      - filter: every leaf block extracted, routes estimated
    * - supply current at typical, 1.8 V and 27 C [supply_current]
@@ -153,12 +153,12 @@ The tables below give the worst value of each row over the three sign-off corner
      - filter: every leaf block extracted, routes estimated
    * - whole filter after power-up: 10 MHz gain over 200 MHz gain, typical [function_tt]
      - at least 30 dB
-     - 37.06
+     - 37.25
      - tt
      - filter: every leaf block extracted, routes estimated
    * - whole filter after power-up: 10 MHz gain over 200 MHz gain, untrimmed [function]
      - at least 20 dB
-     - 32.46
+     - 32.66
      - ff_hot
      - filter: every leaf block extracted, routes estimated
    * - phase margin of each integrator's common-mode loop in the filter, at codes 0 and 31 [cmfb_phase_margin]
@@ -178,7 +178,7 @@ The tables below give the worst value of each row over the three sign-off corner
      - Verilog-A model against the filter, its parameters from extracted blocks
    * - one integrator loaded as node 1, input 1 dB compression at 10 MHz, 11-point swept drive [integrator_p1db]
      - at least 325 mV
-     - 579
+     - 577.4
      - ss_cold
      - extracted integrator and neighbouring cells, extracted bias
    * - Gm.Rout of the unit transconductor, biased by the constant-gm bias [transconductor_gain]
@@ -193,7 +193,7 @@ The tables below give the worst value of each row over the three sign-off corner
      - filter: every leaf block extracted, routes estimated
    * - common-mode error of each ladder node under mismatch, 30 fixed-seed samples [cm_mismatch]
      - -25 to 25 mV
-     - -17.19
+     - -17.2
      - tt sample 8
      - filter: every leaf block extracted, routes estimated
    * - Verilog-A model against transistors on the -3 dB frequency at codes 0, 12 and 31 [model_agreement_25mhz]
@@ -236,7 +236,7 @@ The tables below give the worst value of each row over the three sign-off corner
      - Simulated
    * - -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz]
      - 24 to 26 MHz
-     - 24.54
+     - 24.53
      - ss_cold mode=1 temp=27 vdd=1.7
      - filter: every leaf block extracted, routes estimated
    * - -3 dB frequency from 0 to 85 C with the code written in the 50 MHz mode at 27 C [fc_temperature_25mhz]
@@ -246,12 +246,12 @@ The tables below give the worst value of each row over the three sign-off corner
      - filter: every leaf block extracted, routes estimated
    * - -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz]
      - 24 to 26 MHz
-     - 24.54
+     - 24.53
      - ss_cold mode=1 temp=27 trim_mode=1 vdd=1.7
      - filter: every leaf block extracted, routes estimated
    * - attenuation at 100 MHz relative to the passband, trimmed code [attenuation_100mhz_25mhz]
      - at least 30 dB
-     - 36.98
+     - 36.99
      - tt mode=1
      - filter: every leaf block extracted, routes estimated
    * - differential output noise, 100 kHz to 100 MHz, from .noise, trimmed code [noise_25mhz]
@@ -261,12 +261,12 @@ The tables below give the worst value of each row over the three sign-off corner
      - filter: every leaf block extracted, routes estimated
    * - cutoff step between adjacent trim codes, every step [trim_step_25mhz]
      - 0 to 2.5 %
-     - 2.349
+     - 2.348
      - ss_cold mode=1
      - filter: every leaf block extracted, routes estimated
    * - cutoff at code 0, at least 25 % above the nominal 25 MHz [trim_range_high_25mhz]
      - at least 31.25 MHz
-     - 31.38
+     - 31.36
      - tt mode=1
      - filter: every leaf block extracted, routes estimated
    * - cutoff at code 31, at least 25 % below the nominal 25 MHz [trim_range_low_25mhz]
@@ -281,7 +281,7 @@ The tables below give the worst value of each row over the three sign-off corner
      - filter: every leaf block extracted, routes estimated
    * - input 1 dB compression at 5 MHz, 11-point swept drive, both load ends [p1db_25mhz]
      - at least 250 mV
-     - 524.2
+     - 525.6
      - ss_cold frequency=5Meg mode=1 rload=5k
      - filter: every leaf block extracted, routes estimated
    * - supply current at typical, 1.8 V and 27 C, after power-up in the 25 MHz mode [supply_current_25mhz]
@@ -296,12 +296,12 @@ The tables below give the worst value of each row over the three sign-off corner
      - filter: every leaf block extracted, routes estimated
    * - common-mode error of each ladder node under mismatch, 30 fixed-seed samples [cm_mismatch_25mhz]
      - -25 to 25 mV
-     - -16.57
+     - -16.56
      - tt mode=1 sample 18
      - filter: every leaf block extracted, routes estimated
    * - phase margin of each integrator's common-mode loop in the filter, at codes 0 and 31 [cmfb_phase_margin_25mhz]
      - at least 45 deg
-     - 64.39
+     - 64.46
      - ff_hot mode=1
      - filter: every leaf block extracted, routes estimated
    * - bias start-up from a 1 us supply ramp to 90 % of a tail current's forced-start value [bias_startup_25mhz]
@@ -316,18 +316,18 @@ The tables below give the worst value of each row over the three sign-off corner
      - filter: every leaf block extracted, routes estimated
    * - HD3 at 200 mVppd and 2.5 MHz, both load ends (stretch) [hd3_25mhz]
      - at most -45 dBc
-     - -59.57
+     - -59.58
      - ss_cold mode=1 rload=5k tone=2.5Meg
      - filter: every leaf block extracted, routes estimated
    * - untrimmed differential output offset, three sigma (stretch) [offset_25mhz]
      - -15 to 15 mV
-     - 10.5
+     - 10.51
      - tt mode=1, 3sigma of 30 samples
      - filter: every leaf block extracted, routes estimated
 
 The Gm.Rout row of the unit transconductor is not met at any corner. Three attempts on the pair and loads reached 84.7 at best, and their records are kept in ``records/transconductor_gain/``. The row stands in ``signoff/pending`` with its attempts listed as out of reach, and the stronger input transconductors keep the passband gain within -0.10 to -0.31 dB instead, in both modes.
 
-The integrator's own configuration, ``signoff run signoff/integrator.toml``, judges the integrator's input P1dB on the extracted layout with its DRC, LVS and extraction, with the neighbouring cells of its testbench schematic. Its limit is 250 mV, and its worst value is 576.6 mV at ss_cold, against 579.0 mV in the filter's configuration, where the neighbouring cells are extracted too.
+The integrator's own configuration, ``signoff run signoff/integrator.toml``, judges the integrator's input P1dB on the extracted layout with its DRC, LVS and extraction, with the neighbouring cells of its testbench schematic. Its limit is 250 mV, and its worst value is 575.0 mV at ss_cold, against 577.4 mV in the filter's configuration, where the neighbouring cells are extracted too.
 
 The trim law of both modes at the three corners, from the trimlaw testbench (every leaf extracted), is plotted below.
 
@@ -403,7 +403,7 @@ Half B's gates see floating sources once it is off, so each cell's input capacit
 6.2 Trim in each mode
 ---------------------
 
-The code is written in the 50 MHz mode and serves both modes, because the mode halves Gm and leaves the capacitor array and its law alone. In the CI run of section 4 the 25 MHz mode with the code written at 50 MHz holds 24.54 to 25.00 MHz from 1.7 to 1.9 V at every corner, and 23.71 to 25.46 MHz from 0 to 85 C. A part trimmed in the 25 MHz mode itself is written the same code at tt and ss_cold and one code lower at ff_hot, and holds 24.54 to 25.35 MHz. The trim window is centred in the 50 MHz mode: code 0 gives 63.09 MHz and code 31 37.17 MHz at tt, 0.94 % and 0.87 % inside their rows, and 31.38 and 18.56 MHz in the 25 MHz mode, 0.41 % and 1.01 % inside. The largest step is 2.378 % at ss_cold in the 50 MHz mode and 2.349 % in the 25 MHz mode (trimlaw testbench, every leaf extracted). The trim law of both modes at the three corners is plotted at the end of section 4.
+The code is written in the 50 MHz mode and serves both modes, because the mode halves Gm and leaves the capacitor array and its law alone. In the CI run of section 4 the 25 MHz mode with the code written at 50 MHz holds 24.53 to 25.00 MHz from 1.7 to 1.9 V at every corner, and 23.71 to 25.46 MHz from 0 to 85 C. A part trimmed in the 25 MHz mode itself is written the same code at tt and ss_cold and one code lower at ff_hot, and holds 24.53 to 25.35 MHz. The trim window is centred in the 50 MHz mode: code 0 gives 63.17 MHz and code 31 37.20 MHz at tt, 1.07 % and 0.80 % inside their rows, and 31.36 and 18.56 MHz in the 25 MHz mode, 0.35 % and 1.01 % inside. The largest step is 2.377 % at ss_cold in the 50 MHz mode and 2.348 % in the 25 MHz mode (trimlaw testbench, every leaf extracted). The trim law of both modes at the three corners is plotted at the end of section 4.
 
 The response of the filter at codes 0, 12 and 31 at tt in both modes is plotted below, from the response testbench (every leaf extracted; the runs are named in ``doc/plots/runs.txt``).
 
@@ -462,7 +462,7 @@ The table below gives each block's area and extracted wiring, from its own sign-
      - 1593 fF
      - input P1dB at 10 MHz, loaded as node 1 [integrator_p1db]
      - at least 250 mV
-     - 576.6 mV (ss_cold)
+     - 575.0 mV (ss_cold)
      - PASS
    * - bias
      - 10697 um2

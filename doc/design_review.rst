@@ -5,7 +5,7 @@ maalowpass design review of the plan
 1. Method
 =========
 
-The plan was checked against the requirements by reading and hand calculation, without simulation. Each finding gives a case that fails, its severity, the change made to the plan and the testbench or run that covers it. Findings 10 to 14 come from a review of the layout, model and fault plan, and findings 15 and 16 from a second reading of the plan. Findings 17 to 21 come from a review of the plan for the 25 MHz mode and the drawn leaf cells.
+The plan was checked against the requirements by reading and hand calculation, without simulation. Each finding gives a case that fails, its severity, the change made to the plan and the testbench or run that covers it. Findings 10 to 14 come from a review of the layout, model and fault plan, and findings 15 and 16 from a second reading of the plan. Findings 17 to 21 come from a review of the plan for the 25 MHz mode and the drawn leaf cells, and finding 22 from a review of the verification budget. Findings 23 to 26 come from a review of the plan for the drawn top and the fourth-order variant, whose parts are not built yet, so no run covers them yet.
 
 2. Findings
 ===========
@@ -126,6 +126,31 @@ The table below lists every finding that held for the plan.
      - Fails LVS
      - Each follower whole in its own p-well inside its own deep n-well, the two mirrored, with only the sinks interdigitated.
      - The buffer configuration's LVS and its own gain row into 5 kohm and 1 pF (section 7).
+   * - 22
+     - The configuration makes about 237 runs and 294 ngspice processes, and at the assumed 20 s of model loading a process that alone exceeds the 90 CPU minutes planned for the whole filter. The clean run of 23fdcb8 took 311 CPU minutes. Each operating point of the filter took about 1800 iterations, and the transients held steps of 0.1 to 1 ns.
+     - Budget impossible
+     - Nodesets on the bias lines, node pairs, cmc nets and outputs, the coarsest transient steps and shortest records that keep every printed figure, KLU in the transients, the cm_mismatch rows read from the offset testbench's operating point, one trim session a run and one stability deck.
+     - The CPU minutes that ``.ci/run`` prints for ``make check`` on two cores, 56 in the clean run of commit 3756661 (55, 60 and, on a slower machine, 81 in three earlier clean runs of the same testbenches, with the same figures), with each testbench's runs, processes and CPU time before and after in the design note on CI time.
+   * - 23
+     - A tail reference drawn with fingers of another size than the cells' (half the width, twice the length) stops tracking the cells' tails and loads over corners; 1 % of tail-to-load error moves a node by about 14 mV against a cm_error of -7.2 mV worst.
+     - Fails rows
+     - The reference keeps the cells' own fingers, fewer of them, in the cells' ratio of 11 diode to 12 feed fingers, and the cmfb diode re-centres the nodes.
+     - Not run yet: the smaller reference is part of the drawn top, which is not built (signoff/pending: top_assembly). It is to be covered by cm_error at the three corners, cm_mismatch in both modes, supply_current and ``make crossings``.
+   * - 24
+     - Once the top is drawn and the route estimates of cells/wires go, the model's block runs and the trim, stability and model commands, which include cells/maalowpass.spice or copy cells/ladder.spice, have no circuit for the routes.
+     - Check cannot run, then rows fail
+     - Every command testbench takes the top from the sign-off netlist; the model takes each node's route capacitance from the top's extraction; the stability testbench breaks each CM loop at the top's cmc joint resistor.
+     - Not run yet: the drawn top is not built (signoff/pending: top_assembly). It is to be covered by model_agreement, model_range_high and model_range_low on the drawn top, the unit_degeneration fault and cmfb_phase_margin.
+   * - 25
+     - In the fourth-order variant, swapping the integrators of nodes 1 and 2 moves the shape by only 0.08 to 0.35 dB, under the 0.5 dB limit, so a fault judged on the shape row would pass.
+     - Voids the faults check
+     - The fault node_banks_swapped must fail the variant's trim_range_low, which the swap moves by 6 to 12 %.
+     - Not run yet: the fourth-order variant is not built (signoff/pending: fourth_order). It is to be covered by the faults check of the variant's configuration.
+   * - 26
+     - Checked and found sound by hand: the fourth-order node equations, its cell and cmfb counts, gain, attenuation at four times the cutoff, plate sizes, CM crossover, supply, noise and the cmc joint resistor through LVS and extraction.
+     - None
+     - None.
+     - Not run yet: the fourth-order variant is not built (signoff/pending: fourth_order). Its rows are to run in the variant's configuration.
 
 3. Crossing runs
 ================
@@ -165,7 +190,7 @@ At the slow crossing the input tails keep 75 mV of margin at rest, so they leave
 4. Layout review runs
 =====================
 
-Findings 10, 13 and 14 are covered by runs of the drawn blocks. The sign-off run of the filter simulates every leaf block from its extraction, the trim, stability and model commands included, and names no cell as schematic. The extraction of the integrator gives the bottom plates of the bit-0 and mode units 3.85 fF each besides the MIM, and in the CI run of the commit named in section 4 of the datasheet the filter's largest step at ss_cold is 2.378 % from code 0 to 1, with 2.038 % from code 7 to 8 and 1.747 % from code 15 to 16, and 2.349, 2.006 and 1.744 % in the 25 MHz mode (trimlaw testbench, every leaf extracted). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.
+Findings 10, 13 and 14 are covered by runs of the drawn blocks. The sign-off run of the filter simulates every leaf block from its extraction, the trim, stability and model commands included, and names no cell as schematic. The extraction of the integrator gives the bottom plates of the bit-0 and mode units 3.85 fF each besides the MIM, and in the CI run of the commit named in section 4 of the datasheet the filter's largest step at ss_cold is 2.377 % from code 0 to 1, with 2.037 % from code 7 to 8 and 1.747 % from code 15 to 16, and 2.348, 2.004 and 1.744 % in the 25 MHz mode (trimlaw testbench, every leaf extracted). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.
 
 5. Model review runs
 ====================

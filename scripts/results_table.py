@@ -32,7 +32,7 @@ WHOLE_FILTER = "filter: every leaf block extracted, routes estimated"
 SOURCE = {
     "trim": WHOLE_FILTER, "trimlaw": WHOLE_FILTER, "ac": WHOLE_FILTER, "p1db": WHOLE_FILTER,
     "function": WHOLE_FILTER, "mode": WHOLE_FILTER, "stability": WHOLE_FILTER, "hd3": WHOLE_FILTER,
-    "offset": WHOLE_FILTER, "cm_mismatch": WHOLE_FILTER,
+    "offset": WHOLE_FILTER,
     "model": "Verilog-A model against the filter, its parameters from extracted blocks",
     "integrator": "extracted integrator and neighbouring cells, extracted bias",
     "transconductor": "extracted transconductor and bias",

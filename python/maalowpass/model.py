@@ -519,6 +519,8 @@ def cutoff(frequency, gain):
 # ------------------------------------------------------------------ swept drive and noise
 
 PERIODS = 4
+RECORD = 600e-9
+STEPS = 100
 
 SWEEP = """save v(inp) v(inn) v(outp) v(outn)
 let index = 1
@@ -526,7 +528,7 @@ while index <= {points}
   let amplitude = index*{step}
   alterparam drive = $&amplitude
   reset
-  tran {tstep} 600n 0 {tstep}
+  tran {tstep} {record:.4g} 0 {tstep}
   linearize v(inp) v(inn) v(outp) v(outn)
   let vin = v(inp)-v(inn)
   let vout = v(outp)-v(outn)
@@ -537,19 +539,22 @@ end
 """
 
 
-def swept_drive(folder, circuit, points, step, frequency, rload, code=12, model=True):
-    """Fundamental gain against peak differential drive, one transient a point; step in V, frequency in Hz."""
+def swept_drive(folder, circuit, points, step, frequency, rload, code=12, model=True,
+                record=RECORD, steps=STEPS, periods=PERIODS):
+    """Fundamental gain against peak differential drive, one transient a point; step in V, frequency in Hz.
+
+    Each transient runs for record seconds at steps time steps a period, and
+    the gain is taken over its last periods."""
     folder = Path(folder)
     sources = f""".param drive = {step}
 vsp sp 0 dc 0.9 sin(0.9 {{drive/2}} {frequency})
 vsn sn 0 dc 0.9 sin(0.9 {{-drive/2}} {frequency})
 """
-    # a hundred time steps a period, as the p1db testbench takes at 10 MHz
-    body = SWEEP.format(points=points, step=step, tstep=f"{0.01 / frequency:.4g}")
+    body = SWEEP.format(points=points, step=step, record=record, tstep=f"{1 / (steps * frequency):.4g}")
     ngspice.run(folder, fixture_deck("maalowpass swept drive", circuit, code, rload, sources, body, model),
                 timeout=3600)
     return sweep_from_files([folder / f"sweep_point_{index}" for index in range(1, points + 1)],
-                            frequency, PERIODS)
+                            frequency, periods)
 
 
 NOISE = """noise v(outp,outn) vsp dec 20 100k 100Meg

@@ -19,19 +19,19 @@ Every transconductor is built as two matched halves, A and B, each with its own 
 
 ## 2 Results
 
-The table below holds the binding rows, the five of least margin to their limit in each mode, from `signoff run signoff/maalowpass.toml` in the CI run of a clean clone (section 6). It is written by `scripts/results_table.py --readme 5` from that run's `spec/values.csv`. The datasheet, `doc/datasheet.rst`, gives every row in its section 4. In every transistor row every leaf block is extracted from its layout (capacitance only), and only the routes between the blocks are estimated.
+The table below holds the binding rows, the five of least margin to their limit in each mode, from `signoff run signoff/maalowpass.toml` in the CI run of a clean clone (section 6). It is written by `scripts/results_table.py --readme 5` from that run's `spec/values.csv`. The datasheet, `doc/datasheet.rst`, gives every row in its section 4, from the same run. In every transistor row every leaf block is extracted from its layout (capacitance only), and only the routes between the blocks are estimated.
 
 | Mode | Row | Limit | Worst value | Where | Simulated |
 |---|---|---|---|---|---|
 | 50 MHz | Gm.Rout of the unit transconductor, biased by the constant-gm bias [transconductor_gain] | at least 150 | 51.33, missed | ff_hot | extracted transconductor and bias |
 | 50 MHz | cutoff of the Verilog-A model at code 31, held to the range row [model_range_low] | at most 37.5 MHz | 37.39 | tt | Verilog-A model, parameters from block runs of the extracted blocks |
+| 50 MHz | cutoff at code 31, at least 25 % below the nominal 50 MHz [trim_range_low] | at most 37.5 MHz | 37.2 | tt | filter: every leaf block extracted, routes estimated |
 | 50 MHz | cutoff of the Verilog-A model at code 0, held to the range row [model_range_high] | at least 62.5 MHz | 63 | tt | Verilog-A model, parameters from block runs of the extracted blocks |
-| 50 MHz | cutoff at code 31, at least 25 % below the nominal 50 MHz [trim_range_low] | at most 37.5 MHz | 37.17 | tt | filter: every leaf block extracted, routes estimated |
-| 50 MHz | cutoff at code 0, at least 25 % above the nominal 50 MHz [trim_range_high] | at least 62.5 MHz | 63.09 | tt | filter: every leaf block extracted, routes estimated |
-| 25 MHz | cutoff at code 0, at least 25 % above the nominal 25 MHz [trim_range_high_25mhz] | at least 31.25 MHz | 31.38 | tt mode=1 | filter: every leaf block extracted, routes estimated |
+| 50 MHz | cutoff at code 0, at least 25 % above the nominal 50 MHz [trim_range_high] | at least 62.5 MHz | 63.17 | tt | filter: every leaf block extracted, routes estimated |
+| 25 MHz | cutoff at code 0, at least 25 % above the nominal 25 MHz [trim_range_high_25mhz] | at least 31.25 MHz | 31.36 | tt mode=1 | filter: every leaf block extracted, routes estimated |
 | 25 MHz | cutoff at code 31, at least 25 % below the nominal 25 MHz [trim_range_low_25mhz] | at most 18.75 MHz | 18.56 | tt mode=1 | filter: every leaf block extracted, routes estimated |
-| 25 MHz | -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz] | 24 to 26 MHz | 24.54 | ss_cold mode=1 temp=27 vdd=1.7 | filter: every leaf block extracted, routes estimated |
-| 25 MHz | -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz] | 24 to 26 MHz | 24.54 | ss_cold mode=1 temp=27 trim_mode=1 vdd=1.7 | filter: every leaf block extracted, routes estimated |
+| 25 MHz | -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz] | 24 to 26 MHz | 24.53 | ss_cold mode=1 temp=27 vdd=1.7 | filter: every leaf block extracted, routes estimated |
+| 25 MHz | -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz] | 24 to 26 MHz | 24.53 | ss_cold mode=1 temp=27 trim_mode=1 vdd=1.7 | filter: every leaf block extracted, routes estimated |
 | 25 MHz | -3 dB frequency from 0 to 85 C with the code written in the 50 MHz mode at 27 C [fc_temperature_25mhz] | 22.5 to 27.5 MHz | 23.71 | ss_cold mode=1 temp=85 | filter: every leaf block extracted, routes estimated |
 
 Every locked row is met in the 50 MHz mode, and every row of the 25 MHz mode is met, with the code written in the 50 MHz mode where the row says so. The one row missed is the project row on the unit transconductor's Gm.Rout (51.3 at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach. Each drawn block's own configuration (`signoff/transconductor.toml`, `transconductor_input.toml`, `capacitor_bank.toml`, `integrator.toml`, `bias.toml` and `buffer.toml`) judges its one row on the extracted layout with DRC, LVS and extraction, and each ends in SIGNOFF PASS.
@@ -82,7 +82,7 @@ One block is one hand-written SPICE subcircuit under `cells/`. The estimated rou
 | ladder | three integrators with cmc_out and cmc joined, two input transconductors, three more unit transconductors and a second bank on node 2 |
 | maalowpass | bias, ladder and buffer |
 
-The testbenches are plain ngspice decks in `benches/`, with Python posts for the FFT figures. The trim and stability testbenches are Python commands that build their own decks from the corner's models and netlist, with the integrator taken from the sign-off netlist. The stability testbench breaks each node's common-mode loop in a copy of the ladder, between the integrator's cmc_out and cmc ports. The trim command runs the production trim procedure at 27 C and 1.8 V on a circuit that one ngspice session holds loaded, writing each code on the trim pin sources as a tester writes the pins, then measures at the corner's temperature and supply. The trimlaw testbench writes its 32 codes on the same sources. Every filter testbench drives the mode pin from the deck parameter mode (0 unless a row sets 1) through 1 kohm, and the command testbenches read it from their environment. The 25 MHz rows run the same testbenches with mode = 1, and a testbench whose tone follows the cutoff takes the tone as a parameter (frequency for p1db, tone for hd3). The trim command writes the code in the mode that trim_mode names, the 50 MHz mode unless set, and measures in the mode that mode names, so one row holds the 25 MHz mode with the code written at 50 MHz and another with a code written at 25 MHz. The mode testbench powers the filter up in one mode and changes to the other 3 us later, and its post reads how long the node common modes and a 1 MHz tone take to settle. The compression testbenches use a linear sweep of drive amplitude, one transient a point, with the fundamental taken by FFT, after the power-amplifier design tutorial on IHP SG13G2 (section Non-Linear Simulation).
+The testbenches are plain ngspice decks in `benches/`, with Python posts for the FFT figures. The trim and stability testbenches are Python commands that build their own decks from the corner's models and netlist, with the integrator taken from the sign-off netlist. The stability testbench places a probe in each node's common-mode loop in a copy of the ladder, between the integrator's cmc_out and cmc ports, and breaks one loop at a time in one ngspice run. The trim command runs the production trim procedure at 27 C and 1.8 V on a circuit that one ngspice session holds loaded, writing each code on the trim pin sources as a tester writes the pins, then moves the same session to the corner's temperature and supply and measures there. The offset testbench prints each node's common mode from the same operating point, and the cm_mismatch rows read it. The trimlaw testbench writes its 32 codes on the same sources. Every filter testbench drives the mode pin from the deck parameter mode (0 unless a row sets 1) through 1 kohm, and the command testbenches read it from their environment. The 25 MHz rows run the same testbenches with mode = 1, and a testbench whose tone follows the cutoff takes the tone as a parameter (frequency for p1db, tone for hd3). The trim command writes the code in the mode that trim_mode names, the 50 MHz mode unless set, and measures in the mode that mode names, so one row holds the 25 MHz mode with the code written at 50 MHz and another with a code written at 25 MHz. The mode testbench powers the filter up in one mode and changes to the other 3 us later, and its post reads how long the node common modes and a 1 MHz tone take to settle. The compression testbenches use a linear sweep of drive amplitude, one transient a point, with the fundamental taken by FFT, after the power-amplifier design tutorial on IHP SG13G2 (section Non-Linear Simulation).
 
 The model testbench is a Python command too. It takes the parameters of the Verilog-A model in `model/` from block runs at the corner in both modes, on the same netlists, then compares the model's -3 dB frequency with the transistor filter's at codes 0, 12 and 31 in each mode. At tt it also runs the 11-point swept drive at 10 MHz on model and transistors and compares their P1dB. The model is built from a clipping transconductor, a bank with the binary trim law and a follower, each with its 25 MHz values selected by the mode pin, compiled by OpenVAF and wired as the same ladder (datasheet, section 8).
 
@@ -108,7 +108,7 @@ The commands below do all the set-up, including the Python packages, which insta
 
 The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-In a clean clone of commit 76382f7 with an empty home folder, `.ci/run` passed with `make check` taking 4249 s on the 8 cores of the design machine and 335 CPU minutes, which it prints from the shell's children times. The whole filter's specification check took 2942 s of that, its faults check 1012 s, and the six block configurations about 5 minutes together. The machine ran the records of section 9 of the datasheet beside it, so the wall time is longer than an idle machine would give, while the CPU minutes count only `make check`'s own processes. They rose from the 192 of commit 104c217, because every transient of the extracted filter is slower and the model testbench runs both modes and a swept drive of the transistors. On the two cores of a CI machine that CPU time needs at least 168 minutes, beyond CI's two hours and the 130 CPU minutes expected of it, so it stands in `signoff/pending` (the design note on CI time).
+In the last clean run, a clean clone of commit 3756661 with an empty home folder, `.ci/run` passed with `make check` taking 1758 s and 56 CPU minutes, which it prints from the shell's children times. `.ci/run` runs `make check` on two of the machine's cores, as a two-core CI machine would, so 1758 s, about 29 minutes, is the two-core wall time itself. The whole filter's specification check took 1450 s of that and its faults check 148 s, and the Python tests, the layouts, the model and the six block configurations the rest. The CPU time fell from the 311 minutes of commit 23fdcb8 because every operating point now starts from nodesets that follow the supply, the transients take the coarsest steps and shortest records that keep their figures and are solved with KLU, and the offset, trim and stability testbenches start fewer ngspice processes (the design note on CI time, with each testbench's cost). Three earlier clean runs of the same circuits and testbenches took 1738 s and 55 CPU minutes, 1881 s and 60 CPU minutes, and, on a slower machine where every testbench took 1.2 to 1.9 times as long, 2558 s and 81 CPU minutes, each with the same results tables; the slowest of them left about a tenth of the 90 minutes allowed. Section 2 and the datasheet's section 4 come from the run of 3756661.
 
 ## 7 Documents
 

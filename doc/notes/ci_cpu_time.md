@@ -39,4 +39,118 @@ One offset run at tt (sample 1), run alone with the sign-off .spiceinit, took 13
 
 The trimlaw testbench at tt moved by more than that. Code 0 read 63.169 MHz and code 31 37.199 MHz (63.09 and 37.17 MHz in the CI run of 76382f7), and in the 25 MHz mode 31.36 and 18.56 MHz (31.38 and 18.56). The shifts of 0.08 and 0.03 MHz in the 50 MHz mode exceed a twentieth of the range rows' margins (0.03 and 0.017 MHz), while both rows still hold. The likely cause, not yet run down, is that the bottom plate of an off trim unit is held only by junction leakage of femtoamperes, below ngspice's current tolerance, so its operating point depends on the path by which Newton reached it. The trim testbench at tt wrote the same rows within their limits (fc_trimmed 49.27 to 50.14 MHz, fc_temperature 47.96 to 50.54 MHz, attenuation 37.09 dB, noise 225.1 uV). In these `signoff sim` runs at tt the trim testbench took 365 CPU seconds for its 15 runs and the trimlaw testbench 171 for its 2, against about 130 and 548 s of wall time a run in the clean run of 23fdcb8.
 
-**Open.** The time steps of the transient testbenches, the merged offset and cm_mismatch testbench, one trim session a run and the stability testbench's three loops in one deck are not made yet, so make check is not yet within 90 CPU minutes, and `ci_cpu_time` stays in `signoff/pending`.
+**Seen next.** With the nodesets, the cost was mostly time points and processes. The table below gives each testbench's runs in the configuration, its ngspice processes a run and its CPU seconds a run at tt (user and system time of `signoff sim` with several testbenches running at once, or of ngspice alone where marked), before and after the cuts.
+
+| Testbench | Runs | Processes a run | CPU s a run before | CPU s a run after |
+|---|---|---|---|---|
+| trim | 45 | 2, then 1 | 19.4 (bench alone) | 15.3 (bench alone) |
+| trimlaw | 6 | 1 | 86 | 86 |
+| ac | 12 | 1 | | 7 |
+| p1db | 12 | 1 | 285 | 51 |
+| function | 3 | 1 | 806 (ngspice alone) | 204 |
+| stability | 6 | 3, then 1 | 49 | 34 |
+| model | 3 | about 20 | | 232 at tt, with the swept drive |
+| startup | 6 | 1 | | 12 |
+| hd3 | 12 | 1 | 76 (ngspice alone) | 14 |
+| offset | 60 | 1 | 7.6 | 7.6 |
+| cm_mismatch | 60, then none | 1 | 7.6 | |
+| integrator | 3 | 1 | 309 | 34 |
+| transconductor | 3 | 1 | | 6 |
+| mode | 6 | 1 | 232 | 38 |
+
+**Fix.** Each transient takes the coarsest step and the shortest record that keep its figures. The function testbench steps at most 0.25 ns, twenty steps a period of the 200 MHz tone, and is still linearized at 0.1 ns. Each point of the swept drives (p1db and integrator) is 300 ns at 2 ns steps, read over its last 200 ns, two periods at 10 MHz and one at 5 MHz. The HD3 record is 600 ns at 2 ns steps, read over its last 400 ns. The mode record steps at most 5 ns and is linearized at 1 ns. These transients are solved with KLU in place of Sparse 1.3. The offset testbench prints each node's common mode from its operating point, with the bias check of the old cm_mismatch testbench, and the cm_mismatch rows read it, so 60 runs go. Each trim run holds one ngspice session, which searches at 27 C and 1.8 V and then moves to the run's supply, code and mode by alterparam and reset and to its temperature by option temp. The stability testbench places a probe in every node's loop and breaks one at a time by altering the probes' AC sources, in one process.
+
+Every changed testbench was run at tt before and after, on the sign-off netlist with every leaf block extracted and the routes estimated. The table below gives its figures, with a twentieth of the row's margin where a figure moved. The before figures of p1db, hd3 and integrator come from the same run decks with only the step and record changed.
+
+| Testbench | Figure | Before | After | A twentieth of the margin |
+|---|---|---|---|---|
+| function | selectivity | 37.06 dB | 37.25 dB | 0.35 dB |
+| function | supply current, node CM errors | 4.32112 mA; 1.63226, -0.685642, -0.470699 mV | the same | |
+| p1db | P1dB at 10 MHz (5 and 10 kohm) | 592.4, 592.8 mV | 591.1, 591.5 mV | 13.9 mV |
+| p1db | P1dB at 5 MHz, 25 MHz mode | 588.0, 588.3 mV | 587.6, 587.9 mV | 13.9 mV |
+| integrator | P1dB | 645.0 mV | 643.3 mV | 16 mV |
+| hd3 | HD3 at 5 kohm, 5 MHz and 2.5 MHz | -63.52, -63.55 dBc | -63.57, -63.56 dBc | 0.7 dB |
+| mode | settling, both modes | 0.077, 0.598 us | 0.077, 0.597 us | 0.2 us |
+| mode | supply current, node CM errors | 4.32098, 3.0629 mA; CM errors to 6 digits | the same | |
+| model | P1dB of transistors and model, error | 592.8, 537.1 mV, 9.39 % | the same | |
+| offset and cm_mismatch | offset and node CM errors, samples 1 to 3, both modes | | the same to 6 digits | |
+| stability | six phase margins in each mode | | the same to 0.01 deg | |
+| trim | code and the four figures at four points | | the same | |
+
+KLU on its own changed no printed figure of function, p1db, hd3, mode or integrator at tt, and cut their CPU time at tt from 337 to 204, 250 to 206, 68 to 54 and 102 to 77 s (function, p1db, hd3, mode). In the model testbench the swept drive keeps 1 ns steps, because 2 ns steps moved the transistors' P1dB by 0.2 % and the model's by 0.4 %, which took the error from 9.39 to 9.55 %, more than a twentieth of that row's margin.
+
+Two first cuts failed and were corrected. With steps of 1 ns and 0.5 ns the function testbench read its selectivity 3.8 dB and 0.85 dB high, because the trapezoidal steps attenuate the 200 MHz tone, so the step is 0.25 ns, where it reads 0.19 dB high (0.2 ns reads 0.10 dB high for 20 % more CPU time). Moving the trim session to the run's supply by altering the supply, trim and mode sources left the nodesets at their 1.8 V values, and the operating point then went through gmin stepping to a cutoff 0.01 MHz off a fresh run (49.28 against 49.27 MHz at 1.7 V), so the session is moved by alterparam and reset, which gives the fresh run's figures exactly.
+
+Three cuts were tried and not kept:
+- Running each trimlaw code's sweep only from 0.9 to 1.05 times the last cutoff, on the same frequency grid, with a separate reference point, saved nothing, because each code's time is its operating point and not its AC points, and it moved the steps by up to 0.003 %.
+- KLU in the trimlaw and trim testbenches halved trimlaw's CPU time, but moved code 0 from 63.1689 to 63.1299 MHz and in the 25 MHz mode from 31.360 to 31.378 MHz, more than a twentieth of the range rows' margins (0.033 and 0.006 MHz). Sparse 1.3's own code-0 figure moves with its pivot threshold (63.1689 MHz at pivrel 1e-3 and 0.05, 63.1582 MHz at 0.5 and 0.99) while the operating point is the same to 0.1 nV, so the AC solution at code 0 is uncertain at that level with either solver. ngspice 45 also has no noise analysis with KLU, which the trim testbench needs.
+- Altering the swept drive's sources in place of alterparam and reset saved nothing.
+
+`signoff run --only faults` with these testbenches caught all three faults: bias_no_kick left no start-up time, mode_ignored left code 31 of the 25 MHz mode at 36.21 MHz and unit_degeneration took the model's cutoff at code 0 to 58.15 MHz. Each took one to three minutes from its patch to its verdict.
+
+`.ci/run` now runs `make check` on two of the allowed cores, as a two-core CI machine would, so its wall time is the two-core figure and its CPU time is not inflated by eight busy cores.
+
+**Result.** In a clean clone with these cuts and the first nodesets, with an empty home folder, `.ci/run` passed with `make check` taking 2746 s on two cores and 88 CPU minutes. The filter's specification check took 2328 s and its faults check 210 s, and the six block configurations ended in SIGNOFF PASS. The table below gives each testbench's run folders in that run, with their wall time summed. Two runs at a time on two cores make this close to their CPU time.
+
+| Testbench | Runs | Summed s | s a run |
+|---|---|---|---|
+| trimlaw | 6 | 925 | 154 |
+| p1db | 12 | 793 | 66 |
+| trim | 45 | 682 | 15 |
+| function | 3 | 616 | 205 |
+| model | 3 | 458 | 153 |
+| stability | 6 | 322 | 54 |
+| offset | 60 | 260 | 4.3 |
+| mode | 6 | 170 | 28 |
+| hd3 | 12 | 152 | 13 |
+| ac | 12 | 87 | 7 |
+| integrator | 3 | 78 | 26 |
+| startup | 6 | 69 | 12 |
+| transconductor | 3 | 3 | 1 |
+| faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 45, 85, 208 | |
+
+The block configurations took 172 s of wall time together in the same run, each from its first file to its last: integrator 69 s, bias 45 s, capacitor_bank 42 s, transconductor 6 s, buffer and transconductor_input 5 s each. The integrator's own row runs the same swept-drive testbench as the filter's integrator row.
+
+**Seen next.** At ss_cold every operating point of the filter still fell back to true gmin stepping, 32 of 32 codes in each trimlaw run there, so the two trimlaw runs at ss_cold took 293 and 379 s against 56 to 75 s at the other corners, and the p1db, trim, stability and ac runs at ss_cold took two to seven times their tt time. In a second clean run of the same testbenches (`make check` 2445 s and 79 CPU minutes on two cores) the run folders at ss_cold summed 1648 s for the six testbenches that include the nodesets, against 632 s at tt.
+
+**Cause.** The p-side lines sit a pmos gate drive below the supply, and the nodesets held them at fixed values. Printed from the offset deck's operating point (extracted leaves, sample-free), vbp, the cmc nets and the buffer's outputs are 0.549, 0.540 and 0.537 V at tt, 0.425, 0.425 and 0.448 V at ss_cold (1.7 V) and 0.696, 0.672 and 0.640 V at ff_hot (1.9 V), so the fixed 0.55, 0.54 and 0.53 V were up to 125 mV off at ss_cold, and Newton with the nodesets failed there. The n-side lines (vbn 0.656, 0.675, 0.630 V; vbs 0.752, 0.759, 0.752 V) and the nodes at 0.607 vdd were close at every corner.
+
+**Fix.** `benches/operating_point.spice` sets vbp at vdd - 1.25 V, the cmc nets at vdd - 1.26 V and the outputs at vdd - 1.265 V, which is within 46 mV of the operating point at all three corners. The offset deck's operating point at ss_cold then converges without gmin stepping, in 0.48 s against 14.7 s (ngspice alone, the sign-off .spiceinit, with two other runs on the machine), and its three node common modes read 4.45881, 6.44246 and 6.245 mV against 4.45995, 6.44271 and 6.24511 mV. Each testbench that includes the nodesets was then run alone at ss_cold with `signoff sim` on six cores, against that second clean run. Its CPU time after is the user and system time of `signoff sim`, which includes signoff's own work; the time before is the run folders' summed wall time in the clean run, two runs on two cores.
+
+| Testbench at ss_cold | Runs | Before s | After CPU s | Largest change of a printed figure | Twentieth of the row's margin |
+|---|---|---|---|---|---|
+| trimlaw | 2 | 628 | 118 | trim step 0.0017 % (2.37825 to 2.37734 %) | 0.0061 % |
+| p1db | 4 | 425 | 190 | none (527.5, 527.0, 526.0, 525.6 mV) | |
+| trim | 15 | 269 | 167 | fc_trimmed at 1.7 V 49.36 to 49.34 MHz; others 0.01 MHz or none | 0.068 MHz |
+| stability | 2 | 206 | 38 | phase margin 0.01 degree (82.04 to 82.05) | 1.85 degree |
+| hd3 | 4 | 66 | 44 | none (-59.59, -59.54, -59.61, -59.58 dBc) | |
+| ac | 4 | 54 | 32 | 0.000007 dB | 0.037 dB |
+
+The trim testbench's noise, attenuation and temperature figures moved by at most 0.01 in their printed digits. The six testbenches at ss_cold fell from about 1650 to about 590 CPU seconds, about 18 CPU minutes, and the mode_ignored fault, which reruns the trimlaw row at every corner, gains the same way.
+
+**Result with the nodesets.** In a clean clone of the same circuits and testbenches with an empty home folder, `.ci/run` passed with `make check` taking 1738 s on two cores and 55 CPU minutes. The filter's specification check took 1426 s, with 38 of 39 rows met (only transconductor_gain missed, as before), and its faults check 170 s with all three faults caught; the six block configurations ended in SIGNOFF PASS. A second clean run of the same testbenches, with only comments and documents changed, took 1881 s and 60 CPU minutes, with an identical values file.
+
+A third clean run of the same circuits and testbenches took 2558 s and 81 CPU minutes, with the same results tables; every testbench took 1.2 to 1.9 times as long as in the first run with the nodesets, at every corner alike, so the difference was the speed of the machine that run had, not a testbench. The testbenches made mostly of short processes (offset, stability, startup, ac) grew most. The cause was not run down further. On a machine of that speed the 81 minutes leave about a tenth of the 90 allowed.
+
+**Result at commit 3756661.** The clean run of commit 3756661, which holds the same circuits and testbenches, passed with `make check` taking 1758 s on two cores and 56 CPU minutes: the filter's specification check 1450 s with 38 of 39 rows met as before (only transconductor_gain missed), its faults check 148 s with all three faults caught, and the six block configurations in SIGNOFF PASS. The results tables that `scripts/results_table.py` prints from its values file are identical to those that the README and the datasheet hold.
+
+The table below gives each testbench's run folders, with their wall time summed from each folder's first file to its last, in the first run with the nodesets and in the run of 3756661, and the sums at tt, ss_cold and ff_hot in the run of 3756661.
+
+| Testbench | Runs | Summed s, earlier run | Summed s, run of 3756661 | s a run | tt, ss_cold, ff_hot s |
+|---|---|---|---|---|---|
+| function | 3 | 602 | 684 | 228 | 221, 232, 231 |
+| p1db | 12 | 484 | 473 | 39 | 154, 164, 154 |
+| trim | 45 | 437 | 392 | 8.7 | 129, 138, 126 |
+| trimlaw | 6 | 298 | 281 | 47 | 101, 99, 81 |
+| model | 3 | 288 | 295 | 98 | 164, 60, 71 |
+| offset | 60 | 154 | 183 | 3.0 | 183 at tt only |
+| mode | 6 | 196 | 193 | 32 | 57, 63, 73 |
+| stability | 6 | 91 | 119 | 20 | 38, 44, 38 |
+| hd3 | 12 | 110 | 118 | 9.9 | 39, 38, 41 |
+| startup | 6 | 40 | 42 | 7.0 | 13, 13, 15 |
+| integrator | 3 | 61 | 48 | 16 | 19, 16, 14 |
+| ac | 12 | 34 | 36 | 3.0 | 13, 12, 11 |
+| transconductor | 3 | 2 | 2 | 0.7 | 1, 1, 1 |
+| faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 20, 74, 169 | 26, 65, 147 | | |
+
+The block configurations took, each from its first file to its last, in the earlier run and in the run of 3756661: integrator 43 and 50 s, bias 31 and 33 s, capacitor_bank 30 and 40 s, buffer 4 and 5 s, transconductor 4 and 3 s, transconductor_input 4 and 4 s. Every worst value of the filter's rows is as in the second clean run with the first nodesets to its printed digits, except fc_trimmed_25mhz and fc_trimmed_in_25mhz at ss_cold and 1.7 V (24.54 to 24.53 MHz), the largest trim steps (2.37825 to 2.37734 % and 2.34901 to 2.34754 %) and code 0 at tt (63.1689 to 63.1684 MHz), each within a twentieth of its row's margin. The function testbench is now the largest cost, its three 3.6 us transients at 0.25 ns.
