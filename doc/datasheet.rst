@@ -73,7 +73,7 @@ The sign-off corners are tt (27 C, 1.8 V, typical passives), ss_cold (slow devic
 4. Electrical characteristics
 =============================
 
-The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit 3756661. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches every leaf block (three integrators, two input and three unit transconductors, the node-2 bank, the bias and the buffer) is its extracted layout (capacitance only), and only the routes between the blocks are estimated. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same extracted blocks at each corner. Stretch rows are printed and gate nothing.
+The tables below give the worst value of each row over the three sign-off corners, from ``signoff run signoff/maalowpass.toml`` in the CI run of a clean clone of commit 5936418. The worst value is the one of least margin to the limit, and where gives the corner with the conditions of the row. The simulated column says what the testbench simulates: in the whole-filter testbenches every leaf block (three integrators, two input and three unit transconductors, the node-2 bank, the bias and the buffer) is its extracted layout (capacitance only), and only the routes between the blocks are estimated. The model rows come from the Verilog-A model, whose parameters the model testbench takes from block runs on the same extracted blocks at each corner. Stretch rows are printed and gate nothing.
 
 ..
    The two tables are generated: scripts/results_table.py, from that run's

@@ -108,7 +108,7 @@ The commands below do all the set-up, including the Python packages, which insta
 
 The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-In the last clean run, a clean clone of commit 3756661 with an empty home folder, `.ci/run` passed with `make check` taking 1758 s and 56 CPU minutes, which it prints from the shell's children times. `.ci/run` runs `make check` on two of the machine's cores, as a two-core CI machine would, so 1758 s, about 29 minutes, is the two-core wall time itself. The whole filter's specification check took 1450 s of that and its faults check 148 s, and the Python tests, the layouts, the model and the six block configurations the rest. The CPU time fell from the 311 minutes of commit 23fdcb8 because every operating point now starts from nodesets that follow the supply, the transients take the coarsest steps and shortest records that keep their figures and are solved with KLU, and the offset, trim and stability testbenches start fewer ngspice processes (the design note on CI time, with each testbench's cost). Three earlier clean runs of the same circuits and testbenches took 1738 s and 55 CPU minutes, 1881 s and 60 CPU minutes, and, on a slower machine where every testbench took 1.2 to 1.9 times as long, 2558 s and 81 CPU minutes, each with the same results tables; the slowest of them left about a tenth of the 90 minutes allowed. Section 2 and the datasheet's section 4 come from the run of 3756661.
+In the last clean run, a clean clone of commit 5936418 with an empty home folder, `.ci/run` passed with `make check` taking 1400 s and 45 CPU minutes, which it prints from the shell's children times. `.ci/run` runs `make check` on two of the machine's cores, as a two-core CI machine would, so 1400 s, about 23 minutes, is the two-core wall time itself. The whole filter's specification check took 1144 s of that and its faults check 119 s, and the Python tests, the layouts, the model and the six block configurations the rest. The CPU time fell from the 311 minutes of commit 23fdcb8 because every operating point now starts from nodesets that follow the supply, the transients take the coarsest steps and shortest records that keep their figures and are solved with KLU, and the offset, trim and stability testbenches start fewer ngspice processes (the design note on CI time, with each testbench's cost). Four earlier clean runs of the same circuits and testbenches took 1758 s and 56 CPU minutes, 1738 s and 55 CPU minutes, 1881 s and 60 CPU minutes, and, on a slower machine where every testbench took 1.2 to 1.9 times as long, 2558 s and 81 CPU minutes, each with the same results tables; the slowest of them left about a tenth of the 90 minutes allowed. Section 2 and the datasheet's section 4 come from the run of 5936418.
 
 ## 7 Documents
 

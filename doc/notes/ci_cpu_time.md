@@ -132,25 +132,25 @@ The trim testbench's noise, attenuation and temperature figures moved by at most
 
 A third clean run of the same circuits and testbenches took 2558 s and 81 CPU minutes, with the same results tables; every testbench took 1.2 to 1.9 times as long as in the first run with the nodesets, at every corner alike, so the difference was the speed of the machine that run had, not a testbench. The testbenches made mostly of short processes (offset, stability, startup, ac) grew most. The cause was not run down further. On a machine of that speed the 81 minutes leave about a tenth of the 90 allowed.
 
-**Result at commit 3756661.** The clean run of commit 3756661, which holds the same circuits and testbenches, passed with `make check` taking 1758 s on two cores and 56 CPU minutes: the filter's specification check 1450 s with 38 of 39 rows met as before (only transconductor_gain missed), its faults check 148 s with all three faults caught, and the six block configurations in SIGNOFF PASS. The results tables that `scripts/results_table.py` prints from its values file are identical to those that the README and the datasheet hold.
+**Result at commit 5936418.** The clean run of commit 5936418, which holds the same circuits and testbenches, passed with `make check` taking 1400 s on two cores and 45 CPU minutes: the filter's specification check 1144 s with 38 of 39 rows met as before (only transconductor_gain missed), its faults check 119 s with all three faults caught, and the six block configurations in SIGNOFF PASS. The results tables that `scripts/results_table.py` prints from its values file are identical to those that the README and the datasheet hold. An earlier clean run of the same circuits and testbenches took 1758 s and 56 CPU minutes, with a specification check of 1450 s, a faults check of 148 s and the same results tables.
 
-The table below gives each testbench's run folders, with their wall time summed from each folder's first file to its last, in the first run with the nodesets and in the run of 3756661, and the sums at tt, ss_cold and ff_hot in the run of 3756661.
+The table below gives each testbench's run folders, with their wall time summed from each folder's first file to its last, in the first run with the nodesets and in the run of 5936418, and the sums at tt, ss_cold and ff_hot in the run of 5936418.
 
-| Testbench | Runs | Summed s, earlier run | Summed s, run of 3756661 | s a run | tt, ss_cold, ff_hot s |
+| Testbench | Runs | Summed s, earlier run | Summed s, run of 5936418 | s a run | tt, ss_cold, ff_hot s |
 |---|---|---|---|---|---|
-| function | 3 | 602 | 684 | 228 | 221, 232, 231 |
-| p1db | 12 | 484 | 473 | 39 | 154, 164, 154 |
-| trim | 45 | 437 | 392 | 8.7 | 129, 138, 126 |
-| trimlaw | 6 | 298 | 281 | 47 | 101, 99, 81 |
-| model | 3 | 288 | 295 | 98 | 164, 60, 71 |
-| offset | 60 | 154 | 183 | 3.0 | 183 at tt only |
-| mode | 6 | 196 | 193 | 32 | 57, 63, 73 |
-| stability | 6 | 91 | 119 | 20 | 38, 44, 38 |
-| hd3 | 12 | 110 | 118 | 9.9 | 39, 38, 41 |
-| startup | 6 | 40 | 42 | 7.0 | 13, 13, 15 |
-| integrator | 3 | 61 | 48 | 16 | 19, 16, 14 |
-| ac | 12 | 34 | 36 | 3.0 | 13, 12, 11 |
-| transconductor | 3 | 2 | 2 | 0.7 | 1, 1, 1 |
-| faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 20, 74, 169 | 26, 65, 147 | | |
+| function | 3 | 602 | 438 | 146 | 139, 152, 147 |
+| p1db | 12 | 484 | 352 | 29 | 116, 123, 113 |
+| trim | 45 | 437 | 445 | 9.9 | 145, 151, 149 |
+| trimlaw | 6 | 298 | 258 | 43 | 91, 92, 76 |
+| model | 3 | 288 | 240 | 80 | 111, 57, 71 |
+| offset | 60 | 154 | 146 | 2.4 | 146 at tt only |
+| mode | 6 | 196 | 111 | 18 | 38, 37, 36 |
+| stability | 6 | 91 | 78 | 13 | 27, 26, 26 |
+| hd3 | 12 | 110 | 75 | 6.3 | 29, 25, 21 |
+| startup | 6 | 40 | 37 | 6.2 | 13, 13, 12 |
+| integrator | 3 | 61 | 44 | 15 | 14, 14, 17 |
+| ac | 12 | 34 | 34 | 2.8 | 11, 11, 11 |
+| transconductor | 3 | 2 | 3 | 0.8 | 1, 1, 1 |
+| faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 20, 74, 169 | 21, 50, 118 | | |
 
-The block configurations took, each from its first file to its last, in the earlier run and in the run of 3756661: integrator 43 and 50 s, bias 31 and 33 s, capacitor_bank 30 and 40 s, buffer 4 and 5 s, transconductor 4 and 3 s, transconductor_input 4 and 4 s. Every worst value of the filter's rows is as in the second clean run with the first nodesets to its printed digits, except fc_trimmed_25mhz and fc_trimmed_in_25mhz at ss_cold and 1.7 V (24.54 to 24.53 MHz), the largest trim steps (2.37825 to 2.37734 % and 2.34901 to 2.34754 %) and code 0 at tt (63.1689 to 63.1684 MHz), each within a twentieth of its row's margin. The function testbench is now the largest cost, its three 3.6 us transients at 0.25 ns.
+The block configurations took, each from its first file to its last, in the earlier run and in the run of 5936418: integrator 43 and 34 s, bias 31 and 41 s, capacitor_bank 30 and 30 s, buffer 4 and 4 s, transconductor 4 and 3 s, transconductor_input 4 and 4 s. Every worst value of the filter's rows is as in the second clean run with the first nodesets to its printed digits, except fc_trimmed_25mhz and fc_trimmed_in_25mhz at ss_cold and 1.7 V (24.54 to 24.53 MHz), the largest trim steps (2.37825 to 2.37734 % and 2.34901 to 2.34754 %) and code 0 at tt (63.1689 to 63.1684 MHz), each within a twentieth of its row's margin. The function testbench is now the largest cost a run, its three 3.6 us transients at 0.25 ns, and the trim testbench, with its 45 runs, the largest in sum.
