@@ -6,7 +6,8 @@ VENV    := build/venv
 CONFIG  := signoff/maalowpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := transconductor transconductor_input capacitor_bank integrator bias buffer
+LEAVES  := transconductor transconductor_input capacitor_bank integrator bias buffer
+DRAWN   := $(LEAVES) maalowpass
 LAYOUT  := $(patsubst %,build/layout/%.gds,$(DRAWN))
 MODEL   := build/model/maalowpass.osdi
 
@@ -32,6 +33,9 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 
 build/layout/integrator.gds: layout/transconductor.tcl layout/capacitor_bank.tcl
 build/layout/transconductor_input.gds: layout/transconductor.tcl
+
+# The top reads every leaf's GDS and places it as a subcell.
+build/layout/maalowpass.gds: $(patsubst %,build/layout/%.gds,$(LEAVES))
 
 # ------------------------------------------------------------------ model
 model: $(MODEL)

@@ -5,11 +5,11 @@ maalowpass output buffer gain into the pin load
 * The inputs sit at the bias's vcm, the common mode of node 3, and the
 * sinks mirror the bias's vbs reference in the 50 MHz mode.
 .include cells/bias.spice
-.include cells/wires/bias.spice
+.include benches/bias_lines.spice
 
 vsupply vdd 0 {vdd}
 xbias        vbn vbp vbn_b vbp_b vbs vcm mode vdd 0  bias
-xbias_wires  vbn vbp vbn_b vbp_b vbs vcm 0      bias_wires
+xbias_lines  vbn vbp vbn_b vbp_b vbs vcm 0      bias_lines
 rmode mode 0 1k
 
 * differential drive about vcm

@@ -43,6 +43,12 @@ rmode mode_source mode 1k
 * filter
 xdut inp inn outp outn trim4 trim3 trim2 trim1 trim0 mode vdd 0 maalowpass
 
+* The drawn buffer's follower wells are extracted with their area term
+* alone. The kit's diode model gives 71 fF a side more at tt, with the edge
+* and the bias (the design note on the buffer well junction), added at the pins.
+cwellp outp vdd 71f
+cwelln outn vdd 71f
+
 * slicer load
 rload outp outn {rload}
 cload outp outn 1p

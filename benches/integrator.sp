@@ -10,7 +10,7 @@ maalowpass node-1 integrator swept-drive compression
 .include cells/integrator.spice
 .include cells/transconductor_input.spice
 .include cells/bias.spice
-.include cells/wires/bias.spice
+.include benches/bias_lines.spice
 
 .param points = 11
 .param drive_step = 90m
@@ -20,7 +20,7 @@ maalowpass node-1 integrator swept-drive compression
 
 vsupply vdd 0 {vdd}
 xbias        vbn vbp vbn_b vbp_b vbs vcm mode vdd 0  bias
-xbias_wires  vbn vbp vbn_b vbp_b vbs vcm 0      bias_wires
+xbias_lines  vbn vbp vbn_b vbp_b vbs vcm 0      bias_lines
 
 * drive, peak differential, 100 ohm a leg
 vsp sp 0 dc 0.9 sin(0.9 {drive/2} 10Meg)

@@ -5,12 +5,13 @@
 """Phase margin of each node's CM loop in the whole filter, at codes 0 and 31,
 in the mode that the row sets (50 MHz unless set).
 
-Copies of the ladder and the filter are made in the run folder, in which the
-cmc_out port of every node's integrator reaches the node's cmc net through
-its own Tian probe. A probe is a 0 V source with no injection, so a loop is
-closed until alter sets the AC magnitude of its probe, and one loop at a time
-is broken in a single ngspice run. The integrator itself comes from the
-sign-off netlist, so the loop is measured on the extracted layout.
+The filter comes from the sign-off netlist, the drawn top's flat extraction
+(or the schematic with --schematic). A copy of the subcircuit that holds
+the three cmc joint resistors is made in the run folder, in which each joint
+reaches its node's cmc net through its own Tian probe. A probe is a 0 V
+source with no injection, so a loop is closed until alter sets the AC
+magnitude of its probe, and one loop at a time is broken in a single ngspice
+run.
 """
 
 import os
@@ -56,8 +57,26 @@ class BenchError(Exception):
     pass
 
 
-def strip_includes(text):
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+JOINT = re.compile(r"^(r\S*)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_generic_m1\b.*)$", flags=re.MULTILINE | re.IGNORECASE)
+
+
+def joints(text):
+    """Each cmc joint resistor of a subcircuit as (line, name, cmc_out net, node, cmc net, rest)."""
+    found = []
+    for line in JOINT.finditer(text):
+        name, first, second, rest = line.groups()
+        for joint_out, joint_in in ((first, second), (second, first)):
+            match = re.fullmatch(r"\S*cmc_out(\d)", joint_out, flags=re.IGNORECASE)
+            if match and re.fullmatch(rf"\S*cmc{match[1]}", joint_in, flags=re.IGNORECASE):
+                found.append((line[0], name, joint_out, match[1], joint_in, rest))
+    return found
+
+
+def subcircuits(text):
+    """Name and text of every subcircuit of a netlist."""
+    found = re.findall(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    bodies = re.findall(r"^\.subckt\s+\S+.*?^\.ends\b.*?$", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return dict(zip(found, bodies))
 
 
 def rename_subcircuit(text, old, new):
@@ -68,55 +87,63 @@ def rename_subcircuit(text, old, new):
     return text
 
 
-def retarget(text, instance, old, new):
-    """Point one instance line at another subcircuit (its last token)."""
-    pattern = rf"^({instance}\s.*\s){old}(\s*)$"
-    text, count = re.subn(pattern, rf"\g<1>{new}\g<2>", text, flags=re.MULTILINE)
-    if count != 1:
-        raise BenchError(f"instance {instance} of {old} not found exactly once")
-    return text
+def retarget(text, old, new):
+    """Point the one instance of subcircuit old (its last token) at new, and give its name."""
+    pattern = rf"^(x\S+)(\s.*\s){old}(\s*)$"
+    found = re.findall(pattern, text, flags=re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BenchError(f"instance of {old} not found exactly once")
+    text = re.sub(pattern, rf"\g<1>\g<2>{new}\g<3>", text, flags=re.MULTILINE | re.IGNORECASE)
+    return text, found[0][0]
 
 
-def probed_netlist():
-    """Copies of the ladder and the filter with a probe between cmc_out and cmc of every node."""
-    ladder = strip_includes((ROOT / "cells/ladder.spice").read_text())
-    ladder = rename_subcircuit(ladder, "ladder", "ladder_probed")
+def probed_netlist(netlist):
+    """Copies of the filter with a probe in series with the cmc joint of every node, and the
+    instance path of the subcircuit that holds the probes."""
+    cells = subcircuits(netlist)
+    holders = [name for name, body in cells.items() if len(joints(body)) == len(NODES)]
+    if len(holders) != 1:
+        raise BenchError(f"no one subcircuit holds the {len(NODES)} cmc joint resistors")
+    holder = holders[0]
+    body = rename_subcircuit(cells[holder], holder, f"{holder}_probed")
     probes = []
-    for node in NODES:
-        ladder, count = re.subn(rf"^(xnode{node}(?:\s+\S+){{4}}\s+)cmc{node}(\s+cmc{node}\s.*\sintegrator\s*)$",
-                                rf"\g<1>cmc_drive{node}\2", ladder, flags=re.MULTILINE)
-        if count != 1:
-            raise BenchError(f"integrator xnode{node} with cmc_out on cmc{node} not found exactly once in the ladder")
-        probes += [f"vprobe{node} cmc_drive{node} cmc{node} dc 0 ac 0",
-                   f"iprobe{node} 0 cmc_drive{node} dc 0 ac 0"]
-    ladder = ladder.replace(".ends ladder_probed", "\n".join([*probes, ".ends ladder_probed"]))
+    for line, name, joint_out, node, joint_in, rest in joints(cells[holder]):
+        body = body.replace(line, "")
+        probes.append(f"{name} {joint_out} cmc_drive{node} {rest}\n"
+                      f"vprobe{node} cmc_drive{node} {joint_in} dc 0 ac 0\n"
+                      f"iprobe{node} 0 cmc_drive{node} dc 0 ac 0")
+    body = re.sub(rf"^\.ends {holder}_probed", "\n".join([*probes, f".ends {holder}_probed"]), body,
+                  flags=re.MULTILINE)
+    parts = [body]
+    path = "xdut"
+    if holder != "maalowpass":
+        top, instance = retarget(rename_subcircuit(cells["maalowpass"], "maalowpass", "maalowpass_probed"),
+                                 holder, f"{holder}_probed")
+        parts.append(top)
+        path += f".{instance.lower()}"
+    fixture, _ = retarget((ROOT / "benches/fixture.spice").read_text(), "maalowpass", "maalowpass_probed")
+    parts.append(fixture)
+    return "\n".join(parts), path
 
-    top = strip_includes((ROOT / "cells/maalowpass.spice").read_text())
-    top = rename_subcircuit(top, "maalowpass", "maalowpass_probed")
-    top = retarget(top, "xladder", "ladder", "ladder_probed")
 
-    fixture = retarget((ROOT / "benches/fixture.spice").read_text(), "xdut", "maalowpass", "maalowpass_probed")
-    return "\n".join([ladder, top, fixture])
-
-
-def control():
+def control(path):
     lines = ["set num_threads=1"]
     for index, code in enumerate(CODES):
         if index:
             lines += [f"alterparam code = {code}", "reset"]
         for node in NODES:
-            lines.append(PROBE.format(node=node, code=code, drive=f"xdut.xladder.cmc_drive{node}",
-                                      source=f"v.xdut.xladder.vprobe{node}", current=f"i.xdut.xladder.iprobe{node}"))
+            lines.append(PROBE.format(node=node, code=code, drive=f"{path}.cmc_drive{node}",
+                                      source=f"v.{path}.vprobe{node}", current=f"i.{path}.iprobe{node}"))
     return "\n".join(lines)
 
 
 def run(header, netlist, folder, mode):
+    probed, path = probed_netlist(Path(netlist).read_text())
     deck = f"""maalowpass common-mode loops of the three nodes
 {header}
 .include {netlist}
-.include {ROOT}/cells/maalowpass.spice
-{probed_netlist()}
-.include {ROOT}/benches/operating_point.spice
+{probed}
+{ngspice.operating_point(netlist)}
 .param code = {CODES[0]}
 .param mode = {mode}
 .param rload = 10k
@@ -125,7 +152,7 @@ def run(header, netlist, folder, mode):
 vsp sp 0 dc 0.9
 vsn sn 0 dc 0.9
 .control
-{control()}
+{control(path)}
 .endc
 .end
 """

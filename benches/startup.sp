@@ -17,10 +17,10 @@ rsup  supply vdd 10
 vload vdd    vddload 0
 
 * ------------------------------------------------------------------ bias and wires
-.include cells/wires/bias.spice
+.include benches/bias_lines.spice
 
 xbias vbn vbp vbn_b vbp_b vbs vcm mode vdd 0 bias
-xwire vbn vbp vbn_b vbp_b vbs vcm 0 bias_wires
+xwire vbn vbp vbn_b vbp_b vbs vcm 0 bias_lines
 
 * mode pin follows the supply through its pad resistance
 vmode mode_source 0 pwl(0 0 {tramp} {mode*vdd})

@@ -6,11 +6,11 @@ maalowpass unit transconductor gain Gm.Rout
 * gain is Gm.Rout. The cmfb holds the node and the bank adds no load.
 .include cells/integrator.spice
 .include cells/bias.spice
-.include cells/wires/bias.spice
+.include benches/bias_lines.spice
 
 vsupply vdd 0 {vdd}
 xbias        vbn vbp vbn_b vbp_b vbs vcm mode vdd 0  bias
-xbias_wires  vbn vbp vbn_b vbp_b vbs vcm 0      bias_wires
+xbias_lines  vbn vbp vbn_b vbp_b vbs vcm 0      bias_lines
 
 * input at vcm, 100 ohm a leg
 vsp sp 0 dc {0.61*vdd} ac 0.5

@@ -54,9 +54,8 @@ def deck(title, header, code, mode):
     return f"""{title}
 {header}
 .include {netlist}
-.include {ROOT}/cells/maalowpass.spice
 .include {ROOT}/benches/fixture.spice
-.include {ROOT}/benches/operating_point.spice
+{ngspice.operating_point(netlist)}
 .param code = {code}
 .param mode = {mode}
 .param rload = 10k

@@ -56,75 +56,55 @@ xdcore3 source vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=0 as=0 pd=0 
 * transconductor at once, and so every node's common mode. The feed is made
 * of the fixed loads' finger and the diode of the tails' finger, written one
 * finger a device as they are drawn, so that the tail-to-load ratio holds at
-* every process corner.
-xp10_0  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_1  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_2  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_3  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_4  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_5  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_6  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_7  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_8  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_9  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_10 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_11 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_12 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_13 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_14 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_15 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_16 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_17 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_18 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_19 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_20 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_21 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_22 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_23 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_24 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_25 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_26 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_27 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_28 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_29 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_30 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_31 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_32 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_33 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xp10_34 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 35 give 320 uA
-xdvbn   vbn vdd vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=0 as=3.19 pd=0 ps=22.58   $ off end dummy of the row of 17 feed fingers, whose last strip is vbn
-xn11_0  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_1  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_2  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_3  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_4  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_5  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_6  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_7  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_8  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_9  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_10 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_11 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_12 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_13 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_14 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_15 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_16 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_17 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_18 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_19 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_20 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_21 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_22 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_23 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_24 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_25 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_26 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_27 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_28 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_29 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_30 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
-xn11_31 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger
+* every process corner. 24 feed fingers into 22 diode fingers give every
+* tail finger 12/11 of a load finger's current, the ratio that the cells'
+* tails and loads are sized for, at 220 uA of supply current.
+xp10_0  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_1  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_2  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_3  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_4  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_5  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_6  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_7  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_8  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_9  vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_10 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_11 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_12 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_13 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_14 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_15 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_16 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_17 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_18 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_19 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_20 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_21 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_22 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xp10_23 vbn vbp vdd    vdd sky130_fd_pr__pfet_01v8 w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58   $ the fixed loads' own 11 um finger; 24 give 220 uA, 12 to every 11 diode fingers
+xn11_0  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_1  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_2  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_3  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_4  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_5  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_6  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_7  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_8  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_9  vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_10 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_11 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_12 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_13 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_14 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_15 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_16 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_17 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_18 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_19 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_20 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
+xn11_21 vbn vbn vss    vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ vbn reference, the tails' own 10 um finger; 22 carry 220 uA
 
 * ------------------------------------------------------------------ buffer sink reference
 xp5a vbs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ five load units, 50 uA into the vbs diode

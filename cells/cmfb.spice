@@ -41,6 +41,6 @@ xtailnr3    snr    vbn_b  vss    vss  sky130_fd_pr__nfet_01v8      w=5     l=1  
 
 * ------------------------------------------------------------------ output diode
 
-xdiode0     cmc    cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=8.1   l=1    nf=1 ad=2.35  as=2.35  pd=16.78  ps=16.78   $ mirrors onto the cmc loads of every cell on the node; its width centres the node common mode
-xdiode1     cmc    cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=8.1   l=1    nf=1 ad=2.35  as=2.35  pd=16.78  ps=16.78   $ mirrors onto the cmc loads of every cell on the node; its width centres the node common mode
+xdiode0     cmc    cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=8.15  l=1    nf=1 ad=2.36  as=2.36  pd=16.88  ps=16.88   $ mirrors onto the cmc loads of every cell on the node; its width centres the node common mode with the bias's 24 to 22 tail reference
+xdiode1     cmc    cmc    vdd    vdd  sky130_fd_pr__pfet_01v8      w=8.15  l=1    nf=1 ad=2.36  as=2.36  pd=16.88  ps=16.88   $ mirrors onto the cmc loads of every cell on the node; its width centres the node common mode with the bias's 24 to 22 tail reference
 .ends cmfb

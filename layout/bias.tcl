@@ -256,8 +256,8 @@ proc bias::draw {x0 y0} {
     close_row
 
     # ------------------------------------------------------------ vbn and vbs diodes
-    set strips [concat vss [repeat 16 {vss vbn}] vss vss]
-    set gates  [concat vss [repeat 32 vbn] vss]
+    set strips [concat vss [repeat 11 {vss vbn}] vss vss]
+    set gates  [concat vss [repeat 22 vbn] vss]
     lassign [mos_row [expr {$y + 0.5}] $x {vbn vbs vss} {vss vbn vbs} [list \
         [list nfet_01v8 10 1 $strips $gates] \
         [list nfet_01v8 10 2 {vss vss vbs vss vss} {vss vbs vbs vss}]] 3.0] y
@@ -306,20 +306,13 @@ proc bias::draw {x0 y0} {
     close_row
 
     # ------------------------------------------------------------ tail reference feed
-    # 35 fingers in two rows of 18 and 17; the odd row ends on a vbn strip
-    # with an off dummy beyond it.
-    foreach count {18 17} {
-        set strips [concat vdd vdd [repeat [expr {$count / 2}] {vbn vdd}]]
-        if {$count % 2} {
-            lappend strips vbn
-        }
-        lappend strips vdd
-        set gates [concat vdd [repeat $count vbp] vdd]
-        lassign [mos_row [expr {$y + 0.5}] $x {vbp vdd} {vdd vbn} \
-            [list [list pfet_01v8 11 2 $strips $gates]]] y - xend
-        set xwell [expr {max($xwell, $xend)}]
-        close_row
-    }
+    # 24 fingers in one row, an off dummy at each end
+    set strips [concat vdd vdd [repeat 12 {vbn vdd}] vdd]
+    set gates  [concat vdd [repeat 24 vbp] vdd]
+    lassign [mos_row [expr {$y + 0.5}] $x {vbp vdd} {vdd vbn} \
+        [list [list pfet_01v8 11 2 $strips $gates]]] y - xend
+    set xwell [expr {max($xwell, $xend)}]
+    close_row
     set top [expr {$y + 0.5}]
 
     # ------------------------------------------------------------ well and channel

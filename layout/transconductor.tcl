@@ -355,7 +355,7 @@ proc transconductor::draw {x0 y0 {options {}}} {
     if {$cmfb} {
         foreach side {-1 1} {
             set xd [expr {$xc + $side * 38.355}]
-            mos $pfet {w 8.1 l 1 nf 1 topc 0 botc 1} $xd 39.05
+            mos $pfet {w 8.15 l 1 nf 1 topc 0 botc 1} $xd 39.075
             vwire m1 [expr {$xd + $side * 0.645}] 42.9 43.8 0.23
             tie $xd 1.29 35.0 s [expr {-$side}] 0.32
             vwire m1 $xd $track(cmc_out) 34.8 0.3

@@ -10,9 +10,9 @@
 *   transconductor_input   input cells
 *   capacitor_bank_node    integrator's bank: its extracted node less
 *                          the own transconductor's output
-*   capacitor_bank_extra   second bank on node 2, with its wires
-*   wires_node1..3         routes between the integrators
-*   buffer_output          output buffer with its wires
+*   capacitor_bank_extra   second bank on node 2
+*   wires_node1..3         routes between the leaves, from the drawn top
+*   buffer_output          output buffer
 
 .subckt ladder_model inp inn outp outn trim4 trim3 trim2 trim1 trim0 mode vdd vss
 

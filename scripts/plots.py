@@ -30,7 +30,7 @@ SIGNOFF = ROOT / "build/signoff"
 CONFIG        = "signoff/maalowpass.toml"
 MODEL_CONFIG  = "build/records/model.toml"
 SWEEP_RECORD  = "records/sweep51.txt"
-DRAWN         = ["transconductor", "capacitor_bank", "integrator", "bias", "buffer"]
+DRAWN         = ["transconductor", "capacitor_bank", "integrator", "bias", "buffer", "maalowpass"]
 RENDER        = "scripts/render_layout.py"
 
 CODES         = [0, 12, 31]

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from maalowpass.model import Parameters, clip, cutoff, fit_clip, fit_noise, read_columns, trim_law
+from maalowpass.model import Parameters, clip, cutoff, fit_clip, fit_noise, read_columns, route_capacitance, trim_law
 from maalowpass.ngspice import SimulationError, spice_number
 from maalowpass.spectrum import MeasurementError
 
@@ -182,3 +182,56 @@ def test_cards_refuse_a_value_that_is_not_finite():
 def test_cards_refuse_a_missing_block():
     with pytest.raises(SimulationError):
         Parameters(unit={"gm": 1.0}).cards()
+
+
+# ------------------------------------------------------------------ routes of the drawn top
+# Leaves with the schematic's ports, each carrying 1 fF on outp and 0.5 fF
+# across its outputs, under a flat top that adds known routes.
+
+LEAVES = {
+    "integrator": "inp inn outp outn cmc_out cmc vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd vss",
+    "transconductor": "inp inn outp outn cmc vbn vbp vbn_b vbp_b vdd vss",
+    "transconductor_input": "inp inn outp outn cmc vbn vbp vbn_b vbp_b vdd vss",
+    "capacitor_bank": "outp outn trim4 trim3 trim2 trim1 trim0 mode vss",
+}
+# cells on each node's p side by their outp, and by any other port
+OUTPUTS_ON_NODE = {"n1p": 4, "n2p": 3, "node3p": 2}
+
+
+def leaves():
+    return "".join(f".subckt {name} {ports}\nc1 outp vss 1f\nc2 outp outn 0.5f\n.ends {name}\n"
+                   for name, ports in LEAVES.items())
+
+
+def flat_top(routes):
+    lines = [".subckt maalowpass inp inn outp outn trim4 trim3 trim2 trim1 trim0 mode vdd vss",
+             "X0 vdd vbp vbn vdd sky130_fd_pr__pfet_01v8 ad=1 pd=1 as=1 ps=1 w=1 l=1"]
+    for index, ((p, n), route) in enumerate(zip((("xladder_n1p", "xladder_n1n"), ("xladder_n2p", "xladder_n2n"),
+                                                 ("node3p", "node3n")), routes)):
+        leaf = OUTPUTS_ON_NODE[p.removeprefix("xladder_")]
+        lines += [f"Cl{index}p {p} vss {leaf * 1e-15:g}", f"Cl{index}x {p} {n} {leaf * 0.5e-15:g}",
+                  f"Cr{index}p {p} vss {route:g}", f"Cr{index}n {n} vss {route:g}"]
+    return "\n".join([*lines, ".ends maalowpass", ""])
+
+
+def test_routes_are_the_top_less_the_leaves():
+    routes = [31e-15, 48e-15, 40e-15]
+    found = route_capacitance(leaves() + flat_top(routes))
+    assert [route["c"] for route in found] == pytest.approx(routes, abs=1e-19)
+
+
+def test_schematic_top_has_no_routes():
+    netlist = leaves() + ".subckt maalowpass inp inn outp outn trim4 trim3 trim2 trim1 trim0 mode vdd vss\n" \
+        "xladder inp inn node3p node3n vcm vbn vbp vbn_b vbp_b trim4 trim3 trim2 trim1 trim0 mode vdd vss ladder\n" \
+        ".ends maalowpass\n"
+    assert [route["c"] for route in route_capacitance(netlist)] == [0.0, 0.0, 0.0]
+
+
+def test_top_with_less_than_its_leaves_fails():
+    with pytest.raises(SimulationError):
+        route_capacitance(leaves() + flat_top([-5e-15, 48e-15, 40e-15]))
+
+
+def test_top_without_a_leaf_fails():
+    with pytest.raises(SimulationError):
+        route_capacitance(leaves().replace("capacitor_bank", "bank") + flat_top([31e-15, 48e-15, 40e-15]))

@@ -10,6 +10,7 @@ HIGH (capacitances).
 """
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -76,18 +77,17 @@ class Parameters:
 
 # ------------------------------------------------------------------ deck parts
 
-def environment(title, header, netlist, includes, mode=0):
+def environment(title, header, netlist, mode=0):
     """Header, netlist, supply, mode pin and bias shared by the block runs."""
-    files = "\n".join(f".include {ROOT}/cells/wires/{name}.spice" for name in ["bias", *includes])
     return f"""{title}
 {header}
 .include {netlist}
-{files}
+.include {ROOT}/benches/bias_lines.spice
 
 vsupply vdd 0 {{vdd}}
 vmode   mode 0 {{{mode}*vdd}}
 xbias        vbn vbp vbn_b vbp_b vbs vcm mode vdd 0  bias
-xbias_wires  vbn vbp vbn_b vbp_b vbs vcm 0      bias_wires
+xbias_lines  vbn vbp vbn_b vbp_b vbs vcm 0      bias_lines
 
 * vcm copied, so the held nodes load no bias line
 ecommon cm 0 vcm 0 1
@@ -186,7 +186,7 @@ let current = (i(v{prefix}_outp)-i(v{prefix}_outn))/2
 wrdata {prefix}_transfer.data current
 destroy all
 """)
-    return (environment("maalowpass model block run: transconductors", header, netlist, [], mode)
+    return (environment("maalowpass model block run: transconductors", header, netlist, mode)
             + f"""
 * replica integrator, whose cmfb sets the cmc of both cells as a node's cmfb does in the ladder
 xreplica cm cm replica_outp replica_outn cmc cmc vcm vbn vbp vbn_b vbp_b 0 0 0 0 0 mode vdd 0 integrator
@@ -288,7 +288,7 @@ def cells_run(folder, header, netlist, mode):
 
 def nodes_deck(header, netlist, mode):
     loop = " ".join(str(code) for code in BIT_CODES)
-    return (environment("maalowpass model block run: node capacitance", header, netlist, ["ladder"], mode)
+    return (environment("maalowpass model block run: node capacitance", header, netlist, mode)
             + f"""
 .param code = 0
 {TRIM_PINS}
@@ -304,14 +304,6 @@ xextra       extra_outp extra_outn trim4 trim3 trim2 trim1 trim0 mode 0 capacito
 vextra_outp  extra_outp cm dc 0 ac 0.5
 vextra_outn  extra_outn cm dc 0 ac 0.5 180
 
-* routes between the integrators
-xroutes route1p route1n route2p route2n route3p route3n 0 0 0 0 ladder_wires
-vroute1p route1p 0 dc 0 ac 0.5
-vroute1n route1n 0 dc 0 ac 0.5 180
-vroute2p route2p 0 dc 0 ac 0.5
-vroute2n route2n 0 dc 0 ac 0.5 180
-vroute3p route3p 0 dc 0 ac 0.5
-vroute3n route3n 0 dc 0 ac 0.5 180
 """ + control(f"""
 foreach code {loop}
   alterparam code = $code
@@ -321,14 +313,6 @@ foreach code {loop}
   let extra_c = imag(-(i(vextra_outp)-i(vextra_outn)))/(2*pi*{HIGH:g})
   echo "node_c_code$code = $&node_c"
   echo "extra_c_code$code = $&extra_c"
-  if $code = 0
-    let route1_c = imag(-(i(vroute1p)-i(vroute1n)))/(2*pi*{HIGH:g})
-    let route2_c = imag(-(i(vroute2p)-i(vroute2n)))/(2*pi*{HIGH:g})
-    let route3_c = imag(-(i(vroute3p)-i(vroute3n)))/(2*pi*{HIGH:g})
-    echo "route1_c = $&route1_c"
-    echo "route2_c = $&route2_c"
-    echo "route3_c = $&route3_c"
-  end
   destroy all
 end
 """))
@@ -347,15 +331,13 @@ def trim_law(values, prefix, less=0.0):
 
 
 def nodes_run(folder, header, netlist, unit, mode):
-    names = ([f"{prefix}_c_code{code}" for prefix in ("node", "extra") for code in BIT_CODES]
-             + [f"route{node}_c" for node in (1, 2, 3)])
+    names = [f"{prefix}_c_code{code}" for prefix in ("node", "extra") for code in BIT_CODES]
     values = simulate(folder, nodes_deck(header, netlist, mode), names)
     # The model's integrator is the unit cell plus this bank, so the node loses the unit's own output,
     # taken with its input held as the node was.
     bank_node = trim_law(values, "node", less=unit["cout"] + unit["cfb"])
     bank_extra = trim_law(values, "extra")
-    wires = [{"c": values[f"route{node}_c"]} for node in (1, 2, 3)]
-    return bank_node, bank_extra, wires
+    return bank_node, bank_extra
 
 
 # ------------------------------------------------------------------ block run: buffer
@@ -365,14 +347,13 @@ def nodes_run(folder, header, netlist, unit, mode):
 # Y21 = -gain/rout, Y22 = 1/rout + s(cout + cgs).
 
 def buffer_deck(header, netlist):
-    return (environment("maalowpass model block run: buffer", header, netlist, ["buffer"])
+    return (environment("maalowpass model block run: buffer", header, netlist)
             + """
 rbuffer_inp   buffer_inp  cm  1G
 rbuffer_inn   buffer_inn  cm  1G
 ibuffer_inp   0 buffer_inp  dc 0 ac 0
 ibuffer_inn   0 buffer_inn  dc 0 ac 0 180
 xbuffer       buffer_inp buffer_inn buffer_outp buffer_outn vbs vdd 0 buffer
-xbuffer_wires buffer_inp buffer_inn buffer_outp buffer_outn vbs vdd 0 buffer_wires
 ibuffer_outp  0 buffer_outp dc 0 ac 0
 ibuffer_outn  0 buffer_outn dc 0 ac 0 180
 """ + control(f"""
@@ -419,6 +400,83 @@ def buffer_run(folder, header, netlist):
     return card
 
 
+# ------------------------------------------------------------------ routes of the drawn top
+# Each node's route is its capacitance in the top's flat extraction less the
+# wiring that the leaves on it carry in their own extractions, which the
+# block runs already hold. Which leaf port sits on which node is read from
+# the ladder's and the top's schematics, which LVS holds equal to the layout.
+# Per side, with a capacitor to the other side of the pair counted twice.
+
+NODES = (("n1p", "n1n"), ("n2p", "n2n"), ("outp", "outn"))
+
+
+def subcircuits(text):
+    """Ports and element lines of every subcircuit of a netlist, with continuations joined."""
+    text = re.sub(r"\n\+", " ", text)
+    cells = {}
+    for header, body in re.findall(r"^\.subckt\s+(.*?)$(.*?)^\.ends\b", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        name, *ports = [token for token in header.split() if "=" not in token]
+        lines = [line.split("$")[0].split() for line in body.splitlines()]
+        cells[name.lower()] = (ports, [tokens for tokens in lines if tokens and not tokens[0].startswith("*")])
+    return cells
+
+
+def capacitors(lines, rename=lambda net: net):
+    return [(rename(tokens[1]), rename(tokens[2]), ngspice.spice_number(tokens[3]))
+            for tokens in lines if tokens[0][0] in "cC" and len(tokens) >= 4]
+
+
+def side_capacitance(capacitors, net, partner):
+    total = 0.0
+    for first, second, value in capacitors:
+        if net in (first, second) and first != second:
+            total += value * (2 if partner in (first, second) else 1)
+    return total
+
+
+def instances(lines):
+    """Subcircuit instances as (name, nets, subcircuit)."""
+    return [(tokens[0], tokens[1:-1], tokens[-1].lower()) for tokens in lines
+            if tokens[0][0] in "xX" and all("=" not in token for token in tokens)]
+
+
+def route_capacitance(netlist):
+    cells = subcircuits(netlist)
+    top_ports, top_lines = cells["maalowpass"]
+    if any(cell == "ladder" for _, _, cell in instances(top_lines)):
+        # the schematic top has no routes
+        return [{"c": 0.0} for _ in NODES]
+
+    schematic = subcircuits((ROOT / "cells/maalowpass.spice").read_text() + (ROOT / "cells/ladder.spice").read_text())
+    ladder_ports, ladder_lines = schematic["ladder"]
+    (ladder_name, ladder_nets, _), = [entry for entry in instances(schematic["maalowpass"][1]) if entry[2] == "ladder"]
+    outer = dict(zip(ladder_ports, ladder_nets))
+
+    def top_net(net):
+        return outer.get(net, f"{ladder_name}_{net}").lower()
+
+    top = capacitors(top_lines, str.lower)
+    routes = []
+    for pair in NODES:
+        sides = []
+        for net, partner in (pair, pair[::-1]):
+            net, partner = top_net(net), top_net(partner)
+            leaves = 0.0
+            for name, nets, cell in instances(ladder_lines):
+                if cell not in cells:
+                    raise SimulationError(f"the sign-off netlist has no {cell}, which the ladder uses")
+                ports, lines = cells[cell]
+                joined = {port: top_net(outer_net) for port, outer_net in zip(ports, nets)}
+                leaves += side_capacitance(capacitors(lines, lambda local: joined.get(local, f"{name}/{local}")),
+                                           net, partner)
+            sides.append(side_capacitance(top, net, partner) - leaves)
+        route = sum(sides) / 2
+        if not 0 <= route < 1e-12:
+            raise SimulationError(f"route capacitance of {pair[0]} and {pair[1]} is {route:.3g} F")
+        routes.append({"c": route})
+    return routes
+
+
 # ------------------------------------------------------------------ parameters from block runs
 
 def characterise(folder, header, netlist):
@@ -428,16 +486,14 @@ def characterise(folder, header, netlist):
     cards = {}
     for mode in (0, 1):
         cells = cells_run(folder / f"block_cells_mode{mode}", header, netlist, mode)
-        bank_node, bank_extra, wires = nodes_run(folder / f"block_nodes_mode{mode}", header, netlist,
-                                                 cells["unit"], mode)
+        bank_node, bank_extra = nodes_run(folder / f"block_nodes_mode{mode}", header, netlist, cells["unit"], mode)
         suffix = "_25" if mode else ""
         for name, card in {**cells, "bank_node": bank_node, "bank_extra": bank_extra}.items():
             cards.setdefault(name, {}).update({key + suffix: value for key, value in card.items()})
-        if mode == 0:
-            routes = wires
     buffer = buffer_run(folder / "block_buffer", header, netlist)
     return Parameters(unit=cards["unit"], input=cards["input"], bank_node=cards["bank_node"],
-                      bank_extra=cards["bank_extra"], wires=routes, buffer=buffer)
+                      bank_extra=cards["bank_extra"], wires=route_capacitance(Path(netlist).read_text()),
+                      buffer=buffer)
 
 
 def simulate(folder, text, names):
@@ -449,8 +505,7 @@ def simulate(folder, text, names):
 def transistor_filter(header, netlist):
     return f"""{header}
 .include {netlist}
-.include {ROOT}/cells/maalowpass.spice
-.include {ROOT}/benches/operating_point.spice
+{ngspice.operating_point(netlist)}
 """
 
 

@@ -23,6 +23,32 @@ class SimulationError(Exception):
     pass
 
 
+# ------------------------------------------------------------------ inner nets of the filter
+# Plain decks probe the filter's inner nets by their schematic paths, which
+# signoff turns into the flat extraction's names. A deck that a command
+# bench builds gets the same from here: below the top, the extraction joins
+# the path with underscores (xdut.xladder.n1p is xdut.xladder_n1p).
+
+def flat_top(netlist):
+    """Whether the netlist's maalowpass is a flat extraction rather than the schematic."""
+    match = re.search(r"^\.subckt\s+maalowpass\b(.*?)^\.ends\b", netlist, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError("the sign-off netlist has no maalowpass")
+    return not re.search(r"^x\S*\s.*\sladder\s*$", match[1], flags=re.MULTILINE | re.IGNORECASE)
+
+
+def inner_nets(text, netlist):
+    """Text with every xdut path written as the netlist names it."""
+    if not flat_top(netlist):
+        return text
+    return re.sub(r"\bxdut\.((?:\w+\.)+\w+)", lambda match: "xdut." + match[1].replace(".", "_"), text)
+
+
+def operating_point(netlist_path):
+    """The filter's nodesets, named for the netlist."""
+    return inner_nets((ROOT / "benches/operating_point.spice").read_text(), Path(netlist_path).read_text())
+
+
 def prepare(folder, deck):
     """The run's folder with its .spiceinit and deck written."""
     folder = Path(folder)

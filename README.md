@@ -77,7 +77,7 @@ One block is one hand-written SPICE subcircuit under `cells/`. The estimated rou
 | cmfb | two degenerated pairs comparing each output with vcm, summed into a diode that drives cmc_out, with half of each tail on vbn_b |
 | capacitor_bank | one fixed MIM plate, a 5-bit binary array of MIM units and one mode unit a side, each unit switched to vss by its own nfet_01v8 |
 | integrator | one transconductor, one cmfb and one capacitor_bank on a node, with cmc_out and cmc on separate ports (drawn) |
-| bias | beta multiplier on res_high_po with start-up, a four-unit pfet diode on vbp, a tail reference of 35 load fingers into 32 tail fingers on vbn, a vbs diode, res_high_po divider for vcm, and the mode switches that drive vbn_b and vbp_b |
+| bias | beta multiplier on res_high_po with start-up, a four-unit pfet diode on vbp, a tail reference of 24 load fingers into 22 tail fingers on vbn, a vbs diode, res_high_po divider for vcm, and the mode switches that drive vbn_b and vbp_b |
 | buffer | nfet_01v8_lvt source followers with body tied to source, long-L sinks on vbs |
 | ladder | three integrators with cmc_out and cmc joined, two input transconductors, three more unit transconductors and a second bank on node 2 |
 | maalowpass | bias, ladder and buffer |
