@@ -7,8 +7,8 @@ source [file join $here paint.tcl]
 
 # Both sides must stay on the 0.01 um grid, because the kit draws each
 # device about its centre.
-set capacitor_bank_unit_side   4.16
-set capacitor_bank_plate_side 20.32
+set capacitor_bank_unit_side   4.19
+set capacitor_bank_plate_side 19.94
 
 namespace eval capacitor_bank {
 

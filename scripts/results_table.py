@@ -26,9 +26,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/maalowpass.toml"
 VALUES = ROOT / "build/signoff/maalowpass/spec/values.csv"
 
-# What each testbench simulates. Every leaf block of the filter is drawn,
-# and signoff's netlist column names only whether any block is still schematic.
-WHOLE_FILTER = "filter: every leaf block extracted, routes estimated"
+# What each testbench simulates. The top and every leaf block of the filter
+# are drawn, and signoff's netlist column names only whether any block is
+# still schematic.
+WHOLE_FILTER = "filter: drawn top extracted, routes included"
 SOURCE = {
     "trim": WHOLE_FILTER, "trimlaw": WHOLE_FILTER, "ac": WHOLE_FILTER, "p1db": WHOLE_FILTER,
     "function": WHOLE_FILTER, "mode": WHOLE_FILTER, "stability": WHOLE_FILTER, "hd3": WHOLE_FILTER,

@@ -15,6 +15,8 @@ Every transconductor is built as two matched halves, A and B, each with its own 
               +-----------------------------------------+      2C + trim       C + trim       5-10 kohm || 1 pF
  bias: constant-gm core on res_high_po -> vbn (tails), vbp (loads), vbs (buffer sinks), vcm divider
        mode switches -> vbn_b, vbp_b (half B of every cell: vbn and vbp at mode 0, vss and vdd at mode 1)
+ each node: cmfb -> cmc_out -> res_generic_m1 joint -> cmc of every cell on the node
+ drawn top, left to right: bias | node 1 column | node 2 column and bank 2 | node 3 column | buffer
 ```
 
 ## 2 Results
@@ -53,7 +55,7 @@ The pins of the top cell `maalowpass` are listed below.
 
 ## 4 Drawn blocks
 
-Every leaf block that the filter instantiates is drawn, one Magic Tcl script a block in `layout/`, from the kit's device generators with painted wires and no router. The scripts share the paint helpers of `layout/paint.tcl` (rect, square, via, pin and a few more), and `make layout` builds every cell into `build/layout/`, which is not committed. Each drawn cell has its own configuration `signoff/<cell>.toml` of kind analog, which includes the locked corners of `signoff/analog.limits.toml`, runs DRC (KLayout and Magic), LVS and the capacitance extraction, and judges one project row on that block alone. In the filter's configuration every whole-filter testbench simulates the extractions, and only the routes between the blocks are estimated (`cells/wires/`).
+Every leaf block that the filter instantiates is drawn, one Magic Tcl script a block in `layout/`, from the kit's device generators with painted wires and no router. The scripts share the paint helpers of `layout/paint.tcl` (rect, square, via, pin and a few more), and `make layout` builds every cell into `build/layout/`, which is not committed. Each drawn cell has its own configuration `signoff/<cell>.toml` of kind analog, which includes the locked corners of `signoff/analog.limits.toml`, runs DRC (KLayout and Magic), LVS and the capacitance extraction, and judges one project row on that block alone. The top cell `maalowpass` is drawn too, by `layout/maalowpass.tcl`, which places the drawn leaves as subcells and paints the routes between them (section 5). In the filter's configuration every whole-filter testbench simulates the flat extraction of the drawn top, routes included, and the block testbenches their leaves' own extractions. No capacitance of the filter is estimated.
 
 | Cell | Drawn as | Its own row |
 |---|---|---|
@@ -64,11 +66,36 @@ Every leaf block that the filter instantiates is drawn, one Magic Tcl script a b
 | bias | core, tail reference and mirrors as common-centroid rows with dummies, the divider's segments in one row with dummies, start-up and mode switches beside them | bias start-up from a 1 us ramp, at most 5 us |
 | buffer | each follower whole in its own p-well in its own deep n-well with its body on its source, the two mirrored; the 24 sink units interdigitated in common centroid | gain at 1 MHz into 5 kohm and 1 pF, at most 0.5 dB of loss |
 
-The area and extracted wiring of each block, and its render, are in section 7 of the datasheet. The route estimates between the blocks come from a floorplan of three node columns and 0.1 fF/um of metal, and the extracted pins of the drawn blocks replaced the block wire estimates of before (`scripts/pin_capacitance.py` lists them). The old estimates of a transconductor's own wiring were close (`signoff extract` of the committed layouts), 39 fF to vss and 6 fF between its outputs against 40.7 fF on each output and 13.6 fF on each input extracted (14 fF estimated), but its cmc net carries 17.1 fF against the 10 fF estimated. The node routes were 15 fF a side and are now 31, 48 and 40 fF, the bias lines were 240 fF each and are now 64 fF of route, because the drawn bias carries 178 fF on vbn and 249 fF on vbp itself, and the buffer's well junction, estimated at 100 fF a side, is 43.6 fF in the extraction, which carries the p-well's area term only, so the remaining 71 fF of the kit's diode model stays an estimate. The shifts moved the trim window up by about 1.6 % (trimlaw testbench at tt, every leaf extracted), and the unit and plate became 4.16 and 20.32 um square to re-centre it, which also lowered the first trim step (the design note on the trim window after every leaf was drawn).
+The area and extracted wiring of each block and of the top, their renders, the top's pin placement and the extracted route capacitance of each node against the old estimates are in section 7 of the datasheet.
+
+### 4.1 Drawn top
+
+The top places the bias on the left, then one column a node with its integrator at the bottom, and the buffer on the right. The two input cells and feed21 are stacked above integrator 1, feed23 above integrator 3, and the node-2 bank sits beside integrator 2 on the bottom row with feed32 above it, so every bank has its trim pins on one straight bus.
+
+```
+  vdd rail (met5, with met4 straps in the gaps between columns)
+          | input1 (mirrored) |                      |           |
+          | input2            |                      |           |
+          | feed21            |                      | feed23    |
+  bias    | integrator 1      | integrator 2 | bank 2 | integrator 3 | buffer --> outp, outn (right edge)
+          |                   |              | feed32 |              |
+  inp, inn (left edge, column 1 only)        trim4..trim0, mode bus (met3) under the bottom row, vss rail
+```
+
+| Item | As drawn |
+|---|---|
+| node routes | p and n side by side on met3 up each column, across on met2 in a channel above the bottom row, a vss track between node pairs, both lines of a pair of equal length |
+| inputs and outputs | inp and inn at the left edge reach column 1 only; outp and outn leave the buffer at the right edge, three columns away |
+| bias lines | one bus from the bias along the channel, with a met3 branch down each column tapping each cell once; feed32 takes its lines through integrator 2's own tracks |
+| trim and mode | six met3 lines under the bottom row, pins at the left edge, tapped once a bank, under no MIM array |
+| cmc joints | one res_generic_m1 (0.5 by 2 um) a node between the integrator's cmc_out and the node's cmc line, in the column's left gap |
+| supply | met1 rails of the leaves, met4 straps in the column gaps, met5 rails along the top and bottom edges; nothing over a MIM array |
+
+The top has its own configuration, `signoff/top.toml` of kind analog, which includes the locked corners, runs DRC (KLayout and Magic), LVS and the extraction on the whole top, and judges the far stopband on the extracted top: the gain from 500 MHz to 2 GHz at code 12 at least 40 dB below the gain at 1 MHz (`benches/stopband.sp`).
 
 ## 5 Cells and testbenches
 
-One block is one hand-written SPICE subcircuit under `cells/`. The estimated routes between the blocks are plain capacitors in `cells/wires/`, instantiated by the level that joins the blocks. The drawn blocks carry none, because their extractions hold their wiring.
+One block is one hand-written SPICE subcircuit under `cells/`. No cell carries a wire load, because the extraction of the drawn top holds every wire. The block testbenches that drive a block from the schematic bias add the bias lines' route estimate as their own environment (`benches/bias_lines.spice`), and the testbench fixture adds the part of the buffer's well junction that the extraction leaves out, 71 fF a side from each output to vdd (the design note on the buffer well junction).
 
 | Cell | Contents |
 |---|---|
@@ -79,12 +106,12 @@ One block is one hand-written SPICE subcircuit under `cells/`. The estimated rou
 | integrator | one transconductor, one cmfb and one capacitor_bank on a node, with cmc_out and cmc on separate ports (drawn) |
 | bias | beta multiplier on res_high_po with start-up, a four-unit pfet diode on vbp, a tail reference of 24 load fingers into 22 tail fingers on vbn, a vbs diode, res_high_po divider for vcm, and the mode switches that drive vbn_b and vbp_b |
 | buffer | nfet_01v8_lvt source followers with body tied to source, long-L sinks on vbs |
-| ladder | three integrators with cmc_out and cmc joined, two input transconductors, three more unit transconductors and a second bank on node 2 |
+| ladder | three integrators, each with its cmc_out joined to the node's cmc net through a metal-1 resistor (res_generic_m1), two input transconductors, three more unit transconductors and a second bank on node 2 |
 | maalowpass | bias, ladder and buffer |
 
-The testbenches are plain ngspice decks in `benches/`, with Python posts for the FFT figures. The trim and stability testbenches are Python commands that build their own decks from the corner's models and netlist, with the integrator taken from the sign-off netlist. The stability testbench places a probe in each node's common-mode loop in a copy of the ladder, between the integrator's cmc_out and cmc ports, and breaks one loop at a time in one ngspice run. The trim command runs the production trim procedure at 27 C and 1.8 V on a circuit that one ngspice session holds loaded, writing each code on the trim pin sources as a tester writes the pins, then moves the same session to the corner's temperature and supply and measures there. The offset testbench prints each node's common mode from the same operating point, and the cm_mismatch rows read it. The trimlaw testbench writes its 32 codes on the same sources. Every filter testbench drives the mode pin from the deck parameter mode (0 unless a row sets 1) through 1 kohm, and the command testbenches read it from their environment. The 25 MHz rows run the same testbenches with mode = 1, and a testbench whose tone follows the cutoff takes the tone as a parameter (frequency for p1db, tone for hd3). The trim command writes the code in the mode that trim_mode names, the 50 MHz mode unless set, and measures in the mode that mode names, so one row holds the 25 MHz mode with the code written at 50 MHz and another with a code written at 25 MHz. The mode testbench powers the filter up in one mode and changes to the other 3 us later, and its post reads how long the node common modes and a 1 MHz tone take to settle. The compression testbenches use a linear sweep of drive amplitude, one transient a point, with the fundamental taken by FFT, after the power-amplifier design tutorial on IHP SG13G2 (section Non-Linear Simulation).
+The testbenches are plain ngspice decks in `benches/`, with Python posts for the FFT figures. The trim and stability testbenches are Python commands that build their own decks from the corner's models and netlist, with the filter taken from the sign-off netlist, the drawn top's flat extraction, and never from `cells/`. The stability testbench places a probe in series with each node's cmc joint resistor in a copy of the extracted top and breaks one loop at a time in one ngspice run. The trim command runs the production trim procedure at 27 C and 1.8 V on a circuit that one ngspice session holds loaded, writing each code on the trim pin sources as a tester writes the pins, then moves the same session to the corner's temperature and supply and measures there. The offset testbench prints each node's common mode from the same operating point, and the cm_mismatch rows read it. The trimlaw testbench writes its 32 codes on the same sources. Every filter testbench drives the mode pin from the deck parameter mode (0 unless a row sets 1) through 1 kohm, and the command testbenches read it from their environment. The 25 MHz rows run the same testbenches with mode = 1, and a testbench whose tone follows the cutoff takes the tone as a parameter (frequency for p1db, tone for hd3). The trim command writes the code in the mode that trim_mode names, the 50 MHz mode unless set, and measures in the mode that mode names, so one row holds the 25 MHz mode with the code written at 50 MHz and another with a code written at 25 MHz. The mode testbench powers the filter up in one mode and changes to the other 3 us later, and its post reads how long the node common modes and a 1 MHz tone take to settle. The compression testbenches use a linear sweep of drive amplitude, one transient a point, with the fundamental taken by FFT, after the power-amplifier design tutorial on IHP SG13G2 (section Non-Linear Simulation).
 
-The model testbench is a Python command too. It takes the parameters of the Verilog-A model in `model/` from block runs at the corner in both modes, on the same netlists, then compares the model's -3 dB frequency with the transistor filter's at codes 0, 12 and 31 in each mode. At tt it also runs the 11-point swept drive at 10 MHz on model and transistors and compares their P1dB. The model is built from a clipping transconductor, a bank with the binary trim law and a follower, each with its 25 MHz values selected by the mode pin, compiled by OpenVAF and wired as the same ladder (datasheet, section 8).
+The model testbench is a Python command too. It takes the parameters of the Verilog-A model in `model/` from block runs at the corner in both modes, on the same netlists, and each node's route capacitance from the top's extraction, the node's capacitance less the wiring that its leaves carry in their own extractions, then compares the model's -3 dB frequency with the transistor filter's at codes 0, 12 and 31 in each mode. At tt it also runs the 11-point swept drive at 10 MHz on model and transistors and compares their P1dB. The model is built from a clipping transconductor, a bank with the binary trim law and a follower, each with its 25 MHz values selected by the mode pin, compiled by OpenVAF and wired as the same ladder (datasheet, section 8).
 
 The Python package in `python/maalowpass/` holds the measurements, the model's block runs and fits, and the production trim procedure, with tests in `tests/`. The trim procedure binary-searches the code at which the output at the target cutoff (50 MHz, or 25 MHz for a part used in the 25 MHz mode only) falls 3.01 dB below that at 1 MHz, then writes whichever neighbouring code has its cutoff nearer the target. Where no code crosses, it writes the end code only if that code's cutoff lies within 3 % of the target, and otherwise rejects the part and writes nothing. Before writing, it reads the chosen code once more and rejects the part, writing nothing, when the cutoff estimated from that check reading lies more than 3 % from the target. A test trims a seeded fleet of 2000 synthetic parts whose readings carry 0.1, 0.2 or 0.3 dB rms of noise each and prints how many are rejected and how many are written outside 4 % (datasheet, section 5); it reports those counts and sets no bar on them.
 
@@ -97,14 +124,14 @@ The commands below do all the set-up, including the Python packages, which insta
 | Command | Effect |
 |---|---|
 | `make` | the whole filter at the typical corner: power-up and selectivity, passband gain and the trim with cutoff, attenuation and noise |
-| `make layout` | every drawn block, `build/layout/<cell>.gds` |
+| `make layout` | every drawn block, then the top, `build/layout/<cell>.gds` |
 | `make model` | the Verilog-A model, compiled by OpenVAF into `build/model/maalowpass.osdi` |
 | `make check` | the Python tests, the layout and the model, then `signoff run` on each configuration in `signoff/` |
 | `make crossings` | each block's shortest testbench at the four crossings of the ranges, in both modes where the block has them, written to `records/crossings.txt` |
 | `make ramps` | bias start-up with 10 ns, 1 us and 1 ms supply ramps at the three corners, written to `records/ramps.txt` |
 | `make sweep51` | the 51-point swept drive at 10 MHz on transistors at tt at both loads and on the model at the three corners, written to `records/sweep51.txt` |
 | `make compression40` | compression at 40 MHz on transistors at tt at both loads and on the model at the three corners, written to `records/compression40.txt` |
-| `make plots` | the datasheet's plots in `doc/plots/`, among them the response at codes 0, 12 and 31 in both modes and on the schematic against the extracted filter, and a render of each drawn block, from the runs that `doc/plots/runs.txt` names |
+| `make plots` | the datasheet's plots in `doc/plots/`, among them the response at codes 0, 12 and 31 in both modes and on the schematic against the drawn top, and a render of each drawn block and of the top, from the runs that `doc/plots/runs.txt` names |
 
 The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 

@@ -27,6 +27,6 @@ The worst of the 90 values is -23.1 mV in the 50 MHz mode (sample 21) and +16.7 
 
 In the filter's configuration the startup testbench, the extracted bias with its estimated loads, settled in 1.166 us at tt in the 50 MHz mode and 1.118 us in the 25 MHz mode. The bias's own sign-off configuration passed DRC in KLayout and Magic, LVS, extraction and bias_startup: 1.279 us at ss_cold, 1.166 us at tt, 1.147 us at ff_hot. The integrator, transconductor and transconductor_input configurations passed again with the new diode, with integrator_p1db at 574.2 mV.
 
-The common-mode phase margins were taken from the stability testbench at tt in a scratch copy. That copy carries the ladder that joins cmc_out and cmc directly with the route estimates, because the stability testbench finds no loop of node 1 in the ladder that joins them through a res_generic_m1 (it looks for xnode1 with cmc_out on cmc1). The worst node moved from 79.21 to 81.33 degrees in the 50 MHz mode and from 65.43 to 66.27 degrees in the 25 MHz mode. The copy was not kept in the project.
+On the drawn top, with the 24 to 22 reference and the 8.15 um diode, the worst node's common-mode phase margin at tt is 81.41 degrees in the 50 MHz mode and 66.12 degrees in the 25 MHz mode, and the 30 mismatch samples give -19.8 to +20.9 mV in the 50 MHz mode and -12.5 to +21.4 mV in the 25 MHz mode (stability and offset testbenches, `signoff sim` at tt, drawn top extracted, which draws other devices for each seed than the schematic top).
 
-Not run: the filter's whole sign-off configuration, the offset testbench at ss_cold and ff_hot, and the trim, ac, trimlaw, p1db, HD3, model and stability testbenches on the working top.
+The whole configuration's figures on the drawn top are those of the CI run named in section 4 of the datasheet.
