@@ -193,6 +193,8 @@ LEAVES = {
     "transconductor": "inp inn outp outn cmc vbn vbp vbn_b vbp_b vdd vss",
     "transconductor_input": "inp inn outp outn cmc vbn vbp vbn_b vbp_b vdd vss",
     "capacitor_bank": "outp outn trim4 trim3 trim2 trim1 trim0 mode vss",
+    "bias": "vbn vbp vbn_b vbp_b vbs vcm mode vdd vss",
+    "buffer": "inp inn outp outn vbs vdd vss",
 }
 # cells on each node's p side by their outp, and by any other port
 OUTPUTS_ON_NODE = {"n1p": 4, "n2p": 3, "node3p": 2}

@@ -402,9 +402,10 @@ def buffer_run(folder, header, netlist):
 
 # ------------------------------------------------------------------ routes of the drawn top
 # Each node's route is its capacitance in the top's flat extraction less the
-# wiring that the leaves on it carry in their own extractions, which the
-# block runs already hold. Which leaf port sits on which node is read from
-# the ladder's and the top's schematics, which LVS holds equal to the layout.
+# wiring that the leaves on it (the buffer's inputs too) carry in their own
+# extractions, which the block runs already hold. Which leaf port sits on
+# which node is read from the ladder's and the top's schematics, which LVS
+# holds equal to the layout.
 # Per side, with a capacitor to the other side of the pair counted twice.
 
 NODES = (("n1p", "n1n"), ("n2p", "n2n"), ("outp", "outn"))
@@ -442,7 +443,7 @@ def instances(lines):
 
 def route_capacitance(netlist):
     cells = subcircuits(netlist)
-    top_ports, top_lines = cells["maalowpass"]
+    _, top_lines = cells["maalowpass"]
     if any(cell == "ladder" for _, _, cell in instances(top_lines)):
         # the schematic top has no routes
         return [{"c": 0.0} for _ in NODES]
@@ -455,21 +456,27 @@ def route_capacitance(netlist):
     def top_net(net):
         return outer.get(net, f"{ladder_name}_{net}").lower()
 
+    # every leaf with its ports on the top's nets, the ladder's and the top's own (bias, buffer)
+    leaves = [(name, cell, [top_net(net) for net in nets]) for name, nets, cell in instances(ladder_lines)]
+    leaves += [(name, cell, [net.lower() for net in nets]) for name, nets, cell in instances(schematic["maalowpass"][1])
+               if cell != "ladder"]
+    for _, cell, _ in leaves:
+        if cell not in cells:
+            raise SimulationError(f"the sign-off netlist has no {cell}, which the top uses")
+
     top = capacitors(top_lines, str.lower)
     routes = []
     for pair in NODES:
         sides = []
         for net, partner in (pair, pair[::-1]):
             net, partner = top_net(net), top_net(partner)
-            leaves = 0.0
-            for name, nets, cell in instances(ladder_lines):
-                if cell not in cells:
-                    raise SimulationError(f"the sign-off netlist has no {cell}, which the ladder uses")
+            own = 0.0
+            for name, cell, nets in leaves:
                 ports, lines = cells[cell]
-                joined = {port: top_net(outer_net) for port, outer_net in zip(ports, nets)}
-                leaves += side_capacitance(capacitors(lines, lambda local: joined.get(local, f"{name}/{local}")),
-                                           net, partner)
-            sides.append(side_capacitance(top, net, partner) - leaves)
+                joined = dict(zip(ports, nets))
+                own += side_capacitance(capacitors(lines, lambda local: joined.get(local, f"{name}/{local}")),
+                                        net, partner)
+            sides.append(side_capacitance(top, net, partner) - own)
         route = sum(sides) / 2
         if not 0 <= route < 1e-12:
             raise SimulationError(f"route capacitance of {pair[0]} and {pair[1]} is {route:.3g} F")
