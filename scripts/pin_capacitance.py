@@ -5,7 +5,11 @@
 """Sum the extracted wiring capacitance that touches each port of the drawn
 cells, as written by `signoff extract` into build/extracted/CELL.spice.
 Capacitance between two ports is counted on both. Device junctions and gates
-are not wiring and are left out."""
+are not wiring and are left out.
+
+--routes prints the drawn top's routes instead: each net's capacitance in the
+top's flat extraction less its leaves' own wiring on that net, a side, with a
+capacitor to the other side of a pair counted twice."""
 
 import argparse
 import re
@@ -15,9 +19,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
+from maalowpass.model import routes  # noqa: E402
 from maalowpass.ngspice import spice_number  # noqa: E402
 
 CELLS = ("transconductor", "transconductor_input", "capacitor_bank", "integrator", "bias", "buffer")
+
+# nets of the top in the ladder's naming or the top's (top.), with the other side of each pair
+ROUTES = {"node 1": ("n1p", "n1n"), "node 2": ("n2p", "n2n"), "node 3": ("outp", "outn"),
+          "cmc1": ("cmc1", None), "cmc2": ("cmc2", None), "cmc3": ("cmc3", None),
+          "vbn": ("vbn", None), "vbp": ("vbp", None), "vbn_b": ("vbn_b", None), "vbp_b": ("vbp_b", None),
+          "vbs": ("top.vbs", None), "vcm": ("vcm", None),
+          "inputs": ("top.inp", "top.inn"), "outputs": ("top.outp", "top.outn")}
 
 
 def ports_and_capacitors(path):
@@ -35,10 +47,36 @@ def ports_and_capacitors(path):
     return ports, capacitors
 
 
+def extracted(cell):
+    path = ROOT / "build" / "extracted" / f"{cell}.spice"
+    if not path.exists():
+        raise SystemExit(f"{path} is missing: run signoff extract signoff/maalowpass.toml {cell}")
+    return path
+
+
+def print_routes():
+    netlist = "".join(extracted(cell).read_text() for cell in (*CELLS, "maalowpass"))
+    pairs = []
+    for net, partner in ROUTES.values():
+        pairs += [(net, partner), (partner, net)] if partner else [(net, None), (net, None)]
+    found = routes(netlist, pairs)
+    if found is None:
+        raise SystemExit("build/extracted/maalowpass.spice is not a flat extraction")
+    print("| Net | Route, p side or net (fF) | Route, n side (fF) |")
+    print("|---|---|---|")
+    for index, (name, (_, partner)) in enumerate(ROUTES.items()):
+        other = f"{found[2 * index + 1] * 1e15:.1f}" if partner else ""
+        print(f"| {name} | {found[2 * index] * 1e15:.1f} | {other} |")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("--routes", action="store_true", help="the drawn top's routes, net by net")
     arguments = parser.parse_args()
+    if arguments.routes:
+        print_routes()
+        return 0
 
     print("| Cell | Port | To ground (fF) | To other ports (fF) | Total (fF) |")
     print("|---|---|---|---|---|")

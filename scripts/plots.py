@@ -229,9 +229,9 @@ def response_extracted():
     for axes, schematic in zip(panels, (True, False)):
         run_lines, source = response_run(axes, 0, schematic)
         lines += run_lines
-        finish(axes, "Frequency (Hz)", "Gain (dB)", f"{'schematic' if schematic else 'extracted'}, 50 MHz mode, tt")
+        finish(axes, "Frequency (Hz)", "Gain (dB)", f"{'schematic' if schematic else 'drawn top'}, 50 MHz mode, tt")
     save(fig, "response_extracted.png", f"signoff sim {MODEL_CONFIG} response --corner tt --at mode=0, "
-         "with --schematic (left) and without (right, every leaf block extracted)")
+         "with --schematic (left) and without (right, the drawn top extracted)")
     return lines
 
 

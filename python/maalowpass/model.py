@@ -441,12 +441,14 @@ def instances(lines):
             if tokens[0][0] in "xX" and all("=" not in token for token in tokens)]
 
 
-def route_capacitance(netlist):
+def routes(netlist, pairs):
+    """Route capacitance a side of each (net, partner) in the ladder's naming, or the top's where
+    the name starts with top., partner None for a single net, on a flat top; None for the
+    schematic top, which has no routes."""
     cells = subcircuits(netlist)
     _, top_lines = cells["maalowpass"]
     if any(cell == "ladder" for _, _, cell in instances(top_lines)):
-        # the schematic top has no routes
-        return [{"c": 0.0} for _ in NODES]
+        return None
 
     schematic = subcircuits((ROOT / "cells/maalowpass.spice").read_text() + (ROOT / "cells/ladder.spice").read_text())
     ladder_ports, ladder_lines = schematic["ladder"]
@@ -454,6 +456,8 @@ def route_capacitance(netlist):
     outer = dict(zip(ladder_ports, ladder_nets))
 
     def top_net(net):
+        if net.startswith("top."):
+            return net.removeprefix("top.").lower()
         return outer.get(net, f"{ladder_name}_{net}").lower()
 
     # every leaf with its ports on the top's nets, the ladder's and the top's own (bias, buffer)
@@ -463,25 +467,38 @@ def route_capacitance(netlist):
     for _, cell, _ in leaves:
         if cell not in cells:
             raise SimulationError(f"the sign-off netlist has no {cell}, which the top uses")
-
+    own = capacitors([tokens for name, cell, nets in leaves
+                      for tokens in renamed(cells[cell], nets, name)])
     top = capacitors(top_lines, str.lower)
-    routes = []
-    for pair in NODES:
-        sides = []
-        for net, partner in (pair, pair[::-1]):
-            net, partner = top_net(net), top_net(partner)
-            own = 0.0
-            for name, cell, nets in leaves:
-                ports, lines = cells[cell]
-                joined = dict(zip(ports, nets))
-                own += side_capacitance(capacitors(lines, lambda local: joined.get(local, f"{name}/{local}")),
-                                        net, partner)
-            sides.append(side_capacitance(top, net, partner) - own)
-        route = sum(sides) / 2
+
+    found = []
+    for net, partner in pairs:
+        net, partner = top_net(net), (top_net(partner) if partner else None)
+        found.append(side_capacitance(top, net, partner) - side_capacitance(own, net, partner))
+    return found
+
+
+def renamed(cell, nets, name):
+    """A leaf's capacitor lines with its ports on the top's nets and its inner nets its own."""
+    ports, lines = cell
+    joined = dict(zip(ports, nets))
+    return [[tokens[0], *(joined.get(net, f"{name}/{net}") for net in tokens[1:3]), tokens[3]]
+            for tokens in lines if tokens[0][0] in "cC" and len(tokens) >= 4]
+
+
+def route_capacitance(netlist):
+    """The wires card of each node: its route a side, the mean of its two sides."""
+    pairs = [pair for node in NODES for pair in (node, node[::-1])]
+    found = routes(netlist, pairs)
+    if found is None:
+        return [{"c": 0.0} for _ in NODES]
+    cards = []
+    for index, node in enumerate(NODES):
+        route = (found[2 * index] + found[2 * index + 1]) / 2
         if not 0 <= route < 1e-12:
-            raise SimulationError(f"route capacitance of {pair[0]} and {pair[1]} is {route:.3g} F")
-        routes.append({"c": route})
-    return routes
+            raise SimulationError(f"route capacitance of {node[0]} and {node[1]} is {route:.3g} F")
+        cards.append({"c": route})
+    return cards
 
 
 # ------------------------------------------------------------------ parameters from block runs
