@@ -5,7 +5,7 @@ maalowpass design review of the plan
 1. Method
 =========
 
-The plan was checked against the requirements by reading and hand calculation, without simulation. Each finding gives a case that fails, its severity, the change made to the plan and the testbench or run that covers it. Findings 10 to 14 come from a review of the layout, model and fault plan, and findings 15 and 16 from a second reading of the plan. Findings 17 to 21 come from a review of the plan for the 25 MHz mode and the drawn leaf cells, and finding 22 from a review of the verification budget. Findings 23 to 26 come from a review of the plan for the drawn top and the fourth-order variant, whose parts are not built yet, so no run covers them yet.
+The plan was checked against the requirements by reading and hand calculation, without simulation. Each finding gives a case that fails, its severity, the change made to the plan and the testbench or run that covers it. Findings 10 to 14 come from a review of the layout, model and fault plan, and findings 15 and 16 from a second reading of the plan. Findings 17 to 21 come from a review of the plan for the 25 MHz mode and the drawn leaf cells, and finding 22 from a review of the verification budget. Findings 23 to 26 come from a review of the plan for the drawn top and the fourth-order variant. The drawn top is built and runs cover findings 23 and 24, while the fourth-order variant is not built yet, so no run covers findings 25 and 26 yet.
 
 2. Findings
 ===========
@@ -130,17 +130,17 @@ The table below lists every finding that held for the plan.
      - The configuration makes about 237 runs and 294 ngspice processes, and at the assumed 20 s of model loading a process that alone exceeds the 90 CPU minutes planned for the whole filter. The clean run of 23fdcb8 took 311 CPU minutes. Each operating point of the filter took about 1800 iterations, and the transients held steps of 0.1 to 1 ns.
      - Budget impossible
      - Nodesets on the bias lines, node pairs, cmc nets and outputs, the coarsest transient steps and shortest records that keep every printed figure, KLU in the transients, the cm_mismatch rows read from the offset testbench's operating point, one trim session a run and one stability deck.
-     - The CPU minutes that ``.ci/run`` prints for ``make check`` on two cores, 45 in the clean run of commit 5936418 (56, 55, 60 and, on a slower machine, 81 in four earlier clean runs of the same testbenches, with the same figures), with each testbench's runs, processes and CPU time before and after in the design note on CI time.
+     - The CPU minutes that ``.ci/run`` prints for ``make check`` on two cores, 45 in the clean run of commit 5936418 (56, 55, 60 and, on a slower machine, 81 in four earlier clean runs of the same testbenches, with the same figures) and 49 in the clean run of commit 0f4ec30 on the drawn top with the top's configuration, against 100 allowed, with each testbench's runs, processes and CPU time in the design note on CI time.
    * - 23
      - A tail reference drawn with fingers of another size than the cells' (half the width, twice the length) stops tracking the cells' tails and loads over corners; 1 % of tail-to-load error moves a node by about 14 mV against a cm_error of -7.2 mV worst.
      - Fails rows
      - The reference keeps the cells' own fingers, fewer of them, in the cells' ratio of 11 diode to 12 feed fingers, and the cmfb diode re-centres the nodes.
-     - Not run yet: the smaller reference is part of the drawn top, which is not built (signoff/pending: top_assembly). It is to be covered by cm_error at the three corners, cm_mismatch in both modes, supply_current and ``make crossings``.
+     - cm_error at the three corners and cm_mismatch in both modes, supply_current and supply_current_25mhz in the CI run of commit 0f4ec30 on the drawn top, and ``make crossings`` (section 8).
    * - 24
      - Once the top is drawn and the route estimates of cells/wires go, the model's block runs and the trim, stability and model commands, which include cells/maalowpass.spice or copy cells/ladder.spice, have no circuit for the routes.
      - Check cannot run, then rows fail
      - Every command testbench takes the top from the sign-off netlist; the model takes each node's route capacitance from the top's extraction; the stability testbench breaks each CM loop at the top's cmc joint resistor.
-     - Not run yet: the drawn top is not built (signoff/pending: top_assembly). It is to be covered by model_agreement, model_range_high and model_range_low on the drawn top, the unit_degeneration fault and cmfb_phase_margin.
+     - model_agreement, model_range_high, model_range_low, the unit_degeneration fault and cmfb_phase_margin in the CI run of commit 0f4ec30 on the drawn top (section 8).
    * - 25
      - In the fourth-order variant, swapping the integrators of nodes 1 and 2 moves the shape by only 0.08 to 0.35 dB, under the 0.5 dB limit, so a fault judged on the shape row would pass.
      - Voids the faults check
@@ -185,19 +185,19 @@ Each was a scratch run of the schematic with the kit's corner files crossed by h
 
 At the slow crossing the input tails keep 75 mV of margin at rest, so they leave saturation near the trough of a 250 mV peak differential input, as finding 15 predicted. The gain, the trimmed cutoff and the compression still hold there with margin.
 
-``make crossings`` runs each block's shortest testbench through the sign-off command at four crossings, in both modes where the block has them, with every leaf block extracted, and writes ``records/crossings.txt`` with every figure against the rows of its own mode. The crossings are ss at 0 C and 1.7 V and ff at 85 C and 1.7 V with typical passives, ss with low passives at 85 C and 1.7 V, and ff with high passives at 0 C and 1.9 V. Every testbench met its rows at every crossing except the transconductor's Gm.Rout row, which stands open at every corner too. At ff with high passives the largest trim step is 2.380 % in the 50 MHz mode and 2.397 % in the 25 MHz mode. It was 2.60 and 2.50 % before the unit was made smaller when every leaf was drawn (the design note on the trim step at the fast crossing). The integrator's input P1dB is 563.6 mV at worst, at ff_high_passives, against the 325 mV of its project row.
+``make crossings`` runs each block's shortest testbench through the sign-off command at four crossings, in both modes where the block has them, on the drawn top's extraction, and writes ``records/crossings.txt`` with every figure against the rows of its own mode. The crossings are ss at 0 C and 1.7 V and ff at 85 C and 1.7 V with typical passives, ss with low passives at 85 C and 1.7 V, and ff with high passives at 0 C and 1.9 V. Every testbench met its rows at every crossing except the transconductor's Gm.Rout row, which stands open at every corner too. At ff with high passives the largest trim step is 2.494 % in the 50 MHz mode and 2.459 % in the 25 MHz mode, against 2.5 %. It was 2.380 and 2.397 % with every leaf extracted and the routes estimated, and rose when the span was widened to re-centre the window on the drawn top (the design notes on the trim step at the fast crossing and on the trim window on the drawn top). The integrator's input P1dB is 562.2 mV at worst, at ff_high_passives, against the 325 mV of its project row.
 
 4. Layout review runs
 =====================
 
-Findings 10, 13 and 14 are covered by runs of the drawn blocks. The sign-off run of the filter simulates every leaf block from its extraction, the trim, stability and model commands included, and names no cell as schematic. The extraction of the integrator gives the bottom plates of the bit-0 and mode units 3.85 fF each besides the MIM, and in the CI run of the commit named in section 4 of the datasheet the filter's largest step at ss_cold is 2.377 % from code 0 to 1, with 2.037 % from code 7 to 8 and 1.747 % from code 15 to 16, and 2.348, 2.004 and 1.744 % in the 25 MHz mode (trimlaw testbench, every leaf extracted). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.
+Findings 10, 13 and 14 are covered by runs of the drawn blocks. The sign-off run of the filter simulates the drawn top's flat extraction, the trim, stability and model commands included, and names no cell as schematic. The extraction of the integrator gives the bottom plates of the bit-0 and mode units 3.88 fF each besides the MIM, and in the CI run of the commit named in section 4 of the datasheet the filter's largest step at ss_cold is 2.433 % from code 0 to 1, with 2.075 % from code 7 to 8 and 1.774 % from code 15 to 16, and 2.403, 2.044 and 1.775 % in the 25 MHz mode (trimlaw testbench, drawn top extracted). The integrator_p1db row of the integrator's own configuration runs on the extracted layout.
 
 5. Model review runs
 ====================
 
-Findings 11 and 12 are covered by the model testbench of the sign-off run. Each model transconductor carries the input, output and gate-drain capacitance of its block run, and each model node takes its bank's C(code) from the extracted integrator's node less its own transconductor's output, so every node adds the capacitance of every cell that drives or reads it. In the CI run of the commit named in section 4 of the datasheet, with every leaf extracted, the model's -3 dB frequency agrees with the transistor filter's within 0.89 % at codes 0, 12 and 31 at every corner in the 50 MHz mode and within 0.59 % in the 25 MHz mode. The node capacitance alone did not reach that: until the follower's gate-source capacitance and each pair's gate-drain capacitance were kept between their ports, the model read 2.2 % low at code 0 (the design note on model parasitic coupling).
+Findings 11 and 12 are covered by the model testbench of the sign-off run. Each model transconductor carries the input, output and gate-drain capacitance of its block run, and each model node takes its bank's C(code) from the extracted integrator's node less its own transconductor's output, so every node adds the capacitance of every cell that drives or reads it. In the CI run of the commit named in section 4 of the datasheet, on the drawn top, the model's -3 dB frequency agrees with the transistor filter's within 0.88 % at codes 0, 12 and 31 at every corner in the 50 MHz mode and within 0.60 % in the 25 MHz mode. The node capacitance alone did not reach that: until the follower's gate-source capacitance and each pair's gate-drain capacitance were kept between their ports, the model read 2.2 % low at code 0 (the design note on model parasitic coupling).
 
-The unit_degeneration fault gives the unit transconductor's degeneration segments 3.0 um in place of 2.5 um, in its schematic cell and in the drawing that the unit cell and the integrator share, and the sign-off rebuilds the layout. A run of the model testbench at tt in a patched copy of the project, before the split, took the model's cutoff at code 0 from 63.05 to 57.77 MHz, below the 62.5 MHz of the model_range_high row, while the model still agreed with the transistors within 0.9 %. In the faults check of the CI run named in section 4 of the datasheet, with every leaf extracted, it took the model's cutoff at code 0 to 58.15 MHz.
+The unit_degeneration fault gives the unit transconductor's degeneration segments 3.0 um in place of 2.5 um, in its schematic cell and in the drawing that the unit cell and the integrator share, and the sign-off rebuilds the layout. A run of the model testbench at tt in a patched copy of the project, before the split, took the model's cutoff at code 0 from 63.05 to 57.77 MHz, below the 62.5 MHz of the model_range_high row, while the model still agreed with the transistors within 0.9 %. In the faults check of the CI run named in section 4 of the datasheet, on the drawn top, it took the model's cutoff at code 0 to 58.52 MHz.
 
 
 6. Mode review runs
@@ -209,11 +209,18 @@ Findings 17, 19 and 20 are covered by runs of the split cell. A block run of one
 7. Leaf-cell runs
 =================
 
-Findings 18, 20 and 21 are covered by runs of the drawn leaf cells. Each drawn cell has its own configuration, in which it passes DRC, LVS and extraction and judges its own row, and every whole-filter testbench simulates the extractions.
+Findings 18, 20 and 21 are covered by runs of the drawn leaf cells. Each drawn cell has its own configuration, in which it passes DRC, LVS and extraction and judges its own row, and every whole-filter testbench simulates the drawn top, which places them.
 
-The input transconductors are the named cell transconductor_input, whose schematic fixes 2.0 um segments and 10.25 um tail fingers and whose drawing has the same sizes. Its own row compares its Gm over the unit cell's with the same ratio of the schematics: 0.000 % at tt, +0.046 % at ss_cold and -0.090 % at ff_hot against 1 % (its configuration in the CI run of the commit named in section 4 of the datasheet). With every leaf extracted the passband gain is -0.10 to -0.31 dB over the three corners and both loads, -0.309 dB at ff_hot into 5 kohm (passband_gain row), where finding 18 foresaw about -1.08 dB had the input cells become unit cells.
+The input transconductors are the named cell transconductor_input, whose schematic fixes 2.0 um segments and 10.25 um tail fingers and whose drawing has the same sizes. Its own row compares its Gm over the unit cell's with the same ratio of the schematics: 0.000 % at tt, +0.046 % at ss_cold and -0.090 % at ff_hot against 1 % (its configuration in the CI run of the commit named in section 4 of the datasheet). On the drawn top the passband gain is -0.10 to -0.31 dB over the three corners and both loads, -0.309 dB at ff_hot into 5 kohm (passband_gain row), where finding 18 foresaw about -1.08 dB had the input cells become unit cells.
 
-Each circuit fault patches a drawn cell's layout script and its schematic alike, and the sign-off rebuilds the layout before it runs the named row, so LVS still matches and the extraction carries the slip. In the faults check of that CI run bias_no_kick, which leaves out the kick device of the drawn bias, left the bias off at every corner, so no start-up time was measured; unit_degeneration, which lengthens the segments of the drawing that the unit cell and the integrator share, took the model's cutoff at code 0 to 58.15 MHz; and mode_ignored, which ties half B's gates to vbn and vbp in that drawing, left code 31 of the 25 MHz mode at 36.21 MHz. Each patched layout passed LVS, and each fault failed its named row.
+Each circuit fault patches a drawn cell's layout script and its schematic alike, and the sign-off rebuilds the layout before it runs the named row, so LVS still matches and the extraction carries the slip. In the faults check of that CI run bias_no_kick, which leaves out the kick device of the drawn bias, left the bias off at every corner, so no start-up time was measured; unit_degeneration, which lengthens the segments of the drawing that the unit cell and the integrator share, took the model's cutoff at code 0 to 58.52 MHz; and mode_ignored, which ties half B's gates to vbn and vbp in that drawing, left code 31 of the 25 MHz mode at 36.11 MHz. Each patched leaf passed LVS, ``make layout`` rebuilt the top from it, and each fault failed its named row.
 
-The buffer draws each follower whole in its own p-well inside its own deep n-well, and its configuration's LVS matches the schematic with outp and outn apart. Its gain row reads -0.434 dB at tt, -0.464 dB at ss_cold and -0.419 dB at ff_hot against at most 0.5 dB of loss. Magic's extraction carries each p-well to deep n-well junction as its area term alone, 43.6 fF a side, so the rest of the kit's diode model, 71 fF a side, stays an estimated load at the top level (the design note on the buffer well junction).
+The buffer draws each follower whole in its own p-well inside its own deep n-well, and its configuration's LVS matches the schematic with outp and outn apart. Its gain row reads -0.434 dB at tt, -0.464 dB at ss_cold and -0.419 dB at ff_hot against at most 0.5 dB of loss. Magic's extraction carries each p-well to deep n-well junction as its area term alone, 43.6 fF a side, so the testbench fixture adds the rest of the kit's diode model, 71 fF a side, at the output pins (the design note on the buffer well junction).
 
+
+8. Drawn-top runs
+=================
+
+Findings 23 and 24 are covered by runs of the drawn top. The tail reference keeps the cells' own fingers, 24 feed fingers of the loads' 11 um by 2 um pfet into 22 diode fingers of the tails' 10 um by 1 um nfet, and the cmfb diode fingers became 8.15 um to re-centre the nodes (the design note on the supply current of the tail reference). In the CI run of commit 0f4ec30, on the drawn top, the filter draws 4.209 mA at tt in the 50 MHz mode and 2.954 mA in the 25 MHz mode, the node common modes sit within -5.7 to +7.8 mV after power-up at the three corners and within -1.4 to +6.8 mV in the 25 MHz mode, and the 30 mismatch samples at tt give -22.2 to +19.3 mV in the 50 MHz mode and -20.3 to +17.5 mV in the 25 MHz mode, against 25 mV. ``make crossings`` on the drawn top met every row at the four crossings except Gm.Rout (section 3).
+
+Every command testbench takes the filter from the sign-off netlist, which holds the drawn top's flat extraction: the trim and model testbenches include no file of ``cells/``, the stability testbench breaks each loop at its cmc joint resistor in a copy of the extracted top, and the model takes each node's route from the top's extraction, 32.3, 98.2 and 56.3 fF a side on nodes 1 to 3 (mean of the two sides, the buffer's and every leaf's own wiring taken out). In that CI run the model agrees with the transistors within 0.88 % in the 50 MHz mode and 0.60 % in the 25 MHz mode, gives 63.42 MHz at code 0 and 37.30 MHz at code 31 at tt, the common-mode loops keep 81.22 degrees of phase margin at worst (65.27 degrees in the 25 MHz mode), and the unit_degeneration fault takes the model's code 0 to 58.52 MHz, out of its row.

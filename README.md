@@ -21,22 +21,22 @@ Every transconductor is built as two matched halves, A and B, each with its own 
 
 ## 2 Results
 
-The table below holds the binding rows, the five of least margin to their limit in each mode, from `signoff run signoff/maalowpass.toml` in the CI run of a clean clone (section 6). It is written by `scripts/results_table.py --readme 5` from that run's `spec/values.csv`. The datasheet, `doc/datasheet.rst`, gives every row in its section 4, from the same run. In every transistor row every leaf block is extracted from its layout (capacitance only), and only the routes between the blocks are estimated.
+The table below holds the binding rows, the five of least margin to their limit in each mode, from `signoff run signoff/maalowpass.toml` in the CI run of a clean clone (section 6). It is written by `scripts/results_table.py --readme 5` from that run's `spec/values.csv`. The datasheet, `doc/datasheet.rst`, gives every row in its section 4, from the same run. In every whole-filter row the filter is the flat extraction of the drawn top (capacitance only), every leaf block and the routes between them included.
 
 | Mode | Row | Limit | Worst value | Where | Simulated |
 |---|---|---|---|---|---|
-| 50 MHz | Gm.Rout of the unit transconductor, biased by the constant-gm bias [transconductor_gain] | at least 150 | 51.33, missed | ff_hot | extracted transconductor and bias |
-| 50 MHz | cutoff of the Verilog-A model at code 31, held to the range row [model_range_low] | at most 37.5 MHz | 37.39 | tt | Verilog-A model, parameters from block runs of the extracted blocks |
-| 50 MHz | cutoff at code 31, at least 25 % below the nominal 50 MHz [trim_range_low] | at most 37.5 MHz | 37.2 | tt | filter: every leaf block extracted, routes estimated |
-| 50 MHz | cutoff of the Verilog-A model at code 0, held to the range row [model_range_high] | at least 62.5 MHz | 63 | tt | Verilog-A model, parameters from block runs of the extracted blocks |
-| 50 MHz | cutoff at code 0, at least 25 % above the nominal 50 MHz [trim_range_high] | at least 62.5 MHz | 63.17 | tt | filter: every leaf block extracted, routes estimated |
-| 25 MHz | cutoff at code 0, at least 25 % above the nominal 25 MHz [trim_range_high_25mhz] | at least 31.25 MHz | 31.36 | tt mode=1 | filter: every leaf block extracted, routes estimated |
-| 25 MHz | cutoff at code 31, at least 25 % below the nominal 25 MHz [trim_range_low_25mhz] | at most 18.75 MHz | 18.56 | tt mode=1 | filter: every leaf block extracted, routes estimated |
-| 25 MHz | -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz] | 24 to 26 MHz | 24.53 | ss_cold mode=1 temp=27 vdd=1.7 | filter: every leaf block extracted, routes estimated |
-| 25 MHz | -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz] | 24 to 26 MHz | 24.53 | ss_cold mode=1 temp=27 trim_mode=1 vdd=1.7 | filter: every leaf block extracted, routes estimated |
-| 25 MHz | -3 dB frequency from 0 to 85 C with the code written in the 50 MHz mode at 27 C [fc_temperature_25mhz] | 22.5 to 27.5 MHz | 23.71 | ss_cold mode=1 temp=85 | filter: every leaf block extracted, routes estimated |
+| 50 MHz | Gm.Rout of the unit transconductor, biased by the constant-gm bias [transconductor_gain] | at least 150 | 51.41, missed | ff_hot | extracted transconductor and bias |
+| 50 MHz | cutoff of the Verilog-A model at code 31, held to the range row [model_range_low] | at most 37.5 MHz | 37.3 | tt | Verilog-A model, parameters from block runs of the extracted blocks |
+| 50 MHz | cutoff at code 31, at least 25 % below the nominal 50 MHz [trim_range_low] | at most 37.5 MHz | 37.1 | tt | filter: drawn top extracted, routes included |
+| 50 MHz | cutoff of the Verilog-A model at code 0, held to the range row [model_range_high] | at least 62.5 MHz | 63.42 | tt | Verilog-A model, parameters from block runs of the extracted blocks |
+| 50 MHz | cutoff at code 0, at least 25 % above the nominal 50 MHz [trim_range_high] | at least 62.5 MHz | 63.58 | tt | filter: drawn top extracted, routes included |
+| 25 MHz | cutoff at code 0, at least 25 % above the nominal 25 MHz [trim_range_high_25mhz] | at least 31.25 MHz | 31.56 | tt mode=1 | filter: drawn top extracted, routes included |
+| 25 MHz | cutoff at code 31, at least 25 % below the nominal 25 MHz [trim_range_low_25mhz] | at most 18.75 MHz | 18.51 | tt mode=1 | filter: drawn top extracted, routes included |
+| 25 MHz | -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz] | 24 to 26 MHz | 24.61 | tt mode=1 temp=27 vdd=1.7 | filter: drawn top extracted, routes included |
+| 25 MHz | -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz] | 24 to 26 MHz | 24.61 | tt mode=1 temp=27 trim_mode=1 vdd=1.7 | filter: drawn top extracted, routes included |
+| 25 MHz | cutoff step between adjacent trim codes, every step [trim_step_25mhz] | 0 to 2.5 % | 2.403 | ss_cold mode=1 | filter: drawn top extracted, routes included |
 
-Every locked row is met in the 50 MHz mode, and every row of the 25 MHz mode is met, with the code written in the 50 MHz mode where the row says so. The one row missed is the project row on the unit transconductor's Gm.Rout (51.3 at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach. Each drawn block's own configuration (`signoff/transconductor.toml`, `transconductor_input.toml`, `capacitor_bank.toml`, `integrator.toml`, `bias.toml` and `buffer.toml`) judges its one row on the extracted layout with DRC, LVS and extraction, and each ends in SIGNOFF PASS.
+Every locked row is met in the 50 MHz mode, and every row of the 25 MHz mode is met, with the code written in the 50 MHz mode where the row says so. The one row missed is the project row on the unit transconductor's Gm.Rout (51.4 at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach. Each drawn block's own configuration (`signoff/transconductor.toml`, `transconductor_input.toml`, `capacitor_bank.toml`, `integrator.toml`, `bias.toml` and `buffer.toml`) and the top's (`signoff/top.toml`) judges its one row on the extracted layout with DRC, LVS and extraction, and each ends in SIGNOFF PASS. The top's far-stopband row reads 57.28 dB at worst (ff_hot) against at least 40 dB.
 
 A .noise run of the trimmed filter at tt (schematic) shows the res_high_po degeneration segments among the noise contributors, so the poly resistors' thermal noise is counted.
 
@@ -135,7 +135,7 @@ The commands below do all the set-up, including the Python packages, which insta
 
 The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-In the last clean run, a clean clone of commit 5936418 with an empty home folder, `.ci/run` passed with `make check` taking 1400 s and 45 CPU minutes, which it prints from the shell's children times. `.ci/run` runs `make check` on two of the machine's cores, as a two-core CI machine would, so 1400 s, about 23 minutes, is the two-core wall time itself. The whole filter's specification check took 1144 s of that and its faults check 119 s, and the Python tests, the layouts, the model and the six block configurations the rest. The CPU time fell from the 311 minutes of commit 23fdcb8 because every operating point now starts from nodesets that follow the supply, the transients take the coarsest steps and shortest records that keep their figures and are solved with KLU, and the offset, trim and stability testbenches start fewer ngspice processes (the design note on CI time, with each testbench's cost). Four earlier clean runs of the same circuits and testbenches took 1758 s and 56 CPU minutes, 1738 s and 55 CPU minutes, 1881 s and 60 CPU minutes, and, on a slower machine where every testbench took 1.2 to 1.9 times as long, 2558 s and 81 CPU minutes, each with the same results tables; the slowest of them left about a tenth of the 90 minutes allowed. Section 2 and the datasheet's section 4 come from the run of 5936418.
+In the last clean run, a clean clone of commit 0f4ec30 with an empty home folder, `.ci/run` passed with `make check` taking 1560 s and 49 CPU minutes, which it prints from the shell's children times, against the 100 CPU minutes allowed for `make check` with the top's configuration. `.ci/run` runs `make check` on two of the machine's cores, as a two-core CI machine would, so 1560 s, about 26 minutes, is the two-core wall time itself. The whole filter's specification check took 1215 s of that and its faults check 158 s, the top's configuration about 90 s (DRC 30 s, LVS 15 s, extraction 13 s and the far-stopband testbench 33 s), and the Python tests, the layouts, the model and the six block configurations the rest. The run of commit 5936418, with every leaf extracted and the routes estimated, took 1400 s and 45 CPU minutes: the flat extraction of the drawn top carries more coupling capacitors than the leaves and the estimates did, and the function testbench grew most, from 146 to 188 s a run (the design note on CI time, with each testbench's cost). Section 2 and the datasheet's section 4 come from the run of 0f4ec30.
 
 ## 7 Documents
 

@@ -154,3 +154,24 @@ The table below gives each testbench's run folders, with their wall time summed 
 | faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 20, 74, 169 | 21, 50, 118 | | |
 
 The block configurations took, each from its first file to its last, in the earlier run and in the run of 5936418: integrator 43 and 34 s, bias 31 and 41 s, capacitor_bank 30 and 30 s, buffer 4 and 4 s, transconductor 4 and 3 s, transconductor_input 4 and 4 s. Every worst value of the filter's rows is as in the second clean run with the first nodesets to its printed digits, except fc_trimmed_25mhz and fc_trimmed_in_25mhz at ss_cold and 1.7 V (24.54 to 24.53 MHz), the largest trim steps (2.37825 to 2.37734 % and 2.34901 to 2.34754 %) and code 0 at tt (63.1689 to 63.1684 MHz), each within a twentieth of its row's margin. The function testbench is now the largest cost a run, its three 3.6 us transients at 0.25 ns, and the trim testbench, with its 45 runs, the largest in sum.
+
+**Result on the drawn top.** The clean run of commit 0f4ec30, in which every whole-filter testbench simulates the flat extraction of the drawn top and a seventh block configuration (the top's, `signoff/top.toml`) runs, passed with `make check` taking 1560 s on two cores and 49 CPU minutes, under the 100 minutes allowed with the top's configuration. The filter's specification check took 1215 s with 38 of 39 rows met (only transconductor_gain missed, as before), its faults check 158 s with all three faults caught, and the top's configuration about 90 s (DRC 30 s, LVS 15 s, extraction 13 s, the far-stopband testbench 33 s). The table below gives each testbench's run folders in that run, summed as above.
+
+| Testbench | Runs | Summed s, run of 5936418 | Summed s, run of 0f4ec30 | s a run | tt, ss_cold, ff_hot s |
+|---|---|---|---|---|---|
+| function | 3 | 438 | 564 | 188 | 183, 195, 186 |
+| p1db | 12 | 352 | 380 | 32 | 115, 132, 134 |
+| trim | 45 | 445 | 368 | 8.2 | 120, 125, 122 |
+| trimlaw | 6 | 258 | 217 | 36 | 71, 78, 68 |
+| model | 3 | 240 | 245 | 82 | 129, 71, 46 |
+| offset | 60 | 146 | 169 | 2.8 | 169 at tt only |
+| mode | 6 | 111 | 133 | 22 | 45, 43, 44 |
+| hd3 | 12 | 75 | 107 | 8.9 | 36, 36, 36 |
+| stability | 6 | 78 | 79 | 13 | 24, 26, 28 |
+| integrator | 3 | 44 | 37 | 12 | 13, 13, 12 |
+| startup | 6 | 37 | 35 | 5.9 | 11, 12, 12 |
+| ac | 12 | 34 | 31 | 2.6 | 12, 10, 9 |
+| transconductor | 3 | 3 | 2 | 0.6 | 1, 1, 1 |
+| faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 21, 50, 118 | 30, 63, 157 | | |
+
+The transients grew by 8 to 43 %, because the flat extraction of the top adds every route and its coupling capacitors to the leaves' own wiring. The trim and trimlaw testbenches, whose operating points and AC points dominate, took less in this run.

@@ -7,3 +7,5 @@
 **Not fixed.** A first step of 2.5 % at this crossing needs a first step of about 2.18 % at tt, which shrinks the span from code 0 to code 31 at tt from 1.718 to about 1.69. With the 25 MHz mode's code 0 at 0.496 of the 50 MHz mode's, the four range rows then keep about 0.4 % of margin each. The unit is kept, and the case stands in ``signoff/pending``. A trim law that is not binary, or a fixed capacitance that tracks the units' edge term, would remove the trade.
 
 **Resolved.** Once every leaf was drawn, the trim window moved and had room in its span, so the unit became 4.16 um and the plate 20.32 um square (the note on the trim window after every leaf was drawn). At this crossing the largest step is then 2.380 % in the 50 MHz mode and 2.397 % in the 25 MHz mode, against 2.5 % (`make crossings`, every leaf extracted), and the range rows keep 0.94 % and 0.87 % at tt.
+
+**On the drawn top.** The drawn routes narrowed the span, and the unit became 4.19 um and the plate 19.94 um square to keep 1 % on every range row at tt (the note on the trim window on the drawn top). At this crossing the largest step is then 2.494 % in the 50 MHz mode and 2.459 % in the 25 MHz mode, against 2.5 % (`make crossings`, drawn top extracted). The trade of the note above is back at its edge: any further widening of the span needs a trim law that is not binary or a fixed capacitance that tracks the units' edge term.
