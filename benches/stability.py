@@ -72,16 +72,9 @@ def joints(text):
     return found
 
 
-def subcircuits(text):
-    """Name and text of every subcircuit of a netlist."""
-    found = re.findall(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    bodies = re.findall(r"^\.subckt\s+\S+.*?^\.ends\b.*?$", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    return dict(zip(found, bodies))
-
-
 def rename_subcircuit(text, old, new):
-    text, count = re.subn(rf"^\.subckt {old}\b", f".subckt {new}", text, flags=re.MULTILINE)
-    text = re.sub(rf"^\.ends {old}\b", f".ends {new}", text, flags=re.MULTILINE)
+    text, count = re.subn(rf"^\.subckt {old}\b", f".subckt {new}", text, flags=re.MULTILINE | re.IGNORECASE)
+    text = re.sub(rf"^\.ends {old}\b", f".ends {new}", text, flags=re.MULTILINE | re.IGNORECASE)
     if count != 1:
         raise BenchError(f"subcircuit {old} not found exactly once")
     return text
@@ -100,7 +93,7 @@ def retarget(text, old, new):
 def probed_netlist(netlist):
     """Copies of the filter with a probe in series with the cmc joint of every node, and the
     instance path of the subcircuit that holds the probes."""
-    cells = subcircuits(netlist)
+    cells = ngspice.subcircuit_texts(netlist)
     holders = [name for name, body in cells.items() if len(joints(body)) == len(NODES)]
     if len(holders) != 1:
         raise BenchError(f"no one subcircuit holds the {len(NODES)} cmc joint resistors")

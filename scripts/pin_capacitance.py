@@ -56,17 +56,19 @@ def extracted(cell):
 
 def print_routes():
     netlist = "".join(extracted(cell).read_text() for cell in (*CELLS, "maalowpass"))
-    pairs = []
+    sides = []
     for net, partner in ROUTES.values():
-        pairs += [(net, partner), (partner, net)] if partner else [(net, None), (net, None)]
-    found = routes(netlist, pairs)
+        sides += [(net, partner), (partner, net)] if partner else [(net, None)]
+    found = routes(netlist, sides)
     if found is None:
         raise SystemExit("build/extracted/maalowpass.spice is not a flat extraction")
+    values = iter(found)
     print("| Net | Route, p side or net (fF) | Route, n side (fF) |")
     print("|---|---|---|")
-    for index, (name, (_, partner)) in enumerate(ROUTES.items()):
-        other = f"{found[2 * index + 1] * 1e15:.1f}" if partner else ""
-        print(f"| {name} | {found[2 * index] * 1e15:.1f} | {other} |")
+    for name, (_, partner) in ROUTES.items():
+        first = next(values)
+        other = f"{next(values) * 1e15:.1f}" if partner else ""
+        print(f"| {name} | {first * 1e15:.1f} | {other} |")
 
 
 def main():

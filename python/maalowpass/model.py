@@ -413,12 +413,12 @@ NODES = (("n1p", "n1n"), ("n2p", "n2n"), ("outp", "outn"))
 
 def subcircuits(text):
     """Ports and element lines of every subcircuit of a netlist, with continuations joined."""
-    text = re.sub(r"\n\+", " ", text)
     cells = {}
-    for header, body in re.findall(r"^\.subckt\s+(.*?)$(.*?)^\.ends\b", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE):
-        name, *ports = [token for token in header.split() if "=" not in token]
+    for name, body in ngspice.subcircuit_texts(re.sub(r"\n\+", " ", text)).items():
         lines = [line.split("$")[0].split() for line in body.splitlines()]
-        cells[name.lower()] = (ports, [tokens for tokens in lines if tokens and not tokens[0].startswith("*")])
+        lines = [tokens for tokens in lines if tokens and not tokens[0].startswith("*")]
+        header, *elements = lines[:-1]
+        cells[name] = ([token for token in header[2:] if "=" not in token], elements)
     return cells
 
 
@@ -445,10 +445,9 @@ def routes(netlist, pairs):
     """Route capacitance a side of each (net, partner) in the ladder's naming, or the top's where
     the name starts with top., partner None for a single net, on a flat top; None for the
     schematic top, which has no routes."""
-    cells = subcircuits(netlist)
-    _, top_lines = cells["maalowpass"]
-    if any(cell == "ladder" for _, _, cell in instances(top_lines)):
+    if not ngspice.flat_top(netlist):
         return None
+    cells = subcircuits(netlist)
 
     schematic = subcircuits((ROOT / "cells/maalowpass.spice").read_text() + (ROOT / "cells/ladder.spice").read_text())
     ladder_ports, ladder_lines = schematic["ladder"]
@@ -467,23 +466,18 @@ def routes(netlist, pairs):
     for _, cell, _ in leaves:
         if cell not in cells:
             raise SimulationError(f"the sign-off netlist has no {cell}, which the top uses")
-    own = capacitors([tokens for name, cell, nets in leaves
-                      for tokens in renamed(cells[cell], nets, name)])
-    top = capacitors(top_lines, str.lower)
+    own = []
+    for name, cell, nets in leaves:
+        ports, lines = cells[cell]
+        joined = dict(zip(ports, nets))
+        own += capacitors(lines, lambda local: joined.get(local, f"{name}/{local}"))
+    top = capacitors(cells["maalowpass"][1], str.lower)
 
     found = []
     for net, partner in pairs:
         net, partner = top_net(net), (top_net(partner) if partner else None)
         found.append(side_capacitance(top, net, partner) - side_capacitance(own, net, partner))
     return found
-
-
-def renamed(cell, nets, name):
-    """A leaf's capacitor lines with its ports on the top's nets and its inner nets its own."""
-    ports, lines = cell
-    joined = dict(zip(ports, nets))
-    return [[tokens[0], *(joined.get(net, f"{name}/{net}") for net in tokens[1:3]), tokens[3]]
-            for tokens in lines if tokens[0][0] in "cC" and len(tokens) >= 4]
 
 
 def route_capacitance(netlist):

@@ -29,12 +29,18 @@ class SimulationError(Exception):
 # bench builds gets the same from here: below the top, the extraction joins
 # the path with underscores (xdut.xladder.n1p is xdut.xladder_n1p).
 
+def subcircuit_texts(netlist):
+    """Each subcircuit of a netlist, from its .subckt line to its .ends line, by lower-case name."""
+    found = re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b.*?$", netlist, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return {match[1].lower(): match[0] for match in found}
+
+
 def flat_top(netlist):
     """Whether the netlist's maalowpass is a flat extraction rather than the schematic."""
-    match = re.search(r"^\.subckt\s+maalowpass\b(.*?)^\.ends\b", netlist, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
+    top = subcircuit_texts(netlist).get("maalowpass")
+    if top is None:
         raise SimulationError("the sign-off netlist has no maalowpass")
-    return not re.search(r"^x\S*\s.*\sladder\s*$", match[1], flags=re.MULTILINE | re.IGNORECASE)
+    return not re.search(r"^x\S*\s.*\sladder\s*$", top, flags=re.MULTILINE | re.IGNORECASE)
 
 
 def inner_nets(text, netlist):
