@@ -506,7 +506,7 @@ The renders below come from ``make plots`` (``scripts/render_layout.py`` on each
 7.3 Top
 -------
 
-The top is 604.2 um by 317.4 um, 191777 um2. The bias sits at the left edge, then one column a node with its integrator on the bottom row, and the buffer at the right edge. The two input cells (the upper one mirrored, so both face one channel) and feed21 are stacked above integrator 1, feed23 above integrator 3, and the node-2 bank sits beside integrator 2 on the bottom row with feed32 above it, joined to the bank as an integrator joins its own. The render below comes from ``make plots``.
+The top is 604.2 um by 317.4 um, 191777 um2 (its configuration in the CI run of section 4). The bias sits at the left edge, then one column a node with its integrator on the bottom row, and the buffer at the right edge. The two input cells (the upper one mirrored, so both face one channel) and feed21 are stacked above integrator 1, feed23 above integrator 3, and the node-2 bank sits beside integrator 2 on the bottom row with feed32 above it, joined to the bank as an integrator joins its own. The render below comes from ``make plots``.
 
 .. image:: plots/layout_maalowpass.png
 
@@ -565,7 +565,7 @@ The top's configuration, ``signoff/top.toml``, passes DRC (KLayout and Magic), L
 7.4 Routes against their estimates
 ----------------------------------
 
-Before the top was drawn, the routes between the blocks were ground capacitors estimated from a floorplan of three node columns at 0.1 fF/um of metal. The table below gives each route of the drawn top against its estimate, a side. A route is the net's capacitance in the top's flat extraction less the wiring that its leaves carry in their own extractions, with a capacitor to the other side of a pair counted twice (``scripts/pin_capacitance.py --routes`` after ``signoff extract``). The model testbench takes the node routes the same way at each corner.
+Before the top was drawn, the routes between the blocks were ground capacitors estimated from a floorplan of three node columns at 0.1 fF/um of metal. The table below gives each route of the drawn top against its estimate, a side. A route is the net's capacitance in the top's flat extraction less the wiring that its leaves carry in their own extractions, with a capacitor to the other side of a pair counted twice (``scripts/pin_capacitance.py --routes`` after ``signoff extract`` of the layout of section 4's commit). The model testbench takes the node routes the same way at each corner.
 
 .. list-table::
    :header-rows: 1
