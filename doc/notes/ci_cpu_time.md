@@ -175,3 +175,24 @@ The block configurations took, each from its first file to its last, in the earl
 | faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 21, 50, 118 | 30, 63, 157 | | |
 
 The transients grew by 8 to 43 %, because the flat extraction of the top adds every route and its coupling capacitors to the leaves' own wiring. The trim and trimlaw testbenches, whose operating points and AC points dominate, took less in this run.
+
+**Seen next, on another machine.** The clean run of commit 6a83723 passed with `make check` taking 2009 s on two cores and 63 CPU minutes, still under the 100 minutes allowed. Between 0f4ec30 and 6a83723 the only code that changed is the Python that splits a netlist into subcircuits for the stability testbench and the model's routes, and the documents; the results table printed from the run is identical to that of 0f4ec30. The run folders, summed as above (spans from each run folder's first file to its last):
+
+| Testbench | Runs | Summed s, run of 0f4ec30 | Summed s, run of 6a83723 |
+|---|---|---|---|
+| function | 3 | 564 | 589 |
+| trim | 45 | 368 | 529 |
+| p1db | 12 | 380 | 466 |
+| model | 3 | 245 | 381 |
+| trimlaw | 6 | 217 | 324 |
+| offset | 60 | 169 | 236 |
+| mode | 6 | 133 | 150 |
+| stability | 6 | 79 | 122 |
+| hd3 | 12 | 107 | 109 |
+| integrator | 3 | 37 | 71 |
+| startup | 6 | 35 | 52 |
+| ac | 12 | 31 | 50 |
+| transconductor | 3 | 2 | 3 |
+| faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 30, 63, 157 | 31, 86, 199 |
+
+The plain decks, which run none of the changed Python, grew by 2 to 92 % as well, so the rise is put down to the machine; it was not run down further. The top's configuration took about 130 s (DRC 24 s, extraction 33 s, LVS 33 s, far stopband 42 s).
