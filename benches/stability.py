@@ -6,9 +6,9 @@
 in the mode that the row sets (50 MHz unless set).
 
 The filter comes from the sign-off netlist, the drawn top's flat extraction
-(or the schematic with --schematic). A copy of the subcircuit that holds
-the three cmc joint resistors is made in the run folder, in which each joint
-reaches its node's cmc net through its own Tian probe. A probe is a 0 V
+(or the schematic, under signoff sim --schematic). A copy of the subcircuit
+that holds the three cmc joint resistors is made in the run folder, in which
+each joint reaches its node's cmc net through its own Tian probe. A probe is a 0 V
 source with no injection, so a loop is closed until alter sets the AC
 magnitude of its probe, and one loop at a time is broken in a single ngspice
 run.

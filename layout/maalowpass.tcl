@@ -5,8 +5,11 @@
 # and maalowpass.gds is written. The leaves stay subcells, kept as their
 # own GDS.
 
+# The integrator's script gives its joins of bank and transconductor, and
+# the paint helpers, without drawing.
 set here [file dirname [file normalize [info script]]]
-source [file join $here paint.tcl]
+set drawn_as_part 1
+source [file join $here integrator.tcl]
 
 namespace eval top {
     namespace import ::paint::*
@@ -210,27 +213,13 @@ proc top::branch {column names nets bus {low {}}} {
 proc top::banked {bank gm} {
     variable size
     variable placed
-    set jog_y [expr {[y $bank outp] + 2.0}]
     foreach net {outp outn} {
-        lassign [at $bank $net] pad_x pad_y
-        lassign [at $gm $net] pin_x pin_y
-        rect m4 [expr {$pad_x - 1.0}] $pad_y [expr {$pad_x + 1.0}] [expr {$jog_y + 0.3}]
-        via $pad_x $jog_y 3
-        rect m3 $pad_x [expr {$jog_y - 0.2}] $pin_x [expr {$jog_y + 0.2}]
-        via $pin_x $jog_y 2
-        rect m2 [expr {$pin_x - 0.3}] $jog_y [expr {$pin_x + 0.3}] [expr {$pin_y + 0.05}]
+        integrator::output_route [at $bank $net] [at $gm $net]
     }
-
     lassign [dict get $placed $bank] - x0 y0
     lassign [dict get $placed $gm] cell gx gy
-    set right [expr {$x0 + [lindex [dict get $size capacitor_bank] 2]}]
-    set gm_right [expr {$gx + [lindex [dict get $size $cell] 2]}]
-    rect m1 [expr {$x0 - 1.5}] $y0 $x0 [expr {$y0 + 0.34}]
-    rect m1 [expr {$x0 - 1.5}] $y0 [expr {$x0 - 0.5}] [expr {$gy + 1.0}]
-    rect m1 [expr {$x0 - 1.5}] $gy $gx [expr {$gy + 1.0}]
-    rect m1 $right $y0 [expr {$right + 1.5}] [expr {$y0 + 0.34}]
-    rect m1 [expr {$right + 0.5}] $y0 [expr {$right + 1.5}] [expr {$gy + 1.0}]
-    rect m1 $gm_right $gy [expr {$right + 1.5}] [expr {$gy + 1.0}]
+    integrator::straps [list m1 $x0 $y0 [expr {$x0 + [lindex [dict get $size capacitor_bank] 2]}] [expr {$y0 + 0.34}]] \
+        [list m1 $gx $gy [expr {$gx + [lindex [dict get $size $cell] 2]}] [expr {$gy + 1.0}]]
 }
 
 # ------------------------------------------------------------------ top

@@ -12,15 +12,13 @@ top's flat extraction less its leaves' own wiring on that net, a side, with a
 capacitor to the other side of a pair counted twice."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from maalowpass.model import routes  # noqa: E402
-from maalowpass.ngspice import spice_number  # noqa: E402
+from maalowpass.model import capacitors, routes, subcircuits  # noqa: E402
 
 CELLS = ("transconductor", "transconductor_input", "capacitor_bank", "integrator", "bias", "buffer")
 
@@ -30,21 +28,6 @@ ROUTES = {"node 1": ("n1p", "n1n"), "node 2": ("n2p", "n2n"), "node 3": ("outp",
           "vbn": ("vbn", None), "vbp": ("vbp", None), "vbn_b": ("vbn_b", None), "vbp_b": ("vbp_b", None),
           "vbs": ("top.vbs", None), "vcm": ("vcm", None),
           "inputs": ("top.inp", "top.inn"), "outputs": ("top.outp", "top.outn")}
-
-
-def ports_and_capacitors(path):
-    ports, capacitors = None, []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            ports = words[2:]
-        elif re.match(r"^c", words[0], re.IGNORECASE) and len(words) >= 4:
-            capacitors.append((words[1], words[2], spice_number(words[3])))
-    if ports is None:
-        raise SystemExit(f"{path}: no .subckt line")
-    return ports, capacitors
 
 
 def extracted(cell):
@@ -83,16 +66,18 @@ def main():
     print("| Cell | Port | To ground (fF) | To other ports (fF) | Total (fF) |")
     print("|---|---|---|---|---|")
     for cell in arguments.cells:
-        path = ROOT / "build" / "extracted" / f"{cell}.spice"
-        if not path.exists():
-            raise SystemExit(f"{path} is missing: run signoff extract signoff/maalowpass.toml {cell}")
-        ports, capacitors = ports_and_capacitors(path)
+        path = extracted(cell)
+        found = subcircuits(path.read_text())
+        if cell not in found:
+            raise SystemExit(f"{path}: no subcircuit {cell}")
+        ports, lines = found[cell]
+        wiring = capacitors(lines)
         for port in ports:
             if port in ("vdd", "vss"):
                 continue
-            grounded = sum(value for a, b, value in capacitors
+            grounded = sum(value for a, b, value in wiring
                            if port in (a, b) and {a, b} & {"vss", "vdd", "0"} and a != b)
-            coupled = sum(value for a, b, value in capacitors
+            coupled = sum(value for a, b, value in wiring
                           if port in (a, b) and not {a, b} & {"vss", "vdd", "0"} and a != b)
             print(f"| {cell} | {port} | {grounded * 1e15:.1f} | {coupled * 1e15:.1f} | "
                   f"{(grounded + coupled) * 1e15:.1f} |")
