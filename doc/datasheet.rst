@@ -417,7 +417,7 @@ The mode testbench powers the filter up in one mode with a 1 MHz tone of 100 mV 
 7. Drawn blocks
 ===============
 
-The filter is drawn whole. Every leaf block is drawn by its own Magic Tcl script in ``layout/``, which places the kit's device generators and paints the wires, and the top cell ``maalowpass`` is drawn by ``layout/maalowpass.tcl``, which places the drawn leaves as subcells and paints the routes between them. No router is used, and the scripts share the paint helpers of ``layout/paint.tcl``. ``make layout`` builds every leaf and then the top into ``build/layout/``. Each leaf and the top have their own configuration of kind analog, ``signoff/<cell>.toml``, with the three locked corners, DRC (KLayout and Magic), LVS, the extraction (capacitance only) and one row judged on that cell alone. Every whole-filter testbench simulates the flat extraction of the top, so no capacitance of the filter is estimated, and the block testbenches simulate their leaves' own extractions.
+The filter is drawn whole. Every leaf block is drawn by its own Magic Tcl script in ``layout/``, which places the kit's device generators and paints the wires, and the top cell ``maalowpass`` is drawn by ``layout/maalowpass.tcl``, which places the drawn leaves as subcells and paints the routes between them. No router is used, and the scripts share the paint helpers of ``layout/paint.tcl``; the top joins its node-2 bank to feed32 with the integrator's own procedures from ``layout/integrator.tcl``. ``make layout`` builds every leaf and then the top into ``build/layout/``. Each leaf and the top have their own configuration of kind analog, ``signoff/<cell>.toml``, with the three locked corners, DRC (KLayout and Magic), LVS, the extraction (capacitance only) and one row judged on that cell alone. Every whole-filter testbench simulates the flat extraction of the top, so no capacitance of the filter is estimated, and the block testbenches simulate their leaves' own extractions.
 
 7.1 Layout
 ----------

@@ -70,7 +70,7 @@ The area and extracted wiring of each block and of the top, their renders, the t
 
 ### 4.1 Drawn top
 
-The top places the bias on the left, then one column a node with its integrator at the bottom, and the buffer on the right. The two input cells and feed21 are stacked above integrator 1, feed23 above integrator 3, and the node-2 bank sits beside integrator 2 on the bottom row with feed32 above it, so every bank has its trim pins on one straight bus.
+The top places the bias on the left, then one column a node with its integrator at the bottom, and the buffer on the right. The two input cells and feed21 are stacked above integrator 1, feed23 above integrator 3, and the node-2 bank sits beside integrator 2 on the bottom row with feed32 above it, so every bank has its trim pins on one straight bus. The node-2 bank and feed32 are joined and strapped by the same procedures that join the integrator's own bank and transconductor, which `layout/maalowpass.tcl` takes from `layout/integrator.tcl`.
 
 ```
   vdd rail (met5, with met4 straps in the gaps between columns)
