@@ -196,3 +196,5 @@ The transients grew by 8 to 43 %, because the flat extraction of the top adds ev
 | faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 30, 63, 157 | 31, 86, 199 |
 
 The plain decks, which run none of the changed Python, grew by 2 to 92 % as well, so the rise is put down to the machine; it was not run down further. The top's configuration took about 130 s (DRC 24 s, extraction 33 s, LVS 33 s, far stopband 42 s).
+
+The clean run of commit 79d6fcb on the same machine, whose changes since 6a83723 draw the same shapes and run the same testbenches, passed with `make check` taking 2115 s and 67 CPU minutes: the filter's specification check 1665 s and its faults check 201 s, with the same results table.
