@@ -111,7 +111,7 @@ The tables below give the worst value of each row over the three sign-off corner
      - 238.5
      - ff_hot
      - filter: drawn top extracted, routes included
-   * - cutoff step between adjacent trim codes, every step [trim_step]
+   * - cutoff step between adjacent trim codes over the higher cutoff, every step [trim_step]
      - 0 to 2.5 %
      - 2.433
      - ss_cold
@@ -259,7 +259,7 @@ The tables below give the worst value of each row over the three sign-off corner
      - 260.4
      - ff_hot mode=1
      - filter: drawn top extracted, routes included
-   * - cutoff step between adjacent trim codes, every step [trim_step_25mhz]
+   * - cutoff step between adjacent trim codes over the higher cutoff, every step [trim_step_25mhz]
      - 0 to 2.5 %
      - 2.403
      - ss_cold mode=1

@@ -34,7 +34,7 @@ The table below holds the binding rows, the five of least margin to their limit 
 | 25 MHz | cutoff at code 31, at least 25 % below the nominal 25 MHz [trim_range_low_25mhz] | at most 18.75 MHz | 18.51 | tt mode=1 | filter: drawn top extracted, routes included |
 | 25 MHz | -3 dB frequency with the code written in the 50 MHz mode, held across supply [fc_trimmed_25mhz] | 24 to 26 MHz | 24.61 | tt mode=1 temp=27 vdd=1.7 | filter: drawn top extracted, routes included |
 | 25 MHz | -3 dB frequency trimmed in the 25 MHz mode at 27 C and 1.8 V, held across supply [fc_trimmed_in_25mhz] | 24 to 26 MHz | 24.61 | tt mode=1 temp=27 trim_mode=1 vdd=1.7 | filter: drawn top extracted, routes included |
-| 25 MHz | cutoff step between adjacent trim codes, every step [trim_step_25mhz] | 0 to 2.5 % | 2.403 | ss_cold mode=1 | filter: drawn top extracted, routes included |
+| 25 MHz | cutoff step between adjacent trim codes over the higher cutoff, every step [trim_step_25mhz] | 0 to 2.5 % | 2.403 | ss_cold mode=1 | filter: drawn top extracted, routes included |
 
 Every locked row is met in the 50 MHz mode, and every row of the 25 MHz mode is met, with the code written in the 50 MHz mode where the row says so. The one row missed is the project row on the unit transconductor's Gm.Rout (51.4 at worst against 150), which stands in `signoff/pending` with its three recorded attempts (`records/transconductor_gain/`) listed as out of reach. Each drawn block's own configuration (`signoff/transconductor.toml`, `transconductor_input.toml`, `capacitor_bank.toml`, `integrator.toml`, `bias.toml` and `buffer.toml`) and the top's (`signoff/top.toml`) judges its one row on the extracted layout with DRC, LVS and extraction, and each ends in SIGNOFF PASS. The top's far-stopband row reads 57.28 dB at worst (ff_hot, extracted top, same run) against at least 40 dB.
 
