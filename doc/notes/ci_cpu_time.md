@@ -198,3 +198,24 @@ The transients grew by 8 to 43 %, because the flat extraction of the top adds ev
 The plain decks, which run none of the changed Python, grew by 2 to 92 % as well, so the rise is put down to the machine; it was not run down further. The top's configuration took about 130 s (DRC 24 s, extraction 33 s, LVS 33 s, far stopband 42 s).
 
 The clean run of commit 79d6fcb on the same machine, whose changes since 6a83723 draw the same shapes and run the same testbenches, passed with `make check` taking 2115 s and 67 CPU minutes: the filter's specification check 1665 s and its faults check 201 s, with the same results table.
+
+**Seen next, on a slower machine.** The clean run of commit d743dea, which changes only row texts and documents since 79d6fcb, passed with `make check` taking 3018 s on two cores and 96 CPU minutes, 4 % under the 100 minutes allowed: the filter's specification check 2449 s and its faults check 304 s, the top's configuration about 164 s (DRC 32 s, extraction 40 s, LVS 40 s, far stopband 52 s). The results tables printed from its values file match the README's and the datasheet's line for line. The run folders, summed as above:
+
+| Testbench | Runs | Summed s, run of 6a83723 | Summed s, run of d743dea |
+|---|---|---|---|
+| function | 3 | 589 | 1085 |
+| trim | 45 | 529 | 753 |
+| p1db | 12 | 466 | 765 |
+| model | 3 | 381 | 450 |
+| trimlaw | 6 | 324 | 568 |
+| offset | 60 | 236 | 293 |
+| mode | 6 | 150 | 307 |
+| stability | 6 | 122 | 182 |
+| hd3 | 12 | 109 | 166 |
+| integrator | 3 | 71 | 132 |
+| startup | 6 | 52 | 59 |
+| ac | 12 | 50 | 59 |
+| transconductor | 3 | 3 | 4 |
+| faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 31, 86, 199 | 44, 122, 303 |
+
+Every testbench took 1.1 to 2.1 times as long with the same decks, so the rise is put down to the machine; it was not run down further. On a machine of this speed the margin to the allowance is about 4 CPU minutes.
