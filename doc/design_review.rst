@@ -130,7 +130,7 @@ The table below lists every finding that held for the plan.
      - The configuration makes about 237 runs and 294 ngspice processes, and at the assumed 20 s of model loading a process that alone exceeds the 90 CPU minutes planned for the whole filter. The clean run of 23fdcb8 took 311 CPU minutes. Each operating point of the filter took about 1800 iterations, and the transients held steps of 0.1 to 1 ns.
      - Budget impossible
      - Nodesets on the bias lines, node pairs, cmc nets and outputs, the coarsest transient steps and shortest records that keep every printed figure, KLU in the transients, the cm_mismatch rows read from the offset testbench's operating point, one trim session a run and one stability deck.
-     - The CPU minutes that ``.ci/run`` prints for ``make check`` on two cores, 45 in the clean run of commit 5936418 (56, 55, 60 and, on a slower machine, 81 in four earlier clean runs of the same testbenches, with the same figures), 49 in the clean run of commit 0f4ec30 on the drawn top with the top's configuration, 63 and 67 in the clean runs of commits 6a83723 and 79d6fcb on another machine with the same testbenches and figures, and 96 in the clean run of commit d743dea on a slower machine with the same testbenches and figures, against 100 allowed, with each testbench's runs, processes and CPU time in the design note on CI time.
+     - The CPU minutes that ``.ci/run`` prints for ``make check`` on two cores, 45 in the clean run of commit 5936418 (56, 55, 60 and, on a slower machine, 81 in four earlier clean runs of the same testbenches, with the same figures), 49 in the clean run of commit 0f4ec30 on the drawn top with the top's configuration, 63 and 67 in the clean runs of commits 6a83723 and 79d6fcb on another machine with the same testbenches and figures, and 96 in the clean run of commit d743dea with the same testbenches and figures, in which every testbench ran 1.1 to 2.1 times as long as in that of 6a83723, against 100 allowed, with each testbench's runs, processes and CPU time in the design note on CI time.
    * - 23
      - A tail reference drawn with fingers of another size than the cells' (half the width, twice the length) stops tracking the cells' tails and loads over corners; 1 % of tail-to-load error moves a node by about 14 mV against a cm_error of -7.2 mV worst.
      - Fails rows

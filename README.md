@@ -135,7 +135,7 @@ The commands below do all the set-up, including the Python packages, which insta
 
 The project needs the sign-off command `signoff`, ngspice, OpenVAF, Magic, Netgen, KLayout (with its Python module under `PYTHON_EXE` for the layout plot) and the sky130A kit under `PDK_ROOT`, as installed on the design machine. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure listed in `signoff/pending`.
 
-In the last clean run, a clean clone of commit d743dea with an empty home folder, `.ci/run` passed with `make check` taking 3018 s and 96 CPU minutes, which it prints from the shell's children times, against the 100 CPU minutes allowed for `make check` with the top's configuration, so that run left 4 % of the allowance. `.ci/run` runs `make check` on two of the machine's cores, as a two-core CI machine would, so 3018 s, about 50 minutes, is the two-core wall time itself. The whole filter's specification check took 2449 s of that and its faults check 304 s, the top's configuration about 164 s (DRC 32 s, LVS 40 s, extraction 40 s and the far-stopband testbench 52 s), and the Python tests, the layouts, the model and the six block configurations the rest. Commit d743dea changes row texts and documents only, yet every testbench's run folders took 1.1 to 2.1 times as long as in the clean run of commit 6a83723, so the rise is put down to the machine that run had; it was not run down further (the design note on CI time). The clean run of commit 79d6fcb, on an earlier machine, took 2115 s and 67 CPU minutes, and that of commit 6a83723 on the same machine 2009 s and 63 CPU minutes; the commits between them change no circuit, no testbench's behaviour and no drawn shape (the top's and the integrator's GDS are the same layer by layer). The run of commit 0f4ec30, on an earlier machine, took 1560 s and 49 CPU minutes; between 0f4ec30 and 6a83723 only the Python that splits a netlist for the stability testbench and the model's routes changed besides the documents, and the testbenches that are plain decks, which run none of that Python, took 2 to 92 % longer too (ac 31 to 50 s summed, trim law 217 to 324 s, function 564 to 589 s), so the rise is put down to the machine; it was not run down further (the design note on CI time, with each testbench's cost in both runs). The results that `scripts/results_table.py` prints from the runs of 6a83723, 79d6fcb and d743dea hold the same figures as those of the run of 0f4ec30, which section 2 and the datasheet's section 4 name; the tables printed from the run of d743dea match those two sections line for line. The run of commit 5936418, with every leaf extracted and the routes estimated, took 1400 s and 45 CPU minutes: the flat extraction of the drawn top carries more coupling capacitors than the leaves and the estimates did, and the function testbench grew most, from 146 to 188 s a run.
+In the last clean run, a clean clone of commit d743dea with an empty home folder, `.ci/run` passed with `make check` taking 3018 s and 96 CPU minutes, which it prints from the shell's children times, against the 100 CPU minutes allowed for `make check` with the top's configuration, so that run left 4 % of the allowance. `.ci/run` runs `make check` on two of the machine's cores, as a two-core CI machine would, so 3018 s, about 50 minutes, is the two-core wall time itself. The whole filter's specification check took 2449 s of that and its faults check 304 s, the top's configuration about 164 s (DRC 32 s, LVS 40 s, extraction 40 s and the far-stopband testbench 52 s), and the Python tests, the layouts, the model and the six block configurations the rest. The earlier clean runs of the same circuits and testbenches took 49 to 67 CPU minutes (commits 0f4ec30, 6a83723 and 79d6fcb); in the run of d743dea, which changes only row texts and documents, every testbench took 1.1 to 2.1 times as long as in the run of 6a83723, so the rise is put down to the machine; it was not run down further. The design note on CI time gives each run and each testbench's cost. The results tables that `scripts/results_table.py` prints from the run of d743dea match section 2 and the datasheet's section 4 line for line, and hold the same figures as the run of 0f4ec30 that those sections name.
 
 ## 7 Documents
 

@@ -199,7 +199,7 @@ The plain decks, which run none of the changed Python, grew by 2 to 92 % as well
 
 The clean run of commit 79d6fcb on the same machine, whose changes since 6a83723 draw the same shapes and run the same testbenches, passed with `make check` taking 2115 s and 67 CPU minutes: the filter's specification check 1665 s and its faults check 201 s, with the same results table.
 
-**Seen next, on a slower machine.** The clean run of commit d743dea, which changes only row texts and documents since 79d6fcb, passed with `make check` taking 3018 s on two cores and 96 CPU minutes, 4 % under the 100 minutes allowed: the filter's specification check 2449 s and its faults check 304 s, the top's configuration about 164 s (DRC 32 s, extraction 40 s, LVS 40 s, far stopband 52 s). The results tables printed from its values file match the README's and the datasheet's line for line. The run folders, summed as above:
+**Seen next, a slower run.** The clean run of commit d743dea, which changes only row texts and documents since 79d6fcb, passed with `make check` taking 3018 s on two cores and 96 CPU minutes, 4 % under the 100 minutes allowed: the filter's specification check 2449 s and its faults check 304 s, the top's configuration about 164 s (DRC 32 s, extraction 40 s, LVS 40 s, far stopband 52 s). The results tables printed from its values file match the README's and the datasheet's line for line. The run folders, summed as above:
 
 | Testbench | Runs | Summed s, run of 6a83723 | Summed s, run of d743dea |
 |---|---|---|---|
@@ -218,4 +218,4 @@ The clean run of commit 79d6fcb on the same machine, whose changes since 6a83723
 | transconductor | 3 | 3 | 4 |
 | faults bias_no_kick, mode_ignored, unit_degeneration | 3 | 31, 86, 199 | 44, 122, 303 |
 
-Every testbench took 1.1 to 2.1 times as long with the same decks, so the rise is put down to the machine; it was not run down further. On a machine of this speed the margin to the allowance is about 4 CPU minutes.
+Every testbench took 1.1 to 2.1 times as long with the same decks, so the rise is put down to the machine; it was not run down further. At this speed the margin to the allowance is 4 CPU minutes.
